@@ -4,15 +4,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 TYPICAL := tt_27C_1v80
 SLOW := ss_0C_1v60
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test pytest signoff sizing gmin crossings plots clean
+.PHONY: sim test gds pytest signoff sizing gmin crossings plots clean
 
 # MAIN JOB
 sim:
 	$(SIGNOFF) sim $(CONFIG) function --corner $(TYPICAL) -j 1
 
 # CI
-test: pytest signoff
+test: gds pytest signoff
+
+# drawn blocks into build/gds
+gds:
+	$(PYTHON_EXE) layout/volpin_layout.py
 
 pytest:
 	python3 -m pytest -q tests

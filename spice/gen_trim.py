@@ -9,9 +9,6 @@ SWITCH_W = 0.42
 SWITCH_L = 0.15
 GROUPS = (1, 2, 4, 8, 16)
 DIFFUSION = 0.29   # contacted source or drain length, um
-WIRE_VX_FF = 15
-WIRE_VREF_FF = 15
-WIRE_GROUP_FF = 2  # per unit on a switched drain net
 
 OUTPUT = Path(__file__).with_name("volpin_trim.spice")
 
@@ -40,14 +37,7 @@ def netlist():
                 f"XM2_{bit}_{unit} {drain} VX VREF VSS sky130_fd_pr__nfet_01v8_lvt "
                 f"w={UNIT_W:g} l={UNIT_L:g} {junctions(UNIT_W)}"
             )
-        lines.append(f"Cwire_d{bit} {drain} VSS {WIRE_GROUP_FF * count}f")
-    lines += [
-        "",
-        "* WIRE LOADS",
-        f"Cwire_vx VX VSS {WIRE_VX_FF}f",
-        f"Cwire_vref VREF VSS {WIRE_VREF_FF}f",
-        ".ends volpin_trim",
-    ]
+    lines += ["", ".ends volpin_trim"]
     return "\n".join(lines) + "\n"
 
 

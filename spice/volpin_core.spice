@@ -7,8 +7,9 @@ XM3B VDD NL NL VSS sky130_fd_pr__nfet_05v0_nvt w=92.7 l=4 nf=9 ad=14.94 as=14.94
 XM3A NL VX VX VSS sky130_fd_pr__nfet_05v0_nvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18 ; sets I_core, 1.39 nA at tt 27 C and 0.156 nA at ss 0 C
 
 * M2 BASE UNITS
-* Long lvt units for a low VT2, identical to the trim units. W = 7 centres the best codes of
-* the three corners in the trim range (8, 14 and 23 at ss, tt and ff).
+* Long lvt units for a low VT2, identical to the trim units. Eighteen of them put the nominal
+* best codes at 12, 18 and 27 (ss, tt, ff), about four codes above the middle of the spread
+* that the M1 fingers' mismatch gives.
 XM2_1 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2_2 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2_3 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -27,10 +28,6 @@ XM2_15 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.
 XM2_16 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2_17 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2_18 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2_19 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2_20 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2_21 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2_22 VX VX VREF VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * M1
 * Thirty-two short, narrow fingers in parallel. L = 0.22 sits on the reverse short-channel peak
@@ -70,7 +67,4 @@ XM1_30 VREF VX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.5
 XM1_31 VREF VX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1_32 VREF VX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-Cwire_vx VX VSS 20f
-Cwire_vref VREF VSS 20f
 .ends volpin_core
