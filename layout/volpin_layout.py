@@ -34,6 +34,9 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "met4_label": (71, 5),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
     "capm": (89, 44),
 }
 
@@ -68,9 +71,55 @@ def draw_trim(layout):
 
 # VOLPIN_FILTER
 
-def draw_filter(layout):
-    raise NotImplementedError("volpin_filter is not drawn yet")
+MIM_SIDE = 28.0       # um, the schematic's w and l
+MIM_GAP = 2.0         # capm to capm
+PLATE_MARGIN = 1.0    # met3 bottom plate beyond capm
+VIA3 = 0.2
+VIA3_PITCH = 2.0
+VIA3_MARGIN = 1.0     # capm beyond the via3 grid
+STRAP_WIDTH = 3.0     # VSS strap west of the plate
 
+
+def draw_filter(layout):
+    drawing = Drawing(layout, "volpin_filter")
+    pitch = MIM_SIDE + MIM_GAP
+    units = [(column * pitch, row * pitch) for row in range(2) for column in range(2)]
+
+    # MIM UNITS
+    for x, y in units:
+        drawing.box("capm", x, y, x + MIM_SIDE, y + MIM_SIDE)
+        steps = int((MIM_SIDE - 2 * VIA3_MARGIN - VIA3) / VIA3_PITCH) + 1
+        for i in range(steps):
+            for j in range(steps):
+                vx = x + VIA3_MARGIN + i * VIA3_PITCH
+                vy = y + VIA3_MARGIN + j * VIA3_PITCH
+                drawing.box("via3", vx, vy, vx + VIA3, vy + VIA3)
+
+    # TOP PLATE, VREF
+    # One met4 sheet joins the four top plates; over the gaps it only adds capacitance to VSS.
+    extent = pitch + MIM_SIDE
+    drawing.box("met4", 0, 0, extent, extent)
+    drawing.label("met4", "VREF", extent / 2, extent / 2)
+
+    # BOTTOM PLATE, VSS
+    # The shared met3 plate runs out to a strap on the west edge.
+    low = -PLATE_MARGIN
+    high = extent + PLATE_MARGIN
+    strap = low - STRAP_WIDTH
+    drawing.box("met3", strap, low, high, high)
+    drawing.label("met3", "VSS", strap + 0.5, extent / 2)
+
+    # SHIELD
+    # A met5 sheet on VSS covers the whole array, so no route of the level above can
+    # couple supply ripple onto the top plate. It reaches the bottom plate through the strap.
+    drawing.box("met4", strap + 0.4, 0, low, extent)
+    y = 1.0
+    while y + 0.8 <= extent - 1.0:
+        drawing.box("via3", strap + 1.6, y + 0.3, strap + 1.8, y + 0.5)
+        drawing.box("via4", strap + 1.3, y, strap + 2.1, y + 0.8)
+        y += 4.0
+    drawing.box("met5", strap + 0.4, low, high, high)
+    drawing.label("met5", "VSS", strap + 1.7, extent / 2)
 
 CELLS = {"volpin_core": draw_core, "volpin_trim": draw_trim, "volpin_filter": draw_filter}
 
