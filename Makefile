@@ -6,7 +6,7 @@ TYPICAL := tt_27C_1v80
 SLOW := ss_0C_1v60
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test gds pytest signoff sizing gmin crossings plots clean
+.PHONY: sim test gds pytest signoff sizing gmin crossings plots layout-png clean
 
 # MAIN JOB
 sim:
@@ -51,6 +51,10 @@ crossings:
 # datasheet curves from the last signoff run
 plots:
 	python3 doc/plots.py build/signoff/volpin
+
+# picture of the drawn blocks
+layout-png: gds
+	$(PYTHON_EXE) doc/layout_png.py build/gds doc/layout.png
 
 clean:
 	rm -rf build
