@@ -6,7 +6,7 @@ TYPICAL := tt_27C_1v80
 SLOW := ss_0C_1v60
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test gds pytest signoff sizing gmin crossings plots layout-png clean
+.PHONY: sim test gds pytest signoff sizing trim-mismatch gmin crossings plots layout-png clean
 
 # MAIN JOB
 sim:
@@ -31,6 +31,11 @@ signoff:
 # RECORDED RUNS OUTSIDE CI
 sizing:
 	$(SIGNOFF) sim $(CONFIG) sizing --corner $(TYPICAL) -j 1 --out build/signoff/sizing
+
+# trim search on 30 fixed-seed samples at each corner
+CORNERS := tt_27C_1v80,ss_0C_1v60,ff_70C_2v00
+trim-mismatch: gds
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/trim-mismatch
 
 # gmin of 1e-15 against 1e-16 at the slow corner
 gmin:
