@@ -39,6 +39,18 @@ Reference core
   sigma would run past code 31 at ff within 3 sigma. The units are now
   W = 7, which puts the best codes at 8, 14 and 23 with 28, 21 and 15 ppm/C.
 
+- **Mismatch put every die's best code three to five codes under the
+  nominal.** The 32 M1 fingers are separate mismatch draws of about 14 mV each
+  in VT, and a sum of weak-inversion currents is stronger than its mean device,
+  by an amount that shrinks as 1/T. That adds a positive slope of about
+  7.5 uV/K, so with 22 base units the best codes of 16 samples fell at 3 to 6
+  (ss), 9 to 13 (tt) and 16 to 21 (ff) while the nominal ones were 8, 14 and 23.
+  We moved the range up by four codes with 18 base units. The nominal best
+  codes are now 12, 18 and 27, and ``make trim-mismatch`` (30 samples a corner,
+  schematic) puts every sample's best code at 7 to 10 (ss), 13 to 17 (tt) and
+  20 to 25 (ff), with a worst trimmed TC of 34.8 ppm/C. The largest slope step
+  grew from 3.7 to 4.5 uV/K, inside the plan's 5 uV/K.
+
 Test buffer
 -----------
 
