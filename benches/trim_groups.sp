@@ -37,34 +37,34 @@ set leak = $&current
 alterparam sel = 0
 reset
 op
-let current = -i(vvx) - $leak
+let current = -i(vvx) - ($leak)
 set i0 = $&current
 alterparam sel = 1
 reset
 op
-let current = -i(vvx) - $leak
+let current = -i(vvx) - ($leak)
 set i1 = $&current
 alterparam sel = 2
 reset
 op
-let current = -i(vvx) - $leak
+let current = -i(vvx) - ($leak)
 set i2 = $&current
 alterparam sel = 3
 reset
 op
-let current = -i(vvx) - $leak
+let current = -i(vvx) - ($leak)
 set i3 = $&current
 alterparam sel = 4
 reset
 op
-let current = -i(vvx) - $leak
+let current = -i(vvx) - ($leak)
 set i4 = $&current
 
 * RATIOS
-let ratio1 = $i1/$i0
-let ratio2 = $i2/$i0
-let ratio3 = $i3/$i0
-let ratio4 = $i4/$i0
+let ratio1 = ($i1)/($i0)
+let ratio2 = ($i2)/($i0)
+let ratio3 = ($i3)/($i0)
+let ratio4 = ($i4)/($i0)
 let error1 = abs(ratio1/2 - 1)
 let error2 = abs(ratio2/4 - 1)
 let error3 = abs(ratio3/8 - 1)
@@ -80,8 +80,8 @@ if error4 > worst
   let worst = error4
 end
 let ratio_error_pct = worst*100
-let group0_na = $i0*1e9
-let leak_pa = $leak*1e12
+let group0_na = ($i0)*1e9
+let leak_pa = ($leak)*1e12
 echo "group0_na = $&group0_na"
 echo "leak_pa = $&leak_pa"
 echo "ratio1 = $&ratio1"

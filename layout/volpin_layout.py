@@ -62,228 +62,241 @@ def draw_core(layout):
 
 # VOLPIN_TRIM
 
-UNIT_PITCH = 5.0
-UNIT_WIDTH = 7.0
-UNIT_LENGTH = 3.0
-UNIT_END = 0.29   # diffusion beyond the gate, as the schematic's ad and as
-ROW_PITCH = 9.0
-CUT = 0.17        # licon and mcon
-CUT_PITCH = {"licon": 0.34, "mcon": 0.36}
-VIA = 0.15
-VIA2 = 0.2
-
 # Slots of the top, middle and bottom rows, columns -5 to 5, with X a dummy. The unit at
 # (column, row) has a partner of the same group at (-column, -row), so every group's centroid
 # is the array's centre and a linear gradient in x or y moves no group's weight. Group 0 takes
-# the centre, with a dummy above and below it.
+# the centre, with a dummy above and below it. Columns -6 and 6 hold the end dummies.
 TRIM_SLOTS = {
     1: "4 3 4 2 4 X 4 3 4 3 4",
     0: "2 4 3 4 1 0 1 4 3 4 2",
     -1: "4 3 4 3 4 X 4 2 4 3 4",
 }
-END_COLUMN = 6
-
-# met2 tracks over each row, VREF then D0 to D4
-BUS_OFFSET = 0.9
-BUS_PITCH = 1.05
-BUS_HALF = 0.25
-
-VX_BUS = (7.20, 7.67)   # met1 over the gate contacts, from the row's base
-TAP_BELOW = -1.0        # bottom of the tap strip under each row
-TAP_HEIGHT = 0.41
-
-LEFT_RING = -1.41
-RIGHT_RING = 64.58
-VREF_TRUNK = -3.0       # met2
-VX_TRUNK = 65.6         # met1
-DRAIN_TRUNK = 67.0      # met3, one for each group at 1.5 um steps
-TRUNK_STEP = 1.5
-TRUNK_WIDTH = 0.6
-
-SWITCH_BASE = -13.0
-SWITCH_WIDTH = 0.42
-SWITCH_LENGTH = 0.15
-SWITCH_VX_BUS = (-12.1, -11.7)
-SWITCH_STACK = (-11.4, -10.85)
-SWITCH_TAP = -14.4
-BOTTOM_EDGE = -15.0
+TRIM_END_COLUMN = 6
 
 
-def centred_steps(start, end, size, pitch):
-    count = int((end - start - size) / pitch + 1e-9) + 1
-    first = start + (end - start - (count - 1) * pitch - size) / 2
-    return [first + index * pitch for index in range(count)]
+class TrimDrawing(Drawing):
+    """volpin_trim, with the middle row's diffusion at y = 0 to 7 to line up with the core."""
 
+    # M2 unit
+    PITCH = 5.0
+    WIDTH = 7.0
+    LENGTH = 3.0
+    END = 0.29            # diffusion beyond the gate, as the schematic's ad and as
+    ROW_PITCH = 9.0
+    GATE_TOP = 7.60
 
-def cut_column(drawing, layer, x_centre, y1, y2, size=CUT, pitch=None):
-    for y in centred_steps(y1, y2, size, pitch or CUT_PITCH[layer]):
-        drawing.box(layer, x_centre - size / 2, y, x_centre + size / 2, y + size)
+    # contacts and vias
+    CUT = 0.17
+    CUT_PITCH = {"licon": 0.34, "mcon": 0.36}
+    VIA = 0.15
+    VIA2 = 0.2
 
+    # met2 tracks over each row, VREF then D0 to D4
+    BUS_OFFSET = 0.9
+    BUS_PITCH = 1.05
+    BUS_HALF = 0.25
+    VX_BUS = (7.20, 7.67)  # met1 over the gate contacts
 
-def cut_row(drawing, layer, y_centre, x1, x2, size=CUT, pitch=None):
-    for x in centred_steps(x1, x2, size, pitch or CUT_PITCH[layer]):
-        drawing.box(layer, x, y_centre - size / 2, x + size, y_centre + size / 2)
+    # substrate taps
+    TAP_BELOW = -1.0
+    TAP_HEIGHT = 0.41
+    RING_GAP = 1.0
 
+    # trunks beside the rows
+    VREF_TRUNK = -3.0      # met2
+    TRUNK_WIDTH = 0.6      # met3, one for each group
+    TRUNK_STEP = 1.5
 
-def square(drawing, layer, x_centre, y_centre, size):
-    drawing.box(layer, x_centre - size / 2, y_centre - size / 2, x_centre + size / 2, y_centre + size / 2)
+    # drain switches
+    SWITCH_BASE = -8.7
+    SWITCH_WIDTH = 0.42
+    SWITCH_LENGTH = 0.15
+    BOTTOM_EDGE = -10.6
 
+    def __init__(self, layout):
+        super().__init__(layout, "volpin_trim")
+        unit = 2 * self.END + self.LENGTH
+        self.row_left = self.slot_x(-TRIM_END_COLUMN)
+        self.row_right = self.slot_x(TRIM_END_COLUMN) + unit
+        self.left_ring = self.row_left - self.RING_GAP - self.TAP_HEIGHT
+        self.right_ring = self.row_right + self.RING_GAP
+        self.vx_trunk = self.right_ring + self.TAP_HEIGHT + 0.6
+        self.first_trunk = self.vx_trunk + 1.4
+        self.switch_vx_bus = (self.SWITCH_BASE + 0.9, self.SWITCH_BASE + 1.3)
+        self.switch_stack = (self.SWITCH_BASE + 1.6, self.SWITCH_BASE + 2.15)
 
-def bus_centre(base, index):
-    return base + BUS_OFFSET + index * BUS_PITCH
+    def slot_x(self, column):
+        return (column + TRIM_END_COLUMN) * self.PITCH
 
+    def bus_centre(self, base, index):
+        return base + self.BUS_OFFSET + index * self.BUS_PITCH
 
-def trunk_left(group):
-    return DRAIN_TRUNK + group * TRUNK_STEP
+    def trunk_left(self, group):
+        return self.first_trunk + group * self.TRUNK_STEP
 
+    def centred_steps(self, start, end, size, pitch):
+        count = int((end - start - size) / pitch + 1e-9) + 1
+        first = start + (end - start - (count - 1) * pitch - size) / 2
+        return [first + index * pitch for index in range(count)]
 
-def slot_x(column):
-    return (column + END_COLUMN) * UNIT_PITCH
+    def cut_column(self, layer, x_centre, y1, y2, pitch=None):
+        half = self.CUT / 2
+        for y in self.centred_steps(y1, y2, self.CUT, pitch or self.CUT_PITCH[layer]):
+            self.box(layer, x_centre - half, y, x_centre + half, y + self.CUT)
 
+    def cut_row(self, layer, y_centre, x1, x2, pitch=None):
+        half = self.CUT / 2
+        for x in self.centred_steps(x1, x2, self.CUT, pitch or self.CUT_PITCH[layer]):
+            self.box(layer, x, y_centre - half, x + self.CUT, y_centre + half)
 
-def draw_unit(drawing, x, y, dummy):
-    right = x + 2 * UNIT_END + UNIT_LENGTH
-    gate_left, gate_right = x + UNIT_END, x + UNIT_END + UNIT_LENGTH
-    drawing.box("diff", x, y, right, y + UNIT_WIDTH)
-    drawing.box("poly", gate_left, y - 0.13, gate_right, y + 7.60)
+    def square(self, layer, x_centre, y_centre, size):
+        half = size / 2
+        self.box(layer, x_centre - half, y_centre - half, x_centre + half, y_centre + half)
 
-    # source and drain contacts
-    for centre in (x + UNIT_END / 2, right - UNIT_END / 2):
-        cut_column(drawing, "licon", centre, y + 0.1, y + UNIT_WIDTH - 0.1)
-        cut_column(drawing, "mcon", centre, y + 0.1, y + UNIT_WIDTH - 0.1)
-        drawing.box("li", centre - 0.085, y + 0.105, centre + 0.085, y + UNIT_WIDTH - 0.105)
-        drawing.box("met1", centre - 0.145, y + 0.05, centre + 0.145, y + UNIT_WIDTH - 0.05)
+    def unit(self, x, y, dummy):
+        right = x + 2 * self.END + self.LENGTH
+        gate_left, gate_right = x + self.END, x + self.END + self.LENGTH
+        self.box("diff", x, y, right, y + self.WIDTH)
+        self.box("poly", gate_left, y - 0.13, gate_right, y + self.GATE_TOP)
 
-    # gate contacts above the diffusion
-    cut_row(drawing, "licon", y + 7.435, gate_left + 0.1, gate_right - 0.1)
-    drawing.box("li", gate_left, y + 7.27, gate_right, y + 7.60)
-    if dummy:
-        drawing.box("li", x + 0.06, y + 6.8, right - 0.06, y + 7.60)
-        drawing.box("li", gate_left + 1.25, y + 7.60, gate_left + 1.75, y + 8.1)
-    else:
-        cut_row(drawing, "mcon", y + 7.435, gate_left + 0.1, gate_right - 0.1)
+        # source and drain contacts
+        for centre in (x + self.END / 2, right - self.END / 2):
+            self.cut_column("licon", centre, y + 0.1, y + self.WIDTH - 0.1)
+            self.cut_column("mcon", centre, y + 0.1, y + self.WIDTH - 0.1)
+            self.box("li", centre - 0.085, y + 0.105, centre + 0.085, y + self.WIDTH - 0.105)
+            self.box("met1", centre - 0.145, y + 0.05, centre + 0.145, y + self.WIDTH - 0.05)
 
+        # gate contacts above the diffusion
+        self.cut_row("licon", y + 7.435, gate_left + 0.1, gate_right - 0.1)
+        self.box("li", gate_left, y + 7.27, gate_right, y + self.GATE_TOP)
+        if dummy:
+            self.box("li", x + 0.06, y + 6.8, right - 0.06, y + self.GATE_TOP)
+            self.box("li", gate_left + 1.25, y + self.GATE_TOP, gate_left + 1.75, y + self.ROW_PITCH + self.TAP_BELOW + 0.1)
+        else:
+            self.cut_row("mcon", y + 7.435, gate_left + 0.1, gate_right - 0.1)
 
-def draw_tap(drawing, x1, y1, x2, y2):
-    drawing.box("tap", x1, y1, x2, y2)
-    drawing.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    drawing.box("li", x1, y1, x2, y2)
+    def tap(self, x1, y1, x2, y2):
+        self.box("tap", x1, y1, x2, y2)
+        self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box("li", x1, y1, x2, y2)
 
+    def switch(self, group):
+        x = self.trunk_left(group) + self.TRUNK_WIDTH / 2 - self.END / 2
+        y = self.SWITCH_BASE
+        gate = x + self.END + self.SWITCH_LENGTH / 2
+        source = x + self.END / 2
+        drain = x + 1.5 * self.END + self.SWITCH_LENGTH
+        half = self.SWITCH_LENGTH / 2
 
-def draw_switch(drawing, group):
-    x = trunk_left(group) + TRUNK_WIDTH / 2 - UNIT_END / 2
-    y = SWITCH_BASE
-    gate = x + UNIT_END + SWITCH_LENGTH / 2
-    source = x + UNIT_END / 2
-    drain = x + 1.5 * UNIT_END + SWITCH_LENGTH
+        self.box("diff", x, y, x + 2 * self.END + self.SWITCH_LENGTH, y + self.SWITCH_WIDTH)
+        self.box("poly", gate - half, y - 0.18, gate + half, y + self.SWITCH_WIDTH + 0.13)
 
-    drawing.box("diff", x, y, x + 2 * UNIT_END + SWITCH_LENGTH, y + SWITCH_WIDTH)
-    drawing.box("poly", gate - SWITCH_LENGTH / 2, y - 0.18, gate + SWITCH_LENGTH / 2, y + SWITCH_WIDTH + 0.13)
+        # gate contact below the diffusion, away from VX
+        self.box("poly", gate - 0.165, y - 0.45, gate + 0.165, y - 0.18)
+        self.box("licon", gate - 0.085, y - 0.40, gate + 0.085, y - 0.23)
+        self.box("npc", gate - 0.185, y - 0.50, gate + 0.185, y - 0.13)
+        self.box("li", gate - 0.085, y - 0.48, gate + 0.085, y - 0.15)
+        self.box("mcon", gate - 0.085, y - 0.40, gate + 0.085, y - 0.23)
+        self.box("met1", gate - 0.115, self.BOTTOM_EDGE, gate + 0.115, y - 0.17)
+        self.label("met1", f"EN{group}", gate, self.BOTTOM_EDGE + 0.2)
 
-    # gate contact below the diffusion, away from VX
-    drawing.box("poly", gate - 0.165, y - 0.45, gate + 0.165, y - 0.18)
-    drawing.box("licon", gate - 0.085, y - 0.40, gate + 0.085, y - 0.23)
-    drawing.box("npc", gate - 0.185, y - 0.50, gate + 0.185, y - 0.13)
-    drawing.box("li", gate - 0.085, y - 0.48, gate + 0.085, y - 0.15)
-    drawing.box("mcon", gate - 0.085, y - 0.40, gate + 0.085, y - 0.23)
-    drawing.box("met1", gate - 0.115, BOTTOM_EDGE, gate + 0.115, y - 0.17)
-    drawing.label("met1", f"EN{group}", gate, BOTTOM_EDGE + 0.2)
+        # source up to its group's trunk
+        low, high = self.switch_stack
+        middle = (low + high) / 2
+        self.box("licon", source - 0.085, y + 0.125, source + 0.085, y + 0.295)
+        self.box("li", source - 0.085, y + 0.045, source + 0.085, high - 0.1)
+        self.square("mcon", source, middle, self.CUT)
+        self.box("met1", source - 0.25, low, source + 0.25, high)
+        self.square("via1", source, middle, self.VIA)
+        self.box("met2", source - 0.25, low, source + 0.25, high)
+        self.square("via2", source, middle, self.VIA2)
 
-    # source to its group's trunk
-    drawing.box("licon", source - 0.085, y + 0.125, source + 0.085, y + 0.295)
-    drawing.box("li", source - 0.085, y + 0.045, source + 0.085, SWITCH_STACK[1] - 0.1)
-    stack_y = (SWITCH_STACK[0] + SWITCH_STACK[1]) / 2
-    square(drawing, "mcon", source, stack_y, CUT)
-    drawing.box("met1", source - 0.25, SWITCH_STACK[0], source + 0.25, SWITCH_STACK[1])
-    square(drawing, "via1", source, stack_y, VIA)
-    drawing.box("met2", source - 0.25, SWITCH_STACK[0], source + 0.25, SWITCH_STACK[1])
-    square(drawing, "via2", source, stack_y, VIA2)
-
-    # drain to VX
-    drawing.box("licon", drain - 0.085, y + 0.125, drain + 0.085, y + 0.295)
-    drawing.box("li", drain - 0.085, y + 0.045, drain + 0.085, SWITCH_VX_BUS[1] - 0.03)
-    square(drawing, "mcon", drain, (SWITCH_VX_BUS[0] + SWITCH_VX_BUS[1]) / 2, CUT)
+        # drain up to VX
+        self.box("licon", drain - 0.085, y + 0.125, drain + 0.085, y + 0.295)
+        self.box("li", drain - 0.085, y + 0.045, drain + 0.085, self.switch_vx_bus[1] - 0.03)
+        self.square("mcon", drain, sum(self.switch_vx_bus) / 2, self.CUT)
 
 
 def draw_trim(layout):
-    drawing = Drawing(layout, "volpin_trim")
-    columns = range(-END_COLUMN, END_COLUMN + 1)
-    row_left, row_right = slot_x(-END_COLUMN), slot_x(END_COLUMN) + 2 * UNIT_END + UNIT_LENGTH
-    drain_offset = UNIT_END * 1.5 + UNIT_LENGTH
-    bases = {row: row * ROW_PITCH for row in TRIM_SLOTS}
-    top = bases[1] + ROW_PITCH + TAP_BELOW + TAP_HEIGHT
-    bottom = bases[-1] + TAP_BELOW
+    drawing = TrimDrawing(layout)
+    bases = {row: row * drawing.ROW_PITCH for row in TRIM_SLOTS}
+    bottom = bases[-1] + drawing.TAP_BELOW
+    top = bases[1] + drawing.ROW_PITCH + drawing.TAP_BELOW + drawing.TAP_HEIGHT
+    drain_offset = 1.5 * drawing.END + drawing.LENGTH
+    last_trunk = drawing.trunk_left(4) + drawing.TRUNK_WIDTH
+    half = drawing.BUS_HALF
 
     # UNIT ROWS
     for row, slots in TRIM_SLOTS.items():
         base = bases[row]
         groups = dict(zip(range(-5, 6), slots.split()))
         sources, drains = [], {}
-        for column in columns:
+        for column in range(-TRIM_END_COLUMN, TRIM_END_COLUMN + 1):
             group = groups.get(column, "X")
-            x = slot_x(column)
-            draw_unit(drawing, x, base, group == "X")
+            x = drawing.slot_x(column)
+            drawing.unit(x, base, group == "X")
             if group != "X":
-                sources.append(x + UNIT_END / 2)
+                sources.append(x + drawing.END / 2)
                 drains.setdefault(int(group), []).append(x + drain_offset)
-        drawing.box("nsdm", row_left - 0.25, base - 0.25, row_right + 0.25, base + UNIT_WIDTH + 0.25)
-        drawing.box("lvtn", row_left - 0.3, base - 0.3, row_right + 0.3, base + UNIT_WIDTH + 0.3)
-        drawing.box("npc", row_left + 0.3, base + 7.25, row_right - 0.3, base + 7.62)
+        drawing.box("nsdm", drawing.row_left - 0.25, base - 0.25, drawing.row_right + 0.25, base + drawing.WIDTH + 0.25)
+        drawing.box("lvtn", drawing.row_left - 0.3, base - 0.3, drawing.row_right + 0.3, base + drawing.WIDTH + 0.3)
+        drawing.box("npc", drawing.row_left + 0.3, base + 7.25, drawing.row_right - 0.3, base + 7.62)
 
         # VX over the gate contacts
-        left = VREF_TRUNK - 0.6 if row == 0 else row_left
-        drawing.box("met1", left, base + VX_BUS[0], VX_TRUNK + 0.5, base + VX_BUS[1])
+        left = drawing.VREF_TRUNK - 0.6 if row == 0 else drawing.row_left
+        drawing.box("met1", left, base + drawing.VX_BUS[0], drawing.vx_trunk + 0.5, base + drawing.VX_BUS[1])
 
         # VREF and group drain buses
-        y = bus_centre(base, 0)
-        drawing.box("met2", VREF_TRUNK, y - BUS_HALF, max(sources) + 0.4, y + BUS_HALF)
+        y = drawing.bus_centre(base, 0)
+        drawing.box("met2", drawing.VREF_TRUNK, y - half, max(sources) + 0.4, y + half)
         for x in sources:
-            square(drawing, "via1", x, y, VIA)
+            drawing.square("via1", x, y, drawing.VIA)
         for group, xs in drains.items():
-            y = bus_centre(base, group + 1)
-            trunk = trunk_left(group)
-            drawing.box("met2", min(xs) - 0.25, y - BUS_HALF, trunk + TRUNK_WIDTH, y + BUS_HALF)
+            y = drawing.bus_centre(base, group + 1)
+            trunk = drawing.trunk_left(group)
+            drawing.box("met2", min(xs) - 0.25, y - half, trunk + drawing.TRUNK_WIDTH, y + half)
             for x in xs:
-                square(drawing, "via1", x, y, VIA)
-            square(drawing, "via2", trunk + TRUNK_WIDTH / 2, y, VIA2)
+                drawing.square("via1", x, y, drawing.VIA)
+            drawing.square("via2", trunk + drawing.TRUNK_WIDTH / 2, y, drawing.VIA2)
 
     # SUBSTRATE TAPS
-    # A ring with a strip between rows keeps every diffusion within 5 um of a tap.
-    for base in list(bases.values()) + [bases[1] + ROW_PITCH]:
-        y = base + TAP_BELOW
-        draw_tap(drawing, LEFT_RING, y, RIGHT_RING + TAP_HEIGHT, y + TAP_HEIGHT)
-        cut_row(drawing, "licon", y + TAP_HEIGHT / 2, LEFT_RING + 0.1, RIGHT_RING + TAP_HEIGHT - 0.1, pitch=0.5)
-    draw_tap(drawing, LEFT_RING, bottom, LEFT_RING + TAP_HEIGHT, top)
-    draw_tap(drawing, RIGHT_RING, SWITCH_TAP, RIGHT_RING + TAP_HEIGHT, top)
-    for x in (LEFT_RING, RIGHT_RING):
+    # A ring with a strip between rows keeps every diffusion within 5 um of a tap. The bottom
+    # strip runs on under the switches.
+    width = drawing.TAP_HEIGHT
+    for base in list(bases.values()) + [bases[1] + drawing.ROW_PITCH]:
+        y = base + drawing.TAP_BELOW
+        right = last_trunk + 0.8 if y == bottom else drawing.right_ring + width
+        drawing.tap(drawing.left_ring, y, right, y + width)
+        drawing.cut_row("licon", y + width / 2, drawing.left_ring + 0.1, right - 0.1, pitch=0.5)
+    for x in (drawing.left_ring, drawing.right_ring):
+        drawing.tap(x, bottom, x + width, top)
         for base in bases.values():
-            cut_column(drawing, "licon", x + TAP_HEIGHT / 2, base + TAP_BELOW + TAP_HEIGHT + 0.2, base + ROW_PITCH + TAP_BELOW - 0.2, pitch=0.5)
-    cut_column(drawing, "licon", RIGHT_RING + TAP_HEIGHT / 2, SWITCH_TAP + TAP_HEIGHT + 0.2, bottom - 0.2, pitch=0.5)
+            y = base + drawing.TAP_BELOW
+            drawing.cut_column("licon", x + width / 2, y + width + 0.2, y + drawing.ROW_PITCH - 0.2, pitch=0.5)
 
     # VSS pin on the left ring
-    cut_column(drawing, "mcon", LEFT_RING + TAP_HEIGHT / 2, -6.0, -4.0)
-    drawing.box("met1", LEFT_RING + 0.06, -6.1, LEFT_RING + TAP_HEIGHT - 0.06, -3.9)
-    drawing.label("met1", "VSS", LEFT_RING + TAP_HEIGHT / 2, -5.0)
+    x = drawing.left_ring + width / 2
+    drawing.cut_column("mcon", x, -6.0, -4.0)
+    drawing.box("met1", x - 0.145, -6.1, x + 0.145, -3.9)
+    drawing.label("met1", "VSS", x, -5.0)
 
     # VREF AND VX TRUNKS
-    drawing.box("met2", VREF_TRUNK, bus_centre(bases[-1], 0) - BUS_HALF, VREF_TRUNK + 0.6, bus_centre(bases[1], 0) + BUS_HALF)
-    drawing.label("met2", "VREF", VREF_TRUNK + 0.3, bus_centre(bases[0], 0))
-    drawing.label("met1", "VX", VREF_TRUNK - 0.3, (VX_BUS[0] + VX_BUS[1]) / 2)
-    drawing.box("met1", VX_TRUNK, SWITCH_VX_BUS[0], VX_TRUNK + 0.5, bases[1] + VX_BUS[1])
+    vref_x = drawing.VREF_TRUNK + 0.3
+    drawing.box("met2", drawing.VREF_TRUNK, drawing.bus_centre(bases[-1], 0) - half, vref_x + 0.3, drawing.bus_centre(bases[1], 0) + half)
+    drawing.label("met2", "VREF", vref_x, drawing.bus_centre(bases[0], 0))
+    drawing.label("met1", "VX", drawing.VREF_TRUNK - 0.3, sum(drawing.VX_BUS) / 2)
+    drawing.box("met1", drawing.vx_trunk, drawing.switch_vx_bus[0], drawing.vx_trunk + 0.5, bases[1] + drawing.VX_BUS[1])
 
     # DRAIN SWITCHES
     # The switches sit in a row under the trunks, with their gates contacted below so that the
-    # EN lines leave downwards, away from VX and VREF, across a VSS tap strip.
+    # EN lines leave downwards, away from VX and VREF, across the VSS tap strip.
     for group in range(5):
         top_row = 0 if group < 2 else 1
-        trunk = trunk_left(group)
-        drawing.box("met3", trunk, SWITCH_STACK[0], trunk + TRUNK_WIDTH, bus_centre(bases[top_row], group + 1) + BUS_HALF)
-        draw_switch(drawing, group)
-    last = trunk_left(4) + TRUNK_WIDTH
-    drawing.box("met1", VX_TRUNK, SWITCH_VX_BUS[0], last + 0.3, SWITCH_VX_BUS[1])
-    drawing.box("nsdm", trunk_left(0) - 0.2, SWITCH_BASE - 0.2, last + 0.3, SWITCH_BASE + SWITCH_WIDTH + 0.2)
-    draw_tap(drawing, RIGHT_RING, SWITCH_TAP, last + 0.8, SWITCH_TAP + TAP_HEIGHT)
-    cut_row(drawing, "licon", SWITCH_TAP + TAP_HEIGHT / 2, RIGHT_RING + 0.1, last + 0.7, pitch=0.5)
+        trunk = drawing.trunk_left(group)
+        drawing.box("met3", trunk, drawing.switch_stack[0], trunk + drawing.TRUNK_WIDTH, drawing.bus_centre(bases[top_row], group + 1) + half)
+        drawing.switch(group)
+    drawing.box("met1", drawing.vx_trunk, drawing.switch_vx_bus[0], last_trunk + 0.3, drawing.switch_vx_bus[1])
+    drawing.box("nsdm", drawing.trunk_left(0) - 0.2, drawing.SWITCH_BASE - 0.2, last_trunk + 0.3, drawing.SWITCH_BASE + drawing.SWITCH_WIDTH + 0.2)
 
     return drawing.cell
 
