@@ -30,11 +30,21 @@ let vref_mv = v(vref)*1e3
 echo "vref_mv = $&vref_mv"
 
 * LINE SENSITIVITY
-dc vsupply 1.6 2.0 0.05
-meas dc vref_low FIND v(vref) AT=1.6
-meas dc vref_high FIND v(vref) AT=2.0
-meas dc vref_mean AVG v(vref) FROM=1.6 TO=2.0
-let ls_pct_per_v = abs(vref_high - vref_low)/(0.4*vref_mean)*100
+* Separate operating points at the supply ends, the first read back from its own plot.
+* A DC sweep carries each point over from the last, so a change of well under reltol
+* reads as zero, and an echoed value keeps only six digits.
+alterparam vdd = 1.6
+reset
+op
+let vref_low = v(vref)
+set low_plot = $curplot
+alterparam vdd = 2.0
+reset
+op
+let vref_step = v(vref) - {$low_plot}.vref_low
+let ls_pct_per_v = abs(vref_step)/(0.5*(v(vref) + {$low_plot}.vref_low)*0.4)*100
+let vref_step_uv = vref_step*1e6
+echo "vref_step_uv = $&vref_step_uv"
 echo "ls_pct_per_v = $&ls_pct_per_v"
 .endc
 .end
