@@ -143,13 +143,13 @@ class CoreDrawing(Drawing):
         """P-tap strip, 0.41 um across, with its licons and li."""
         self.box("tap", x1, y1, x2, y2)
         self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-        if x2 - x1 > y2 - y1:
-            left, bottom, right, top = self.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
-            self.box("li", left - 0.08, bottom, right + 0.08, top)
-            return left - 0.08, bottom, right + 0.08, top
         left, bottom, right, top = self.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
-        self.box("li", left, bottom - 0.08, right, top + 0.08)
-        return left, bottom - 0.08, right, top + 0.08
+        if x2 - x1 > y2 - y1:
+            local = (left - 0.08, bottom, right + 0.08, top)
+        else:
+            local = (left, bottom - 0.08, right, top + 0.08)
+        self.box("li", *local)
+        return local
 
     def mosfet(self, x, y, width, length):
         """Diffusion, gate and contacted source (left) and drain (right); returns both li boxes."""
@@ -196,16 +196,15 @@ def draw_core(layout):
     # Thirty-two separate fingers, so that each keeps its own mismatch draw and
     # model bin. The active gates hang from one poly bar below the row.
     finger_start = row_end / 2 - FINGER_SLOTS * FINGER_PITCH / 2 + (FINGER_PITCH - 0.8) / 2
-    finger_left = finger_start
     finger_right = finger_start + (FINGER_SLOTS - 1) * FINGER_PITCH + 0.8
     bar = (finger_start + FINGER_PITCH + SOURCE_DRAIN, -3.6,
            finger_start + (FINGER_SLOTS - 2) * FINGER_PITCH + SOURCE_DRAIN + FINGER_LENGTH, -3.3)
     finger_tap = (2.2, -4.45, finger_right + 0.85, -4.04)
-    vx_finger_bus = (finger_left - 0.15, -3.6, finger_right + 0.15, -3.3)
-    core.box("nsdm", finger_left - 0.125, FINGER_BOTTOM - 0.125, finger_right + 0.125,
+    vx_finger_bus = (finger_start - 0.15, -3.6, finger_right + 0.15, -3.3)
+    core.box("nsdm", finger_start - 0.125, FINGER_BOTTOM - 0.125, finger_right + 0.125,
              FINGER_BOTTOM + FINGER_WIDTH + 0.125)
     core.box("poly", *bar)
-    core.box("npc", finger_left - 0.05, -3.635, finger_right + 0.05, -3.265)
+    core.box("npc", finger_start - 0.05, -3.635, finger_right + 0.05, -3.265)
     core.box("met1", *vx_finger_bus)
     tap_li = core.tap(*finger_tap)
     core.strap(*tap_li)
@@ -245,10 +244,9 @@ def draw_core(layout):
     core.box("met2", 24.8, -3.61, 25.2, 7.61)
 
     # NATIVE PAIR
-    # M3B's nine fingers share diffusion, so each inner region serves two gates
-    # (drains on VDD, sources on NL, as in the schematic's areas). M3A has its own
-    # island. HVI, LVTN and NSDM over the diffusion make Magic read both as
-    # nfet_05v0_nvt, and the tap ring inside HVI keeps them apart from the core.
+    # M3B's nine fingers share 0.29 um regions, which gives the schematic's junction
+    # areas. Magic reads diffusion under poly with NSDM, LVTN and HVI as the native
+    # device, and the tap ring sits inside HVI.
     x0, y0 = NATIVE_X, NATIVE_Y
     finger_step = NATIVE_LENGTH + SOURCE_DRAIN
     stack_right = x0 + NATIVE_FINGERS * finger_step + SOURCE_DRAIN
@@ -269,10 +267,10 @@ def draw_core(layout):
     core.box("li", ring[0] - 0.29, ring_sides[0][1], ring[0] - 0.12, ring_sides[1][3])
     core.box("li", ring[2] + 0.12, ring_sides[0][1], ring[2] + 0.29, ring_sides[1][3])
 
-    vdd_bus = (x0, y0 - 1.2, stack_right - SOURCE_DRAIN - finger_step + 0.29, y0 - 0.7)
+    vdd_bus = (x0, y0 - 1.2, stack_right - finger_step, y0 - 0.7)
     core.box("diff", x0, y0, stack_right, native_top)
     core.box("met1", *vdd_bus)
-    nl_left = None
+    pads = []
     for finger in range(NATIVE_FINGERS + 1):
         region = x0 + finger * finger_step
         contacts = core.diffusion_contacts(region + 0.06, y0, native_top)
@@ -284,13 +282,12 @@ def draw_core(layout):
         if finger < NATIVE_FINGERS:
             gate_left = region + SOURCE_DRAIN
             core.box("poly", gate_left, y0 - ENDCAP, gate_left + NATIVE_LENGTH, native_top)
-            pad = core.gate_contacts(gate_left, gate_left + NATIVE_LENGTH, native_top)
-            nl_left = pad[0] if nl_left is None else nl_left
+            pads.append(core.gate_contacts(gate_left, gate_left + NATIVE_LENGTH, native_top))
 
     # M3A drain on NL at the left, source and gate on VX at the right
     nl_side, vx_side = core.mosfet(single_left, y0, NATIVE_WIDTH, NATIVE_LENGTH)
     core.box("li", nl_side[0], nl_side[1], nl_side[2], native_top + 0.37)
-    core.box("li", nl_left, native_top + 0.2, nl_side[2], native_top + 0.37)
+    core.box("li", pads[0][0], native_top + 0.2, nl_side[2], native_top + 0.37)
     gate = core.gate_contacts(single_left + SOURCE_DRAIN + 0.3, single_right - SOURCE_DRAIN, native_top)
     core.box("poly", single_left + SOURCE_DRAIN, native_top, single_right - SOURCE_DRAIN, native_top + 0.45)
     core.box("li", gate[0], gate[1], vx_side[2], gate[3])
