@@ -11,7 +11,7 @@ except ImportError:
 CELLS = ("volpin_core", "volpin_trim", "volpin_filter")
 GAP = 10.0  # um between cells
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH, HEIGHT = 1600, 700
+WIDTH = 1600  # pixels; the height follows the drawing
 
 
 def main(gds, out):
@@ -40,7 +40,8 @@ def main(gds, out):
         view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(out), WIDTH, HEIGHT)
+    box = top.dbbox()
+    view.save_image(str(out), WIDTH, int(WIDTH * box.height() / box.width()) + 40)
 
 
 if __name__ == "__main__":
