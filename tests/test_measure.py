@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from volpin.measure import (MeasureError, best_code, box_tc_ppm, peak_deviation,
-                            read_echoed, read_wrdata, settle_time, slope_per_kelvin, value_at)
+from volpin.measure import (MeasureError, best_code, box_tc_ppm, edge_kick, peak_deviation,
+                            read_echoed, read_wrdata, settle_time, slope_per_kelvin, value_at,
+                            worst_figure)
 
 
 # TEMPERATURE COEFFICIENT
@@ -113,6 +114,53 @@ def test_window_outside_the_run_fails():
         peak_deviation(t, t, 0.5, 2.0)
     with pytest.raises(MeasureError):
         value_at(t, t, -1.0)
+
+
+def kick_signal():
+    t = np.linspace(0, 1.2e-3, 1201)
+    v = np.full_like(t, 0.150)
+    v[t >= 0.05e-3] = 0.152
+    v[(t > 0.5e-3) & (t < 0.6e-3)] -= 0.0004
+    v[t > 1.15e-3] += 0.003
+    return t, v
+
+
+def test_edge_kick_against_the_value_just_before_the_edge():
+    t, v = kick_signal()
+    assert edge_kick(t, v, 0.1e-3, 1e-3, 1e-6) == pytest.approx(0.0004)
+    assert edge_kick(t, 2 * 0.152 - v, 0.1e-3, 1e-3, 1e-6) == pytest.approx(0.0004)
+
+
+def test_edge_kick_sees_only_its_own_window():
+    t, v = kick_signal()
+    # the edge placed after the dip misses it, and the later step falls inside
+    assert edge_kick(t, v, 0.7e-3, 0.3e-3, 1e-6) == pytest.approx(0.0)
+    assert edge_kick(t, v, 0.7e-3, 0.49e-3, 1e-6) == pytest.approx(0.003)
+
+
+def test_edge_kick_rejects_bad_input():
+    t, v = kick_signal()
+    with pytest.raises(MeasureError):
+        edge_kick(t, v, 0.5e-3, 1e-3, 1e-6)
+    with pytest.raises(MeasureError):
+        edge_kick(t, v, 0.1e-3, 1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        edge_kick(t[:1], v[:1], 0.1e-3, 1e-3, 1e-6)
+
+
+def test_worst_figure_in_either_order():
+    assert worst_figure({"enter": 0.21, "exit": 0.34}) == ("exit", 0.34)
+    assert worst_figure({"exit": 0.34, "enter": 0.21}) == ("exit", 0.34)
+    assert worst_figure({"enter": 0.3, "exit": 0.3}) == ("enter", 0.3)
+
+
+def test_worst_figure_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        worst_figure({})
+    with pytest.raises(MeasureError):
+        worst_figure({"enter": math.nan, "exit": 0.1})
+    with pytest.raises(MeasureError):
+        worst_figure({"enter": -0.2, "exit": 0.1})
 
 
 # NGSPICE OUTPUT

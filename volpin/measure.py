@@ -110,6 +110,25 @@ def peak_deviation(times, values, start, stop, reference=None):
     return float(np.max(np.abs(window - reference)))
 
 
+def edge_kick(times, values, edge, window, lead):
+    """Largest |value - value at edge - lead| from edge - lead to edge + window."""
+    if lead <= 0 or window <= 0:
+        raise MeasureError("lead and window must be positive")
+    before = value_at(times, values, edge - lead)
+    return peak_deviation(times, values, edge - lead, edge + window, before)
+
+
+def worst_figure(figures):
+    """Name and value of the largest figure; the first name wins a tie."""
+    if not figures:
+        raise MeasureError("no figures")
+    for name, value in figures.items():
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{name} is {value}")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
 # NGSPICE OUTPUT
 
 def read_wrdata(path, columns):
