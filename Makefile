@@ -1,12 +1,14 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/volpin.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+JOBS ?= 2
 TYPICAL := tt_27C_1v80
 SLOW := ss_0C_1v60
+FAST := ff_70C_2v00
+CORNERS := $(TYPICAL),$(SLOW),$(FAST)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test gds pytest signoff sizing trim-mismatch gmin crossings plots layout-png clean
+.PHONY: sim test gds pytest signoff sizing trim-mismatch atest-mismatch gmin crossings plots layout-png clean
 
 # MAIN JOB
 sim:
@@ -33,7 +35,6 @@ sizing:
 	$(SIGNOFF) sim $(CONFIG) sizing --corner $(TYPICAL) -j 1 --out build/signoff/sizing
 
 # trim search on 30 fixed-seed samples at each corner
-CORNERS := tt_27C_1v80,ss_0C_1v60,ff_70C_2v00
 trim-mismatch: gds
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/trim-mismatch
 
@@ -46,16 +47,26 @@ gmin:
 
 # shortest bench of each block at the crossings of the ranges
 CROSSINGS := ff_70C_1v60,ss_0C_2v00,ss_70C_1v60,ff_0C_2v00,ss_0C_1v60_low_rc,ff_70C_2v00_high_rc
-crossings:
-	mkdir -p build/cross
-	{ echo 'kind = "models"'; echo 'kit = "sky130"'; echo 'name = "volpin-crossings"'; \
-	  grep -v -e '^include' -e '^name = "volpin"' $(CONFIG); cat benches/crossings.toml; } > build/cross/volpin-crossings.toml
-	$(SIGNOFF) sim build/cross/volpin-crossings.toml function dc trim atest stability toggle startup \
+CROSS_CONFIG := build/cross/volpin-crossings.toml
+crossings: gds $(CROSS_CONFIG)
+	$(SIGNOFF) sim $(CROSS_CONFIG) function dc trim atest stability toggle startup \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/cross/run
 
-# datasheet curves from the last signoff run
-plots:
-	python3 doc/plots.py build/signoff/volpin
+# the macro's benches with the crossings in place of the sign-off corners
+$(CROSS_CONFIG): $(CONFIG) benches/crossings.toml
+	mkdir -p build/cross
+	{ echo 'kind = "models"'; echo 'kit = "sky130"'; echo 'name = "volpin-crossings"'; \
+	  grep -v -e '^include' -e '^name = "volpin"' $(CONFIG); cat benches/crossings.toml; } > $@
+
+# ATEST error on 30 fixed-seed samples at the slow and fast corners and the slow, hot, low-supply crossing
+atest-mismatch: gds $(CROSS_CONFIG)
+	$(SIGNOFF) sim $(CONFIG) atest --corner $(SLOW),$(FAST) --samples 30 -j $(JOBS) --out build/atest-mismatch/corners
+	$(SIGNOFF) sim $(CROSS_CONFIG) atest --corner ss_70C_1v60 --samples 30 -j $(JOBS) --out build/atest-mismatch/crossing
+
+# datasheet curves from the trim, startup and psr benches at the three corners
+plots: gds
+	$(SIGNOFF) sim $(CONFIG) trim startup psr --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots
+	python3 doc/plots.py build/plots
 
 # picture of the drawn blocks
 layout-png: gds

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a design failure met on the way, with its cause and the fix. The
-figures are from the schematic. Where no run is named they come from
-``signoff sim`` of the bench named, at the corner named.
+Each entry is a design failure met on the way, with its cause and the fix.
+Where no run is named, a figure comes from ``signoff sim`` of the bench named,
+at the corner named. Entries before the layout section are from the schematic;
+later ones say whether the core, trim array and filter were extracted.
 
 Reference core
 --------------
@@ -50,6 +51,14 @@ Reference core
   schematic) puts every sample's best code at 7 to 10 (ss), 13 to 17 (tt) and
   20 to 25 (ff), with a worst trimmed TC of 34.8 ppm/C. The largest slope step
   grew from 3.7 to 4.5 uV/K, inside the plan's 5 uV/K.
+- **The line sensitivity was read inside the solver's tolerance.** The dc
+  bench took it from a DC sweep of VDD, whose VREF steps of a few uV sat at the
+  level of the solver's tolerance and printed with too few digits, so the
+  figure moved with unrelated changes. It now comes from two operating points
+  at 1.6 and 2.0 V, each after a reset (which also drops an earlier
+  ``alter``), with the first VREF carried to the second by name and echoed with
+  enough digits: 0.00005 to 0.00013 %/V at the three corners, core, trim and
+  filter extracted.
 
 Test buffer
 -----------
@@ -95,6 +104,52 @@ Test buffer
   We kept the RC, whose kick margin is large, and set the datasheet's waits to
   20 ms from 27 C up and 50 ms below. The function bench now prints the ATEST
   error at that wait, 0.81 to 1.19 mV at the three corners.
+
+Layout and extraction
+---------------------
+
+The core, trim array and filter are drawn by ``layout/volpin_layout.py``
+(``make gds``); the figures here are from their extracted netlists, with the
+buffer, gate and control logic still as schematics.
+
+- **The core's guard ring necked at its corners.** Four li strips that met
+  end to end left a corner narrower than the li width rule (li.1). The strips
+  now overlap by their full width at each corner.
+- **Contacts at the plan's pitch broke their own spacing.** The trim array's
+  mcon rows were drawn at a 0.34 um pitch, which leaves less than the mcon
+  spacing between 0.17 um cuts; the array uses its own 0.36 um pitch.
+- **The trim array's VSS pin lacked its met1 enclosure.** The label sat on a
+  met1 piece that did not enclose the mcon under it by the rule's margin; the
+  piece was widened.
+- **A trim bench lost its first reading.** Each ``op`` in ngspice opens a new
+  plot, so a vector made with ``let`` before it is gone afterwards. Readings are
+  echoed at once, or carried by the name of the plot that made them.
+- **The trim bench's VX was a guess.** It first held VX at 0.5 V, while the
+  core sits at 0.295 V at tt (dc bench); the group ratio bench now uses the
+  core's own VX, VREF of 0.153 V and the matching drain currents.
+- **Extracted device list against the schematic (R17).** ``signoff extract``
+  of the core gives 34 nfet_01v8 of W = 1, L = 0.22 (32 M1 fingers and two
+  dummies, each its own device with AD = 0.29), 20 lvt units of W = 7, L = 3
+  (18 base units and two dummies) and 10 natives; the trim array gives 39 lvt
+  units (31 and 8 dummies) and 5 switches. Nothing is merged, so every M1
+  finger and M2 unit keeps its own mismatch draw, 18 + 31 = 49 active M2
+  units against the plan's 53 (the base went from 22 to 18 units). The upper
+  native is drawn as nine fingers of W = 10.3, which the extraction lists as
+  nine devices, each with its own mismatch draw, where the schematic has one
+  device of nf = 9; the difference is within the native pair's matching, which
+  sets no row.
+- **Coupling from VDD onto VREF (R16).** Inside the drawn cells the extracted
+  netlists carry 0 fF from VDD to VREF, 0.024 fF from VDD to VX and 9.5 fF
+  from VDD to the native stack's middle node, which the native pair's own
+  gain divides. With the top level's estimates (0.5 fF of VREF wire beside
+  VDD, 0.3 fF from EN4) the total is about 0.8 fF against the plan's 40 fF. No
+  VDD metal is drawn over the filter, VREF or VX; the filter has a met5 VSS
+  sheet over its top plate.
+- **The trim groups' ratio is exact only on the nominal device.** The
+  group ratio bench holds every group to 1% of its ideal weight (worst
+  0.061% at ff, extracted). Under 30 mismatch samples the error is 2.7 to
+  13.3% per group, from the single units' VT spread, which the trim search
+  absorbs by picking another code; it is recorded, not a row.
 
 Control logic
 -------------

@@ -40,9 +40,9 @@ def save(fig, axis, name, labels, source):
 
 
 def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/volpin")
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/plots")
     spec = run / "spec"
-    source = f"schematic, {run.name} signoff run"
+    source = "core, trim and filter extracted, other blocks schematic; make plots (signoff sim)"
 
     # VREF AGAINST TEMPERATURE
     fig, axis = figure()

@@ -15,16 +15,22 @@ xpt TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps
 * tracks the core current. The gate is on VIN, so SENSE follows VREF up at power-up through a forward
 * diode, while a rise of SENSE above VIN meets a current limit.
 xr VIN VIN SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 pF takes the charge of the pair's turn-on and slewing and the ripple through its well, and
-* settles to 0.5 mV after IBIAS is applied in 3.6 ms at tt and 30 ms at ss
+* 4 pF takes the pair's turn-on and turn-off charge (about 26 fC) and the ripple through its well. It
+* holds SENSE to a 6 mV step, and the RC of 1.7 ms at tt feeds that charge into VREF slowly against
+* the core's output resistance; 2 pF let VREF move twice as far. ATEST is within 0.5 mV of its final
+* value 5 ms after IBIAS is applied at tt and 33 ms at ss, 0 C, inside the tester's waits.
 xc1 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc3 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc4 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Cwire_sense SENSE VSS 5f
 
 * INPUT PAIR
-* 100 um2 each for offset, L = 2 to keep the channel charge small, well on VDD
-xp1 D1 SENSE TAIL VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xp2 OUT OUT TAIL VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 100 um2 each for offset, well on VDD. Wide and short (W/L = 100) so the pair turns on at a low
+* overdrive: the channel charge that moves SENSE is a quarter less than at L = 2, and the drain's
+* pull on the threshold still leaves a systematic offset under 0.4 mV.
+xp1 D1 SENSE TAIL VDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xp2 OUT OUT TAIL VDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * LOAD
 * The follower output device sits at VDS = VIN, where the kit nfet carries 3 to 9% less than at 0.5 V.
