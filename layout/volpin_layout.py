@@ -613,6 +613,7 @@ def draw_filter(layout):
     drawing.box("met5", strap + 0.4, low, high, high)
     drawing.label("met5", "VSS", strap + 1.7, extent / 2)
 
+
 CELLS = {"volpin_core": draw_core, "volpin_trim": draw_trim, "volpin_filter": draw_filter}
 
 
