@@ -12,8 +12,8 @@ BAND = 0.5e-3
 
 
 def tester_wait(celsius):
-    """The datasheet's wait after applying IBIAS: 50 ms below 27 C, 20 ms from 27 C up."""
-    return 50e-3 if celsius < 27 else 20e-3
+    """The datasheet's wait after applying IBIAS: 50 ms below 27 C, 30 ms from 27 C up."""
+    return 50e-3 if celsius < 27 else 30e-3
 
 
 def main():

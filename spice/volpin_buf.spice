@@ -15,14 +15,16 @@ xpt TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps
 * tracks the core current. The gate is on VIN, so SENSE follows VREF up at power-up through a forward
 * diode, while a rise of SENSE above VIN meets a current limit.
 xr VIN VIN SENSE VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4 pF takes the pair's turn-on and turn-off charge (about 26 fC) and the ripple through its well. It
-* holds SENSE to a 6 mV step, and the RC of 1.7 ms at tt feeds that charge into VREF slowly against
-* the core's output resistance; 2 pF let VREF move twice as far. ATEST is within 0.5 mV of its final
-* value 5 ms after IBIAS is applied at tt and 33 ms at ss, 0 C, inside the tester's waits.
+* 5 pF takes the pair's turn-on and turn-off charge (about 26 fC) and the ripple through its well. It
+* holds SENSE to a 5 mV step, and the RC of 2 ms at tt feeds that charge into VREF slowly against the
+* core's output resistance: 2 pF let VREF move 2.2 times as far, and 4 pF left 0.28 mV at ff, 0 C.
+* ATEST is within 0.5 mV of its final value 5.5 ms after IBIAS is applied at tt and 28 ms at ss, 0 C,
+* inside the tester's waits.
 xc1 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc3 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc4 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc5 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Cwire_sense SENSE VSS 5f
 
 * INPUT PAIR
