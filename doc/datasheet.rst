@@ -2,15 +2,19 @@ Volpin datasheet
 ================
 
 Volpin is a nanowatt voltage reference hard macro in SKY130. It gives a VREF of
-about 155 mV at mid code from 2.5 nW, trimmed by a 5-bit code to 15 to 28 ppm/C
+about 153 mV at mid code from 2.5 nW, trimmed by a 5-bit code to 15 to 28 ppm/C
 over 0 to 70 C, and is read and trimmed by the production tester through ATEST.
 
-Every figure here is from the schematic (transistors with estimated junction
-areas and wire loads, no layout extracted yet) and comes from the run named in
-its row. `signoff run` is ``signoff run signoff/volpin.toml`` on the sources of
-this version, at its three corners: tt_27C_1v80 (tt, 27 C, 1.8 V), ss_0C_1v60
-(ss, 0 C, 1.6 V, high R and C) and ff_70C_2v00 (ff, 70 C, 2.0 V, low R and C).
-Nothing here comes from the Verilog-A model, which is not built yet.
+Every figure here is from ngspice runs of the whole macro in which the
+reference core, trim array and filter are their extracted netlists (drawn by
+``layout/volpin_layout.py``, capacitance extracted by ``signoff``) and the test
+buffer, switch and control logic are schematics with estimated junction areas
+and wire loads. A row that says otherwise names its source. Nothing here comes
+from the Verilog-A model, which is not built yet. Each row names its run, on the
+sources of this version: ``signoff sim`` of the named bench at the three
+corners tt_27C_1v80 (tt, 27 C, 1.8 V), ss_0C_1v60 (ss, 0 C, 1.6 V, high R and
+C) and ff_70C_2v00 (ff, 70 C, 2.0 V, low R and C), which runs the same decks as
+``signoff run signoff/volpin.toml``, or the make target named.
 
 Pins
 ----
@@ -46,14 +50,17 @@ Operation
 
 In normal use IBIAS is open and TEST_EN low. The core starts by itself from the
 supply ramp, because the native devices conduct at zero gate-source voltage,
-and VREF is within 1% of its final value after at most 11.5 ms.
+and VREF is within 1% of its final value after at most 20 ms (startup bench,
+``make plots``).
 
 For test, the tester drives 1 uA into IBIAS, which powers the buffer, and raises
-TEST_EN, which closes the gate to ATEST. Applying IBIAS kicks VREF by up to
-0.43 mV, which recovers with the core's own time constant. The buffer input is
-separated from VREF by an RC of about 1 ms at tt and up to 9 ms at ss, 0 C, and
-applying IBIAS lifts the buffer side of it by about 14 mV. ATEST must therefore
-be read after these waits:
+TEST_EN, which closes the gate to ATEST; it releases both together at the end.
+Entering or leaving test mode moves VREF by at most 0.18 mV at the three
+corners and 0.23 mV at the crossings, which recovers with the core's own time
+constant (toggle bench). The buffer input is separated from VREF by an RC of
+about 2 ms at tt and up to about 19 ms at ss, 0 C, and applying IBIAS lifts the
+buffer side of it by about 5 mV. ATEST must therefore be read after these
+waits:
 
 .. list-table::
    :header-rows: 1
@@ -62,17 +69,24 @@ be read after these waits:
      - Wait from 27 C up
      - Wait below 27 C
    * - IBIAS applied and TEST_EN raised
-     - 20 ms
+     - 30 ms
      - 50 ms
    * - trim code changed in test mode
-     - 20 ms
-     - 50 ms
+     - 30 ms
+     - 80 ms
 
-Each reading is averaged over at least 10 ms, since the RC adds about 25 uV rms
-of noise below 100 Hz. The tester procedure reads ATEST at code 16 at 27 C and
-70 C. The IBIAS waits are checked by the function bench (ATEST error at the
-wait in the table below). The code-change wait and the noise figure come from
-scratch runs outside the benches and are listed as open.
+The IBIAS waits are checked by the function bench (ATEST error at the wait in
+the table below), with ATEST starting at 0 V. The other figures here come from
+scratch runs outside the benches: at ss, 27 C, the residual after IBIAS is
+0.10 mV at 20 ms and 0.02 mV at 30 ms, which matters because the tester's slope
+is read between 27 and 70 C; with ATEST starting at VDD it settles in 6.4 ms at
+tt and 28.2 ms at ss, 0 C; after a full-range code step (31 to 0 and back) it
+is 0.5 mV from its settled reading after 20 ms and under 0.1 mV after 30 ms at
+ss, 27 C, and 0.4 mV after 80 ms at ss, 0 C. Each reading is averaged over at
+least 10 ms, since the RC adds noise below 100 Hz (about 25 uV rms with the
+earlier 2 pF on the buffer side, from a scratch run; not rerun with 5 pF). No
+bench yet steps the code in test mode or measures that noise; both are listed
+as open. The tester procedure reads ATEST at code 16 at 27 C and 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +115,8 @@ scratch runs outside the benches and are listed as open.
 Electrical characteristics
 --------------------------
 
-Code 16 unless a row names another. Limits are the specification's.
+Code 16 unless a row names another. Limits are the specification's; a limit
+marked (at tt) is held at typical only, and the other corners are recorded.
 
 .. list-table::
    :header-rows: 1
@@ -113,145 +128,255 @@ Code 16 unless a row names another. Limits are the specification's.
      - Limit
      - Run
    * - VREF, code 16 (mV)
-     - 155.4
-     - 159.3
-     - 149.7
+     - 152.7
+     - 156.8
+     - 146.6
      - 60 to 250
-     - signoff run, function and dc
+     - function bench
    * - VREF, codes 0 and 31 (mV)
-     - 142.2, 163.4
-     - 147.3, 166.6
-     - 134.5, 158.9
+     - 137.3, 161.5
+     - 142.9, 164.9
+     - 128.9, 156.8
      -
-     - signoff run, dc
+     - dc bench
    * - TC at the best code, box method over 0 to 70 C (ppm/C)
-     - 21.4
-     - 27.8
+     - 19.7
+     - 28.4
      - 14.6
      - 150
-     - signoff run, trim
+     - trim bench, ``make plots``
    * - best code
-     - 14
-     - 8
-     - 23
+     - 18
+     - 12
+     - 27
      -
-     - signoff run, trim
+     - trim bench, ``make plots``
+   * - TC at code 16, untrimmed (ppm/C)
+     - 38.0
+     - 75.9
+     - 155.7
+     -
+     - trim bench, ``make plots``
    * - largest slope step between adjacent codes (uV/K)
-     - 3.68
-     - 3.67
-     - 3.72
+     - 4.50
+     - 4.46
+     - 4.54
      -
-     - signoff run, trim
+     - trim bench, ``make plots``
    * - untrimmed spread, sigma over mean, 30 samples (%)
-     - 1.44
-     -
-     -
-     - 3
-     - signoff run, dc
+     - 1.36
+     - 1.34
+     - 1.40
+     - 3 (at tt)
+     - dc bench
    * - supply power, TEST_EN low, IBIAS open (nW)
      - 2.50
-     -
-     -
-     - 4
-     - signoff run, power
+     - 0.25
+     - 29.9
+     - 4 (at tt)
+     - power bench
    * - PSR at 100 Hz (dB)
-     - -58.9
-     - -55.3
-     - -77.5
+     - -61.1
+     - -61.6
+     - -76.4
      - -35
-     - signoff run, psr
+     - psr bench, ``make plots``
    * - worst PSR, 1 Hz to 100 MHz (dB)
-     - -54.4
-     - -54.4
-     - -54.9
+     - -59.9
+     - -60.0
+     - -60.5
      -
-     - signoff run, psr
+     - psr bench, ``make plots``
    * - VREF deviation under 100 mV, 50 MHz ripple, normal and test mode (mV)
-     - 0.022, 0.020
-     - 0.015, 0.014
-     - 0.036, 0.034
+     - 0.018, 0.017
+     - 0.014, 0.013
+     - 0.024, 0.029
      - 1
-     - signoff run, ripple
+     - ripple bench
    * - line sensitivity, 1.6 to 2.0 V (%/V)
-     - 0.0003
-     - 0.0002
-     - 0.0002
+     - 0.00007
+     - 0.00024
+     - 0.00013
      - 1 (stretch)
-     - signoff run, dc
-   * - settling to 1% after a 10 us supply ramp (ms)
-     - 1.18
-     - 11.46
-     - 0.09
+     - dc bench
+   * - settling to 1% after a 10 us supply ramp, worst of codes 16 and 31 (ms)
+     - 2.23
+     - 19.65
+     - 0.22
      - 50
-     - signoff run, startup
+     - startup bench, ``make plots``
    * - worst \|ATEST - VREF\| over 32 codes (mV)
-     - 1.05
-     - 0.94
-     - 1.33
+     - 0.23
+     - 0.21
+     - 0.32
      - 4
-     - signoff run, atest
+     - atest bench
    * - the same, worst of 30 samples (mV)
-     - 2.74
-     -
-     -
-     - 4
-     - signoff run, atest
-   * - VREF kick of a TEST_EN edge (mV)
-     - 0.016
-     - 0.016
-     - 0.088
+     - 2.21
+     - 2.09
+     - 2.29
+     - 4 (at tt)
+     - atest bench
+   * - VREF kick, worst event of entering and leaving test mode and of TEST_EN alone (mV)
+     - 0.176
+     - 0.104
+     - 0.170
      - 0.5
-     - signoff run, toggle
-   * - VREF kick of applying IBIAS (mV)
-     - 0.42
-     - 0.39
-     - 0.43
+     - toggle bench
+   * - VREF kick of TEST_EN alone, IBIAS on (mV)
+     - 0.005
+     - 0.001
+     - 0.028
      -
-     - signoff run, toggle
+     - toggle bench
    * - ATEST within 0.5 mV of its reading, after IBIAS and TEST_EN (ms)
-     - 3.6
-     - 30.1
-     - 0.36
+     - 5.5
+     - 27.9
+     - 0.63
      -
-     - signoff run, function
+     - function bench
    * - \|ATEST - VREF\| at the wait above, code 16 (mV)
-     - 0.95
-     - 0.81
-     - 1.19
+     - 0.035
+     - 0.101
+     - 0.071
      - 4
-     - signoff run, function
+     - function bench
    * - buffer phase margin into the gate and 10 pF (deg)
-     - 87.2
+     - 87.1
      - 87.4
-     - 87.2
+     - 86.8
      - 45
-     - signoff run, stability
+     - stability bench
    * - buffer unity-gain frequency (kHz)
-     - 139
      - 146
-     - 130
+     - 146
+     - 144
      -
-     - signoff run, stability
+     - stability bench
+
+The untrimmed spread is a schematic row of the specification: with every
+block as its schematic (``signoff sim`` of the dc bench with ``--schematic``)
+it is 1.31% at tt, against 1.36% with the drawn blocks extracted.
+
+Drawn blocks
+------------
+
+``make gds`` draws the three blocks; each has its own configuration of kind
+analog, whose ``signoff run`` checks DRC (zero errors), LVS (match) and
+capacitance extraction, and holds one row on the extracted block alone at the
+three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Own row
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run
+   * - volpin_core
+     - 99.85 x 27.61
+     - VREF into 200 fF, trim array off (mV)
+     - 137.31
+     - 142.94
+     - 129.02
+     - 80 to 250
+     - ``signoff run signoff/volpin_core.toml``
+   * - volpin_trim
+     - 78.11 x 28.13
+     - worst error of a group's current against its weight (%)
+     - 0.0066
+     - 0.0071
+     - 0.0605
+     - 1
+     - ``signoff run signoff/volpin_trim.toml``
+   * - volpin_filter
+     - 63.00 x 60.00
+     - capacitance at 100 kHz (pF)
+     - 6.88
+     - 7.66
+     - 6.14
+     - 5.28 to 8.96
+     - ``signoff run signoff/volpin_filter.toml``
+
+The extracted core holds 32 M1 fingers of W = 1, L = 0.22 and 18 M2 units of
+W = 7, L = 3, each its own device, with a dummy at each end of both rows; the
+trim array holds its 31 units, each its own device, with 8 dummies, and the
+extraction merges none of them. Inside the drawn blocks the extracted coupling
+from VDD onto VREF is 0 fF; with the top level's estimates it is about 0.8 fF,
+against 40 fF in the plan. No VDD metal runs over the filter, VREF or VX, and
+the filter's top plate lies under a met5 VSS sheet.
+
+.. image:: layout.png
+
+The drawn blocks: core, trim array and filter (``make layout-png``).
+
+Mismatch
+--------
+
+Runs outside CI on 30 fixed-seed mismatch samples at each named corner.
+
+``make trim-mismatch`` runs the trim search on every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Best codes
+     - Trimmed TC (ppm/C)
+     - TC at code 16 (ppm/C)
+     - Largest slope step (uV/K)
+   * - tt_27C_1v80
+     - 14 to 16
+     - 20.9 to 26.7
+     - 20.9 to 44.3
+     - 4.45 to 4.51
+   * - ss_0C_1v60
+     - 8 to 10
+     - 27.5 to 35.0
+     - 100.7 to 137.6
+     - 4.42 to 4.47
+   * - ff_70C_2v00
+     - 21 to 25
+     - 16.7 to 22.0
+     - 84.5 to 129.4
+     - 4.49 to 4.55
+
+Every best code lies within 2 to 29, against the trim range of 0 to 31. CI
+holds the tt samples in its own rows tc_trimmed_mismatch and
+trim_range_mismatch.
+
+``make atest-mismatch`` holds the worst \|ATEST - VREF\| over 32 codes at
+2.09 mV at ss_0C_1v60, 2.29 mV at ff_70C_2v00 and 2.64 mV at ss, 70 C, 1.6 V,
+against 4 mV; at tt the sign-off's own mismatch run gives 2.21 mV.
 
 Crossings
 ---------
 
 ``make crossings`` runs the function, dc, trim, atest, stability, toggle and
 startup benches at six crossings of the specification's ranges outside CI:
-ff at 70 C and 1.6 V, ss at 0 C and 2.0 V, ss at 70 C, ff at 0 C, ss transistors
-with low R and C, and ff transistors with high R and C. Every figure of these
-benches held its limit at every crossing in the run of this version. The worst figures were an ATEST error of
-1.90 mV (ss, 70 C), a settling time of 10.9 ms (ss, 0 C, 2.0 V), a TEST_EN kick
-of 0.076 mV (ff, 70 C, 1.6 V) and a TC of 27.8 ppm/C.
+ff at 70 C and 1.6 V, ss at 0 C and 2.0 V, ss at 70 C and 1.6 V, ff at 0 C and
+2.0 V, ss transistors with low R and C, and ff transistors with high R and C.
+Every figure of these benches held its limit at every crossing in the run of
+this version. The worst figures were an ATEST error of 0.97 mV over 32 codes
+(ss, 70 C, 1.6 V), an ATEST error at the wait of 0.83 mV (the same crossing),
+a settling time of 19.37 ms (ss, 0 C, 2.0 V), a kick of 0.230 mV on leaving
+test mode (ff, 0 C, 2.0 V), a TC of 28.41 ppm/C at the best code (ss, 0 C,
+2.0 V) and a phase margin of 86.9 deg. The slowest ATEST after IBIAS was
+33.4 ms (ss transistors, 0 C, low R and C), inside the 50 ms wait.
 
 The gmin used by every run is 1e-15. ``make gmin`` repeats the trim and dc
-benches at ss_0C_1v60 with 1e-16. VREF at code 16 is 159.31 mV in both, and the
-best TC is 27.76 against 27.56 ppm/C.
+benches at ss_0C_1v60 with 1e-16: VREF at code 16 is 156.869 against
+156.871 mV, and the best TC is 28.40 against 28.21 ppm/C, both at code 12.
 
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` from the signoff run of this version.
+The curves are drawn by ``doc/plots.py`` from the trim, startup and psr benches
+of ``make plots`` at the three corners, core, trim and filter extracted.
 
 .. image:: vref_temperature.png
 

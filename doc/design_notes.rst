@@ -47,17 +47,18 @@ Reference core
   7.5 uV/K, so with 22 base units the best codes of 16 samples fell at 3 to 6
   (ss), 9 to 13 (tt) and 16 to 21 (ff) while the nominal ones were 8, 14 and 23.
   We moved the range up by four codes with 18 base units. The nominal best
-  codes are now 12, 18 and 27, and ``make trim-mismatch`` (30 samples a corner,
-  schematic) puts every sample's best code at 7 to 10 (ss), 13 to 17 (tt) and
-  20 to 25 (ff), with a worst trimmed TC of 34.8 ppm/C. The largest slope step
-  grew from 3.7 to 4.5 uV/K, inside the plan's 5 uV/K.
+  codes are now 12, 18 and 27, and ``make trim-mismatch`` (30 samples a corner)
+  puts every sample's best code at 7 to 10 (ss), 13 to 17 (tt) and 20 to 25
+  (ff) on the schematic, with a worst trimmed TC of 34.8 ppm/C, and at 8 to 10,
+  14 to 16 and 21 to 25 with core, trim and filter extracted, worst 35.0 ppm/C.
+  The largest slope step grew from 3.7 to 4.5 uV/K, inside the plan's 5 uV/K.
 - **The line sensitivity was read inside the solver's tolerance.** The dc
   bench took it from a DC sweep of VDD, whose VREF steps of a few uV sat at the
   level of the solver's tolerance and printed with too few digits, so the
   figure moved with unrelated changes. It now comes from two operating points
   at 1.6 and 2.0 V, each after a reset (which also drops an earlier
   ``alter``), with the first VREF carried to the second by name and echoed with
-  enough digits: 0.00005 to 0.00013 %/V at the three corners, core, trim and
+  enough digits: 0.00007 to 0.00024 %/V at the three corners, core, trim and
   filter extracted.
 
 Test buffer
@@ -95,7 +96,8 @@ Test buffer
   30 ms at ss, 0 C), and 3 ms more settling at ss from the extra 2 pF. Two natives
   in series were tried and gave 58 ms at ss, so one is kept. The gate is on VREF
   and not on SENSE, because with the gate on SENSE the node would trail VREF at
-  the resistor's limit current at power-up.
+  the resistor's limit current at power-up. SENSE later went to 5 pF (entry
+  on entering and leaving test mode, below).
 - **The plan's 10 ms wait after IBIAS became too short with the RC.** At ss,
   0 C, applying IBIAS lifts SENSE 13.6 mV above VREF, and it drains with a time
   constant near 9 ms, so a reading 10 ms later was 3.7 mV off and missed 4 mV on
@@ -104,6 +106,45 @@ Test buffer
   We kept the RC, whose kick margin is large, and set the datasheet's waits to
   20 ms from 27 C up and 50 ms below. The function bench now prints the ATEST
   error at that wait, 0.81 to 1.19 mV at the three corners.
+
+- **Entering and leaving test mode kicked VREF by up to 0.57 mV.** The tester
+  applies IBIAS and TEST_EN together, and the old toggle bench kept IBIAS on
+  across the TEST_EN edge, so it never saw the buffer turn on. With the whole
+  sequence counted (core, trim and filter extracted), VREF moved 0.42 mV on
+  entry and 0.57 mV on exit at tt, 0.26 and 0.41 mV at ss and 0.42 and 0.54 mV
+  at ff. The pair's channel charge changes by about 34 fC as its tail turns on
+  or off, which moved the 2 pF on SENSE by 16 mV; the pseudo-resistor then
+  drove that charge into VREF faster than the core's output resistance could
+  hold it. Tried in scratch runs at tt: the pair's well on its tail (2.4 mV,
+  worse, since the gate then sees the whole well move), the same 100 um2 at W/L
+  = 25/4 (0.90 mV) and 10/10 (1.75 mV), 100/1 with 2 pF (0.38 mV), and 200/0.5
+  with 4 pF (0.20 mV, little better than 100/1 with 4 pF at 0.21 mV, on a
+  channel half as long). Fix: the pair is W = 100, L = 1, whose lower overdrive
+  moves about a quarter less charge, and SENSE has 5 pF, which holds its step
+  to about 5 mV and stretches its time constant, so the charge reaches VREF at
+  a lower current. With 4 pF the three corners gave 0.214, 0.131 and 0.207 mV,
+  but ``make crossings`` found 0.280 mV at ff, 0 C, 2.0 V, over the plan's 0.25
+  mV; 5 pF gives 0.176 mV at tt, 0.104 mV at ss, 0.170 mV at ff and 0.230 mV at
+  ff, 0 C (toggle bench). The price is the wait on SENSE. ATEST is within 0.5
+  mV of its reading 5.5 ms after IBIAS at tt and 27.9 ms at ss, 0 C (function
+  bench). At ss, 27 C (scratch run of the function deck) the residual at 20 ms
+  is still 0.10 mV, which the tester's slope between 27 and 70 C would read as
+  2.4 uV/K, half a code (R11), and 0.02 mV at 30 ms, so the datasheet's wait
+  from 27 C up went from 20 to 30 ms. After a full-range code step in test mode
+  (scratch run, code 31 to 0 and back), ATEST is 0.5 mV from its settled
+  reading after 20 ms and under 0.1 mV after 30 ms at ss, 27 C, and 0.4 mV
+  after 80 ms at ss, 0 C, so the code-change waits are 30 and 80 ms. With ATEST
+  held at VDD before test mode instead of 0 V (scratch run), ATEST settles in
+  6.4 ms at tt and 28.2 ms at ss, 0 C, inside the same waits. Settling after
+  power-up at ss_0C_1v60 grew from 11.84 to 19.65 ms (startup bench), since
+  SENSE follows VREF up through the pseudo-resistor, inside the plan's 25 ms.
+- **The ATEST error left little room under mismatch at ss, 70 C.** With the
+  L = 2 pair, the error under 30 samples reached 3.58 mV at ss, 70 C, 1.6 V
+  on a systematic part of about 1.9 mV. The L = 1 pair's drains sit at
+  0.53 V and at VREF, and its drain-induced threshold shift now opposes the
+  mirror's residual, so the systematic error is 0.21 to 0.32 mV at the three
+  corners (atest bench). ``make atest-mismatch`` gives a worst of 2.09 mV at
+  ss_0C_1v60, 2.29 mV at ff_70C_2v00 and 2.64 mV at ss, 70 C, 1.6 V.
 
 Layout and extraction
 ---------------------

@@ -5,9 +5,13 @@ The plan was reviewed once before design work. Findings R1 to R8 come from
 that review, were worked through by hand from the kit's models and the thesis,
 and changed the plan. R9 was found later by the whole-macro benches, and R10 to
 R13 by a separate review pass of the change that R9 brought, which had no part
-in it and worked its cases by hand and in scratch simulations. Each finding
-names the run that must show it closed, and the state column says what the runs
-of this version show. Figures are from the schematic.
+in it and worked its cases by hand and in scratch simulations. R14 to R19 come
+from the review of the first landing. Each finding names the run that must show
+it closed, and the state column says what the runs of this version show. The
+failing cases are from the schematic of their time; the states are from runs in
+which the core, trim array and filter are extracted and the other blocks are
+schematics, ``signoff sim`` of the bench named at the three corners unless a
+make target is named.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +32,9 @@ of this version show. Figures are from the schematic.
        at most 25 ms. C_VREF is 6 to 8 pF and the core current at tt is 1.2 to
        1.4 nA.
      - startup bench at ss_0C_1v60, codes 16 and 31 (row settle)
-     - Met on the schematic. 11.46 ms at ss_0C_1v60 (code 31, code 16 11.36 ms), 1.18 ms at tt and 0.09 ms at ff. The extra 2 pF of R9 is included.
+     - Met. 19.65 ms at ss_0C_1v60 (code 31, code 16 19.64 ms), 2.23 ms at
+       tt and 0.22 ms at ff (startup bench, ``make plots``). The 5 pF on the
+       buffer side (R9, R15) is included.
    * - R2
      - A buffer input pair small enough for the TEST_EN kick misses the 4 mV
        ATEST limit on a third of dies, and one large enough for the offset kicks
@@ -38,14 +44,17 @@ of this version show. Figures are from the schematic.
        gate. The pair is sized for offset with its well on VDD.
      - atest bench at every corner and with 30 samples; toggle bench with ATEST
        from 0 V and from VDD; ripple bench with the buffer off and on
-     - Met on the schematic. ATEST error 0.94 to 1.33 mV at the three corners, worst of 30 samples at tt 2.74 mV. Toggle and ripple are met after R9.
+     - Met. ATEST error 0.21 to 0.32 mV at the three corners, worst of 30
+       samples 2.21 mV at tt (atest bench). Toggle and ripple are met after R9
+       and R15.
    * - R3
      - ngspice's default gmin across about 90 junctions bypasses 7 to 21% of a
        0.1 nA core at ss and adds box height that silicon does not have.
      - serious
      - gmin = 1e-15 in the configuration's spice options.
      - ``make gmin``: trim and dc benches at ss_0C_1v60 with gmin 1e-15 and 1e-16
-     - Closed. At ss_0C_1v60, VREF at code 16 is 159.31 mV with either gmin, and the best TC is 27.76 against 27.56 ppm/C.
+     - Closed. At ss_0C_1v60, VREF at code 16 is 156.869 against 156.871 mV,
+       and the best TC is 28.40 against 28.21 ppm/C at code 12.
    * - R4
      - With n1 about 1.4 and n2 about 1.2, VREF carries ((n1 - n2)/n2)*phi_t*ln(I_core),
        about +0.2 mV/K, and the TC optimum lands at 50 to 80 mV.
@@ -53,7 +62,11 @@ of this version show. Figures are from the schematic.
      - The sizing script carries the term with the simulated I_core(T). VT1 - VT2
        is raised with a short, narrow M1 and long M2 units.
      - ``make sizing``; dc bench at codes 0, 16 and 31 at every corner
-     - Met on the schematic. The best codes are 8, 14 and 23 at ss, tt and ff. VREF at codes 0, 16 and 31 is 142.2, 155.4 and 163.4 mV at tt, and 134.5 mV at code 0 at ff. The script's optimum S2/S1 lies 13% below the sweep's at tt (row sizing_check, recorded).
+     - Met. The best codes are 12, 18 and 27 at ss, tt and ff (trim bench,
+       ``make plots``; the base moved for R14). VREF at codes 0, 16 and 31 is
+       137.3, 152.7 and 161.5 mV at tt, and 128.9 mV at code 0 at ff (dc
+       bench). The script's optimum S2/S1 lies 10.8% below the sweep's at tt
+       (sizing bench, row sizing_check, recorded).
    * - R5
      - The buffer offset drifts with temperature (its output NMOS sits at
        VDS = VREF), a false slope of two to three codes for the tester.
@@ -68,13 +81,17 @@ of this version show. Figures are from the schematic.
      - VREF at least 120 mV at mid code and 80 mV at code 0 at every corner;
        systematic buffer offset at most 1.5 mV.
      - atest bench, error at code 0, at ff_70C_2v00; dc bench at code 0
-     - Met on the schematic. Error at code 0 is 0.90 mV at ff_70C_2v00 and 0.88 mV at ff, 70 C, 1.6 V (``make crossings``), worst code 1.32 to 1.33 mV.
+     - Met. Error at code 0 is 0.32 mV at ff_70C_2v00 (atest bench) and
+0.17 mV at ff, 70 C, 1.6 V (``make crossings``); the worst code
+       gives 0.32 and 0.39 mV.
    * - R7
      - With S2 = (20 + code) units the slope step at code 0 was 4.2 to 5.0 uV/K.
      - minor
      - S2 = (22 + code) units.
      - trim bench, largest slope step between adjacent codes
-     - Met on the schematic. Largest step 3.68, 3.67 and 3.72 uV/K at tt, ss and ff.
+     - Met. With 18 base units (R14) the largest step is 4.50, 4.46 and
+       4.54 uV/K at tt, ss and ff (trim bench, ``make plots``), inside the
+       5 uV/K that R14 allows.
    * - R8
      - With TEST_EN edges 1 ms apart at ss, the falling kick was read on top of
        the rising one's residue.
@@ -82,7 +99,9 @@ of this version show. Figures are from the schematic.
      - Each edge starts from a settled state and is measured against its own
        value just before the edge.
      - toggle bench at ss_0C_1v60
-     - Met on the schematic. At ss_0C_1v60 the rising kick is 0.016 mV and the falling one 0.003 mV, each against its own pre-edge value.
+     - Met. Every event of the toggle bench starts from its own operating
+       point and is measured against its value just before the edge. TEST_EN
+       alone kicks 0.001 mV at ss_0C_1v60, 0.005 mV at tt and 0.028 mV at ff.
    * - R9
      - Found by the whole-macro benches after the plan review. Closing the gate
        shares the follower output with the 10 pF on ATEST, so the pair slews
@@ -95,8 +114,9 @@ of this version show. Figures are from the schematic.
        and 2 pF of MIM between VREF and the input pair. The tester waits for the
        time constant on that node after applying IBIAS.
      - toggle, ripple and psr benches at every corner; ``make crossings``
-     - Met on the schematic. Kick 0.016 to 0.088 mV, ripple 0.015 to 0.036 mV,
-       PSR at 100 Hz -55.3 dB at ss. The change had its own review pass, R10 to R13.
+     - Met. TEST_EN kick 0.001 to 0.028 mV, ripple 0.013 to 0.029 mV, PSR at
+       100 Hz -61.6 dB at ss (psr bench, ``make plots``). The change had its own
+       review pass, R10 to R13; the buffer turning on is R15.
    * - R10
      - ss, 0 C, tester sequence of the plan: IBIAS applied, TEST_EN raised,
        ATEST read 10 ms later. Applying IBIAS lifts the buffer side of the RC
@@ -107,8 +127,9 @@ of this version show. Figures are from the schematic.
      - The datasheet wait after applying IBIAS is 20 ms from 27 C up and 50 ms
        below 27 C, in place of the plan's 10 ms.
      - function bench, ATEST error at the datasheet wait, every corner
-     - Met on the schematic. 0.95, 0.81 and 1.19 mV at tt, ss and ff, equal to
-       the settled error. The 10 ms case was a scratch run of the review pass.
+     - Met. 0.035, 0.101 and 0.071 mV at tt, ss and ff (function bench), with
+       5 pF on SENSE (R15) and the wait from 27 C up raised to 30 ms. The 10 ms
+       case was a scratch run of the review pass.
    * - R11
      - ss, 27 C, the tester's slope from readings at 27 C and 70 C. At a 10 ms
        wait the residual at 27 C is 0.15 mV and at 70 C none, a false slope of
@@ -117,14 +138,18 @@ of this version show. Figures are from the schematic.
      - The same 20 ms wait at 27 C, where the residual is under 0.01 mV.
      - tester bench at every corner (row tester_pick)
      - Open. The tester procedure is not built yet and must use the datasheet
-       waits.
+       waits. With 5 pF on SENSE (R15) the residual at ss, 27 C is 0.10 mV at
+       20 ms and 0.02 mV at 30 ms (scratch run), so the wait from 27 C up is
+       now 30 ms.
    * - R12
      - ss, 0 C, trim code stepped from 31 to 0 in test mode. ATEST lags VREF by
        6.4 mV after 10 ms and 1.4 mV after 20 ms.
      - minor
      - The datasheet gives a wait after each code change in test mode.
      - a transient bench that steps the code in test mode
-     - Open. The wait is from a scratch run of the review pass; the bench comes
+     - Open. With 5 pF on SENSE (R15) the waits are 30 ms from 27 C up and
+       80 ms below: scratch runs of a full-range step leave under 0.1 mV after
+       30 ms at ss, 27 C, and 0.4 mV after 80 ms at ss, 0 C. The bench comes
        with the tester procedure.
    * - R13
      - tt, test mode, noise of ATEST - VREF: 24.6 uV rms below 100 Hz with the
@@ -132,5 +157,76 @@ of this version show. Figures are from the schematic.
      - minor
      - The tester averages each reading over at least 10 ms.
      - .noise in test mode
-     - Open. The figure is from a scratch run of the review pass; the averaging
-       goes into the tester procedure.
+     - Open. The figure is from a scratch run of the review pass with 2 pF and
+       was not rerun with 5 pF; the averaging goes into the tester procedure.
+   * - R14
+     - Trim bench with 16 mismatch samples a corner: every best code falls 3 to
+       5 codes under the nominal one (3 to 6 at ss against 8, 9 to 13 at tt
+       against 14, 16 to 21 at ff against 23), from the spread of the 32 M1
+       fingers' VT in weak inversion, so code 0 sits about four sigma under the
+       mismatch centre at ss.
+     - serious
+     - 18 base M2 units in place of 22, which centres the range on the
+       samples, with the slope step allowed up to 5 uV/K. A project row holds
+       the trimmed TC of 30 samples at tt, and a recorded run does all three
+       corners.
+     - ``make trim-mismatch``; rows tc_trimmed_mismatch and
+       trim_range_mismatch (30 samples at tt)
+     - Met. ``make trim-mismatch`` puts every sample's best code at 8 to 10
+       (ss), 14 to 16 (tt) and 21 to 25 (ff), with trimmed TC of at most
+       35.0, 26.7 and 22.0 ppm/C; the nominal best codes are 12, 18 and 27.
+   * - R15
+     - The tester applies IBIAS and TEST_EN together: VREF moves 0.42 mV on
+       entry and 0.57 mV on exit at tt, 0.42 and 0.54 mV at ff, from the
+       pair's turn-on and turn-off charge on SENSE driven into VREF through the
+       pseudo-resistor. The old toggle bench kept IBIAS on across its edges.
+     - serious
+     - The toggle bench counts the tester's whole sequence and TEST_EN alone,
+       each event from its own operating point. The input pair is W = 100,
+       L = 1 (same area) and SENSE has 5 pF in place of 2.
+     - toggle bench at every corner (row toggle_kick)
+     - Met. Worst event 0.176 mV at tt, 0.104 mV at ss and 0.170 mV at ff
+       (exit from test mode), and 0.230 mV at ff, 0 C, 2.0 V (``make
+       crossings``), against 0.5 mV and the plan's 0.25 mV.
+   * - R16
+     - Ripple bench at tt with the VREF to VDD wire load raised from 0.5 to
+       100 fF: 1.27 mV, so the ripple row fails at about 78 fF. A met5 VDD
+       strap over the MIM array would couple about 214 fF.
+     - serious
+     - No VDD metal over the filter, VREF, VX or SENSE; a VSS shield where a
+       route must cross; at most 40 fF from VDD to VREF in all.
+     - extracted netlists of the drawn blocks; ripple and psr benches
+     - Met for the drawn blocks. Extracted VDD to VREF 0 fF inside them, with
+       the top level's estimates about 0.8 fF; a met5 VSS sheet covers the
+       filter. Ripple 0.013 to 0.029 mV. SENSE is in the buffer, which is not
+       drawn yet.
+   * - R17
+     - An extraction that merges M1's fingers into one device would share one
+       mismatch draw and change the kit's corner factor from 1.95 to 1.26, about
+       three codes of difference for a netlist reason alone.
+     - serious
+     - Every M1 finger and M2 unit is drawn as its own device with end dummies,
+       and the extracted device list is compared with the schematic's.
+     - ``signoff extract`` of volpin_core and volpin_trim against the schematic
+     - Closed. No device is merged: 34 M1 devices (32 and two dummies) of
+       W = 1, L = 0.22, 20 core units (18 and two dummies) and 39 trim units
+       (31 and 8 dummies) of W = 7, L = 3. The upper native extracts as nine
+       devices where the schematic has one of nf = 9 (design notes).
+   * - R18
+     - The ripple source starts at VDD - 50 mV, so the settled value is read at
+       the square wave's low level and a step is counted from there.
+     - minor
+     - None: the figure is conservative, and the layout budget is read
+       against it.
+     - ripple bench
+     - Stands as found.
+   * - R19
+     - atest bench with 30 samples at ss, 70 C, 1.6 V: worst 3.58 mV on a
+       systematic part of about 1.9 mV, about one die in a hundred over 4 mV.
+     - minor
+     - Lower systematic offset: the W = 100, L = 1 pair of R15, whose drain
+       pull on its threshold opposes the mirror's residual.
+     - ``make atest-mismatch``: 30 samples at ss_0C_1v60, ff_70C_2v00 and
+       ss, 70 C, 1.6 V, worst at most 3 mV
+     - Met. Worst 2.09 mV at ss_0C_1v60, 2.29 mV at ff_70C_2v00 and 2.64 mV at
+       ss, 70 C, 1.6 V; systematic 0.21 to 0.32 mV at the three corners.

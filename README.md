@@ -36,43 +36,64 @@ M2 units sets its slope against temperature.
 
 | cell | file | contents |
 |---|---|---|
-| volpin_core | spice/volpin_core.spice | M1, the 22 base M2 units and the native pair |
-| volpin_trim | spice/volpin_trim.spice | 31 M2 units in groups of 1, 2, 4, 8 and 16 behind drain switches (written by spice/gen_trim.py) |
-| volpin_filter | spice/volpin_filter.spice | cap_mim_m3_1 array on VREF |
-| volpin_buf | spice/volpin_buf.spice | PMOS-input follower biased from IBIAS, behind a native pseudo-resistor and 2 pF |
+| volpin_core | spice/volpin_core.spice | M1, the 18 base M2 units and the native pair; drawn |
+| volpin_trim | spice/volpin_trim.spice | 31 M2 units in groups of 1, 2, 4, 8 and 16 behind drain switches (written by spice/gen_trim.py); drawn |
+| volpin_filter | spice/volpin_filter.spice | cap_mim_m3_1 array on VREF; drawn |
+| volpin_buf | spice/volpin_buf.spice | PMOS-input follower biased from IBIAS, behind a native pseudo-resistor and 5 pF |
 | volpin_tgate | spice/volpin_tgate.spice | transmission gate to ATEST |
 | volpin_ctrl | spice/volpin_ctrl.spice, rtl/volpin_ctrl.sv | trim and gate drivers in sky130_fd_sc_hd cells |
 | volpin | spice/volpin.spice | top level with the estimated wire loads between blocks |
 
+`layout/volpin_layout.py` draws the three drawn blocks with klayout.db into
+`build/gds/` (`make gds`); no GDS is committed. `doc/layout.png` shows them.
+Each drawn block has its own configuration of kind analog
+(`signoff/volpin_core.toml`, `volpin_trim.toml`, `volpin_filter.toml`) with
+DRC, LVS, extraction and one row on that block alone, and the macro's benches
+simulate their extracted netlists.
+
 ## Results
 
-From `signoff run signoff/volpin.toml` on the sources of this version, which
-ends SIGNOFF OPEN. Every figure is from the schematic (transistors with
-estimated junction areas and wire loads); no layout is extracted yet and the
-Verilog-A model is not built, so no figure comes from either. Worst over the
-three corners unless the row names one. `doc/datasheet.rst` gives every corner.
+From `signoff sim` of each bench at the three corners of
+`signoff/volpin.limits.toml` on the sources of this version (the same decks that
+`signoff run signoff/volpin.toml` runs, which ends SIGNOFF OPEN), and from the
+make targets named. "extracted" means that the core, trim array and filter are
+their extracted netlists, while the buffer, switch and control logic are
+schematics with estimated junction areas and wire loads. The Verilog-A model is
+not built, so no figure comes from it. Worst over the three corners unless the
+row names one. `doc/datasheet.rst` gives every corner.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| function_tt, VREF at code 16 | 60 to 250 mV | 155.4 mV | tt | schematic, function bench |
-| function, VREF at code 16 | 60 to 250 mV | 149.7 to 159.3 mV | ff, ss | schematic, function bench |
-| core_power | at most 4 nW | 2.50 nW | tt | schematic, power bench |
-| tc_trimmed, box method at the best code | at most 150 ppm/C | 27.8 ppm/C | ss | schematic, trim bench |
-| tc_trimmed_stretch | at most 60 ppm/C (stretch) | 27.8 ppm/C | ss | schematic, trim bench |
-| vref_spread, sigma over mean, 30 samples | at most 3% | 1.44% | tt | schematic, dc bench |
-| psr_100hz | at most -35 dB | -55.3 dB | ss | schematic, psr bench |
-| ripple | at most 1 mV | 0.036 mV | ff | schematic, ripple bench |
-| line_stretch | at most 1 %/V (stretch) | 0.0003 %/V | tt | schematic, dc bench |
-| settle | at most 50 ms | 11.46 ms | ss | schematic, startup bench |
-| atest_error | at most 4 mV | 1.33 mV | ff | schematic, atest bench |
-| atest_error_mismatch, 30 samples | at most 4 mV | 2.74 mV | tt | schematic, atest bench |
-| toggle_kick | at most 0.5 mV | 0.088 mV | ff | schematic, toggle bench |
-| buffer_stability | at least 45 deg | 87.2 deg | ff | schematic, stability bench |
-| sizing_check, recorded | none | -13% | tt | schematic, sizing bench |
+| function_tt, VREF at code 16 | 60 to 250 mV | 152.7 mV | tt | extracted, function bench |
+| function, VREF at code 16 | 60 to 250 mV | 146.6 to 156.8 mV | ff, ss | extracted, function bench |
+| core_power | at most 4 nW | 2.50 nW | tt | extracted, power bench |
+| tc_trimmed, box method at the best code | at most 150 ppm/C | 28.4 ppm/C | ss | extracted, trim bench |
+| tc_trimmed_stretch | at most 60 ppm/C (stretch) | 28.4 ppm/C | ss | extracted, trim bench |
+| tc_trimmed_mismatch, 30 samples (own row) | at most 150 ppm/C | 26.7 ppm/C | tt | extracted, trim bench |
+| trim_range_mismatch, 30 samples (own row) | best code 2 to 29 | 14 to 16 | tt | extracted, trim bench |
+| vref_spread, sigma over mean, 30 samples | at most 3% | 1.31% (schematic), 1.36% (extracted) | tt | dc bench, with `--schematic` and without |
+| psr_100hz | at most -35 dB | -61.1 dB | tt | extracted, psr bench |
+| ripple | at most 1 mV | 0.024 mV | ff | extracted, ripple bench |
+| line_stretch | at most 1 %/V (stretch) | 0.00024 %/V | ss | extracted, dc bench |
+| settle | at most 50 ms | 19.65 ms | ss | extracted, startup bench |
+| atest_error | at most 4 mV | 0.32 mV | ff | extracted, atest bench |
+| atest_error_mismatch, 30 samples | at most 4 mV | 2.21 mV | tt | extracted, atest bench |
+| toggle_kick | at most 0.5 mV | 0.176 mV | tt | extracted, toggle bench |
+| buffer_stability | at least 45 deg | 86.8 deg | ff | extracted, stability bench |
+| sizing_check, recorded | none | -10.8% | tt | extracted, sizing bench |
+| core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
+| trim_ratio (volpin_trim alone) | at most 1% | 0.0605% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
+| filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
 | model_match | at most 1 mV | not built | | pending |
 | tester_pick, recorded | none | not built | | pending |
 | logic_bench | 0 failures | not built | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | pending |
+
+Runs outside CI, extracted: `make trim-mismatch` puts every sample's best code
+at 8 to 10 (ss), 14 to 16 (tt) and 21 to 25 (ff), with a worst trimmed TC of
+35.0 ppm/C (ss); `make atest-mismatch` gives a worst ATEST error of 2.64 mV
+(ss, 70 C, 1.6 V); `make crossings` and `make gmin` are recorded in the
+datasheet.
 
 `signoff/pending` lists every row and part that is still open, with its reason.
 
@@ -85,6 +106,8 @@ is the verdict, and only SIGNOFF PASS is signed off. What is not met yet is
 listed in `signoff/pending`, which CI prints.
 
 The benches run in ngspice 45 with the sky130A models under `$PDK_ROOT`. The
+layout script runs in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), which
+must have the klayout module; `.ci/run` installs it from PyPI where it lacks. The
 measurement code and the sizing script are Python 3.11 with numpy and scipy;
 `requirements.txt` lists the packages.
 
@@ -93,10 +116,14 @@ measurement code and the sizing script are Python 3.11 with numpy and scipy;
 | command | what it does |
 |---|---|
 | `make sim` | the function bench at typical: VREF and ATEST from power-up through test mode |
-| `make test` | the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the layout, the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make gds` | the drawn blocks into `build/gds/` with `$PYTHON_EXE` (klayout module) |
 | `make sizing` | the sizing script against an S2 sweep at typical |
+| `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner |
+| `make atest-mismatch` | the ATEST error on 30 samples at the slow and fast corners and at ss, 70 C, 1.6 V |
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
-| `make plots` | the datasheet's curves from the last `signoff run` |
+| `make plots` | the datasheet's curves from the trim, startup and psr benches at the three corners |
+| `make layout-png` | `doc/layout.png` from the drawn blocks |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
