@@ -212,9 +212,9 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 4
      - atest bench
    * - the same, worst of 30 samples (mV)
-     - 2.21
+     - 2.05
      - 2.09
-     - 2.29
+     - 2.14
      - 4 (at tt)
      - atest bench
    * - VREF kick, worst event of entering and leaving test mode and of TEST_EN alone (mV)
@@ -350,8 +350,8 @@ holds the tt samples in its own rows tc_trimmed_mismatch and
 trim_range_mismatch.
 
 ``make atest-mismatch`` holds the worst \|ATEST - VREF\| over 32 codes at
-2.09 mV at ss_0C_1v60, 2.29 mV at ff_70C_2v00 and 2.64 mV at ss, 70 C, 1.6 V,
-against 4 mV; at tt the sign-off's own mismatch run gives 2.21 mV.
+2.09 mV at ss_0C_1v60, 2.14 mV at ff_70C_2v00 and 2.88 mV at ss, 70 C, 1.6 V,
+against 4 mV; at tt the sign-off's own mismatch run gives 2.05 mV.
 
 Crossings
 ---------

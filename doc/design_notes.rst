@@ -144,7 +144,11 @@ Test buffer
   0.53 V and at VREF, and its drain-induced threshold shift now opposes the
   mirror's residual, so the systematic error is 0.21 to 0.32 mV at the three
   corners (atest bench). ``make atest-mismatch`` gives a worst of 2.09 mV at
-  ss_0C_1v60, 2.29 mV at ff_70C_2v00 and 2.64 mV at ss, 70 C, 1.6 V.
+  ss_0C_1v60, 2.14 mV at ff_70C_2v00 and 2.88 mV at ss, 70 C, 1.6 V, and
+  the atest bench 2.05 mV at tt, all 30 samples. The fifth MIM unit on SENSE
+  moved the mismatch draws of the buffer devices after it in the netlist, so
+  the 4 pF and 5 pF runs are different sets of dies: with 4 pF the same runs
+  gave 2.09, 2.29 and 2.64 mV, and 2.21 mV at tt.
 
 Layout and extraction
 ---------------------

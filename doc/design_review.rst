@@ -45,7 +45,7 @@ make target is named.
      - atest bench at every corner and with 30 samples; toggle bench with ATEST
        from 0 V and from VDD; ripple bench with the buffer off and on
      - Met. ATEST error 0.21 to 0.32 mV at the three corners, worst of 30
-       samples 2.21 mV at tt (atest bench). Toggle and ripple are met after R9
+       samples 2.05 mV at tt (atest bench). Toggle and ripple are met after R9
        and R15.
    * - R3
      - ngspice's default gmin across about 90 junctions bypasses 7 to 21% of a
@@ -228,5 +228,5 @@ make target is named.
        pull on its threshold opposes the mirror's residual.
      - ``make atest-mismatch``: 30 samples at ss_0C_1v60, ff_70C_2v00 and
        ss, 70 C, 1.6 V, worst at most 3 mV
-     - Met. Worst 2.09 mV at ss_0C_1v60, 2.29 mV at ff_70C_2v00 and 2.64 mV at
+     - Met. Worst 2.09 mV at ss_0C_1v60, 2.14 mV at ff_70C_2v00 and 2.88 mV at
        ss, 70 C, 1.6 V; systematic 0.21 to 0.32 mV at the three corners.

@@ -77,7 +77,7 @@ row names one. `doc/datasheet.rst` gives every corner.
 | line_stretch | at most 1 %/V (stretch) | 0.00024 %/V | ss | extracted, dc bench |
 | settle | at most 50 ms | 19.65 ms | ss | extracted, startup bench |
 | atest_error | at most 4 mV | 0.32 mV | ff | extracted, atest bench |
-| atest_error_mismatch, 30 samples | at most 4 mV | 2.21 mV | tt | extracted, atest bench |
+| atest_error_mismatch, 30 samples | at most 4 mV | 2.05 mV | tt | extracted, atest bench |
 | toggle_kick | at most 0.5 mV | 0.176 mV | tt | extracted, toggle bench |
 | buffer_stability | at least 45 deg | 86.8 deg | ff | extracted, stability bench |
 | sizing_check, recorded | none | -10.8% | tt | extracted, sizing bench |
@@ -91,7 +91,7 @@ row names one. `doc/datasheet.rst` gives every corner.
 
 Runs outside CI, extracted: `make trim-mismatch` puts every sample's best code
 at 8 to 10 (ss), 14 to 16 (tt) and 21 to 25 (ff), with a worst trimmed TC of
-35.0 ppm/C (ss); `make atest-mismatch` gives a worst ATEST error of 2.64 mV
+35.0 ppm/C (ss); `make atest-mismatch` gives a worst ATEST error of 2.88 mV
 (ss, 70 C, 1.6 V); `make crossings` and `make gmin` are recorded in the
 datasheet.
 
