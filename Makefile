@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: sim test gds pytest signoff sizing trim-mismatch atest-mismatch gmin crossings plots layout-png clean
 
 # MAIN JOB
-sim:
+sim: gds
 	$(SIGNOFF) sim $(CONFIG) function --corner $(TYPICAL) -j 1
 
 # CI
@@ -31,7 +31,7 @@ signoff:
 	done
 
 # RECORDED RUNS OUTSIDE CI
-sizing:
+sizing: gds
 	$(SIGNOFF) sim $(CONFIG) sizing --corner $(TYPICAL) -j 1 --out build/signoff/sizing
 
 # trim search on 30 fixed-seed samples at each corner
@@ -39,7 +39,7 @@ trim-mismatch: gds
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/trim-mismatch
 
 # gmin of 1e-15 against 1e-16 at the slow corner
-gmin:
+gmin: gds
 	mkdir -p build/gmin
 	sed -e 's/gmin=1e-15/gmin=1e-16/' -e 's/^name = "volpin"/name = "volpin-gmin16"/' $(CONFIG) > build/gmin/volpin-gmin16.toml
 	$(SIGNOFF) sim $(CONFIG) trim dc --corner $(SLOW) -j 2 --samples 0 --out build/gmin/gmin15
