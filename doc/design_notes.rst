@@ -116,8 +116,8 @@ Test buffer
   or off, which moved the 2 pF on SENSE by 16 mV; the pseudo-resistor then
   drove that charge into VREF faster than the core's output resistance could
   hold it. Tried in scratch runs at tt: the pair's well on its tail (2.4 mV,
-  worse, since the gate then sees the whole well move), the same 100 um2 at W/L
-  = 25/4 (0.90 mV) and 10/10 (1.75 mV), 100/1 with 2 pF (0.38 mV), and 200/0.5
+  worse, since the gate then sees the whole well move), the same 100 um2 with
+  2 pF at W/L = 25/4 (0.90 mV), 10/10 (1.75 mV) and 100/1 (0.38 mV), and 200/0.5
   with 4 pF (0.20 mV, little better than 100/1 with 4 pF at 0.21 mV, on a
   channel half as long). Fix: the pair is W = 100, L = 1, whose lower overdrive
   moves about a quarter less charge, and SENSE has 5 pF, which holds its step
