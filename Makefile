@@ -42,8 +42,8 @@ trim-mismatch: gds
 gmin: gds
 	mkdir -p build/gmin
 	sed -e 's/gmin=1e-15/gmin=1e-16/' -e 's/^name = "volpin"/name = "volpin-gmin16"/' $(CONFIG) > build/gmin/volpin-gmin16.toml
-	$(SIGNOFF) sim $(CONFIG) trim dc --corner $(SLOW) -j 2 --samples 0 --out build/gmin/gmin15
-	$(SIGNOFF) sim build/gmin/volpin-gmin16.toml trim dc --corner $(SLOW) -j 2 --samples 0 --out build/gmin/gmin16
+	$(SIGNOFF) sim $(CONFIG) trim dc --corner $(SLOW) -j $(JOBS) --samples 0 --out build/gmin/gmin15
+	$(SIGNOFF) sim build/gmin/volpin-gmin16.toml trim dc --corner $(SLOW) -j $(JOBS) --samples 0 --out build/gmin/gmin16
 
 # shortest bench of each block at the crossings of the ranges
 CROSSINGS := ff_70C_1v60,ss_0C_2v00,ss_70C_1v60,ff_0C_2v00,ss_0C_1v60_low_rc,ff_70C_2v00_high_rc
