@@ -72,5 +72,19 @@ plots: gds
 layout-png: gds
 	$(PYTHON_EXE) doc/layout_png.py build/gds doc/layout.png
 
+# CONTROL LOGIC
+.PHONY: logic flow
+
+# testbench on the RTL in Icarus
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -s volpin_ctrl_tb -o build/logic/volpin_ctrl_tb.vvp rtl/volpin_ctrl.sv tb/volpin_ctrl_tb.sv
+	vvp -n build/logic/volpin_ctrl_tb.vvp | tee build/logic/volpin_ctrl_tb.log
+	grep -q '^failures = 0$$' build/logic/volpin_ctrl_tb.log
+
+# stock OpenROAD flow into build/flow
+flow:
+	python3 flow/run_flow.py build/flow
+
 clean:
 	rm -rf build

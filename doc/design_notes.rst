@@ -207,3 +207,12 @@ Control logic
 - **A comment after an instance became extra nodes.** A `*` after the nodes of
   an instance line is not a comment in ngspice. Device reasons sit on their own
   comment lines above the instance, or after a `;`.
+- **The first testbench called every output unknown.** Icarus 13 takes
+  ``$isunknown`` as true inside an ``if``, although it prints 0 for the same
+  known vector, so all 66 checks of the RTL failed. The testbench now tests the
+  reduction XOR of the outputs against x, which is x for any x or z bit, and a
+  copy of the RTL with ON_N left floating fails every check (scratch run).
+- **The flow bench first counted -298 logic cells.** It subtracted the fill
+  cells from the flow's standard-cell count, which holds the 30 well taps but
+  no fill. Only the taps are subtracted now, which leaves 4 cells of 33.8 um2
+  (flow bench).

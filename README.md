@@ -51,6 +51,29 @@ Each drawn block has its own configuration of kind analog
 DRC, LVS, extraction and one row on that block alone, and the macro's benches
 simulate their extracted netlists.
 
+## Control logic
+
+`volpin_ctrl` is combinational (EN = TRIM, ON = TEST_EN, ON_N = not TEST_EN)
+and is written in `rtl/volpin_ctrl.sv`. The macro simulates the hand netlist
+`spice/volpin_ctrl.spice`, whose inverters are the kit's low-leakage
+clkinvlp cells, and the logic bench proves it equivalent to the netlist that
+the stock flow synthesises from the RTL. The same bench runs the
+self-checking testbench `tb/volpin_ctrl_tb.sv` (every one of the 64 input
+vectors, and a power-up test that fails on any x or z output) on the RTL, on
+the hand netlist and on the synthesised netlist, the last two with the kit's
+functional cell models.
+
+`flow/run_flow.py` takes the RTL through the kit's stock OpenROAD flow on
+sky130hd with `flow/config.mk` and `flow/volpin_ctrl.sdc`. The flow repairs
+against the kit's ss (-40 C, 1.60 V) and ff (-40 C, 1.95 V) Liberty, with a
+virtual clock of 10 ns, 2 ns input and output delays and a 5% derate on cells
+and nets. The flow bench reads the routing and antenna violations from the
+flow's own reports and times the routed database with its extracted
+parasitics in OpenSTA, one Liberty corner at a time. The routed result holds
+4 cells of 33.8 um2 besides the well taps (flow bench). The flow removes the
+synthesised EN buffers, so EN is a wire from the TRIM pins there, and TEST_EN
+reaches ON and ON_N through three buffers and an inverter.
+
 ## Results
 
 From `signoff sim` of each bench at the three corners of
@@ -86,8 +109,9 @@ row names one. `doc/datasheet.rst` gives every corner.
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
 | model_match | at most 1 mV | not built | | pending |
 | tester_pick, recorded | none | not built | | pending |
-| logic_bench | 0 failures | not built | | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | pending |
+| logic_bench | 0 failures | 0 | no corners | RTL, hand and synthesised netlists, logic bench |
+| flow_violations | 0 | 0 | no corners | routed control logic, flow bench |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 4.076 ns, 4.034 ns (hold) | ss, ff Liberty | routed control logic, flow bench |
 
 Runs outside CI, extracted: `make trim-mismatch` puts every sample's best code
 at 8 to 10 (ss), 14 to 16 (tt) and 21 to 25 (ff), with a worst trimmed TC of
@@ -111,6 +135,10 @@ must have the klayout module; `.ci/run` installs it from PyPI where it lacks. Th
 measurement code and the sizing script are Python 3.11 with numpy and scipy;
 `requirements.txt` lists the packages.
 
+The logic bench and the flow need Icarus Verilog 13, Yosys, OpenROAD and the
+stock OpenROAD flow scripts under `$FLOW_HOME`, with the kit's cell views
+under `$PDK_ROOT`.
+
 ## Commands
 
 | command | what it does |
@@ -125,5 +153,7 @@ measurement code and the sizing script are Python 3.11 with numpy and scipy;
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
 | `make plots` | the datasheet's curves from the trim, startup and psr benches at the three corners |
 | `make layout-png` | `doc/layout.png` from the drawn blocks |
+| `make logic` | the control logic's testbench on the RTL in Icarus |
+| `make flow` | the control logic through the stock OpenROAD flow into `build/flow/` |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
