@@ -5,15 +5,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from volpin.measure import read_echoed, read_wrdata, settle_time, value_at  # noqa: E402
+from volpin.tester import ibias_wait  # noqa: E402
 
 TEST_START = 60e-3
 TEST_STOP = 119.9e-3
 BAND = 0.5e-3
-
-
-def tester_wait(celsius):
-    """The datasheet's wait after applying IBIAS: 50 ms below 27 C, 30 ms from 27 C up."""
-    return 50e-3 if celsius < 27 else 30e-3
 
 
 def main():
@@ -25,7 +21,7 @@ def main():
     wait = settle_time(times[inside], atest[inside], BAND / final, final=final) - TEST_START
     print(f"atest_wait_ms = {wait * 1e3:.4g}")
 
-    read = TEST_START + tester_wait(float(os.environ["SIGNOFF_TEMP"]))
+    read = TEST_START + ibias_wait(float(os.environ["SIGNOFF_TEMP"]))
     error = abs(value_at(times, atest, read) - value_at(times, vref, read))
     print(f"atest_error_at_wait_mv = {error * 1e3:.4g}")
 

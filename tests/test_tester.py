@@ -1,0 +1,247 @@
+import math
+
+import numpy as np
+import pytest
+
+from volpin.measure import MeasureError, read_wrdata
+from volpin.tester import (CODES, ProcedureError, code_wait, ibias_wait, model_best_code, noise_rms,
+                           pick_code, reading)
+
+TEMPERATURES = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
+STEP = 2.7e-6
+CURVATURE = -0.05e-6
+
+
+def model(best=16, offset_drift=12e-6):
+    """VREF of a zero slope at the best code and a step of STEP per code, with the buffer offset."""
+    temps = TEMPERATURES[:, None]
+    codes = np.array(CODES, dtype=float)[None, :]
+    vref = (0.150 + 0.5e-3 * (codes - 16) + STEP * (codes - best) * (temps - 27)
+            + CURVATURE * (temps - 35) ** 2)
+    offset = 1.0e-3 + offset_drift * (TEMPERATURES - 27)
+    return vref, offset
+
+
+def readings_of(vref, offset, shift=0.0, slope=0.0):
+    """ATEST at code 16 of a die that differs from the model by a shift and a slope."""
+    out = {}
+    for celsius in (27.0, 70.0):
+        die = np.interp(celsius, TEMPERATURES, vref[:, 16]) + shift + slope * (celsius - 27)
+        out[celsius] = float(die + np.interp(celsius, TEMPERATURES, offset))
+    return out
+
+
+# WAITS
+
+def test_waits_follow_the_datasheet():
+    assert ibias_wait(0) == pytest.approx(50e-3)
+    assert ibias_wait(26.9) == pytest.approx(50e-3)
+    assert ibias_wait(27) == pytest.approx(30e-3)
+    assert ibias_wait(70) == pytest.approx(30e-3)
+    assert code_wait(0) == pytest.approx(80e-3)
+    assert code_wait(27) == pytest.approx(30e-3)
+    assert code_wait(70) == pytest.approx(30e-3)
+
+
+# READINGS
+
+def ramp(stop=60e-3, step=50e-6):
+    times = np.arange(0, round(stop / step) + 1) * step
+    return times, 0.150 + 0.1 * times
+
+
+def test_reading_is_the_mean_over_the_window_after_the_wait():
+    times, atest = ramp()
+    # a ramp's mean over 31 to 41 ms is its value at 36 ms
+    assert reading(times, atest, 1e-3, 30e-3) == pytest.approx(0.150 + 0.1 * 36e-3, abs=1e-9)
+    assert reading(times, atest, 1e-3, 30e-3, start=40e-3) == pytest.approx(0.150 + 0.1 * 45e-3, abs=1e-9)
+    assert reading(times, atest, 1e-3, 30e-3, window=20e-3) == pytest.approx(0.150 + 0.1 * 41e-3, abs=1e-9)
+
+
+def test_reading_after_the_wait_sees_a_settled_value():
+    times = np.arange(0, 1401) * 50e-6
+    atest = 0.150 + 5e-3 * np.exp(-np.maximum(times - 1e-3, 0) / 5e-3)
+    settled = reading(times, atest, 1e-3, 50e-3)
+    assert settled == pytest.approx(0.150, abs=1e-6)
+    assert reading(times, atest, 0.0, 1e-3) - 0.150 > 1e-3
+
+
+def test_reading_rejects_a_short_or_early_window():
+    times, atest = ramp()
+    with pytest.raises(ProcedureError):
+        reading(times, atest, 1e-3, 30e-3, window=5e-3)
+    with pytest.raises(ProcedureError):
+        reading(times, atest, 1e-3, 30e-3, start=25e-3)
+    with pytest.raises(ProcedureError):
+        reading(times, atest, 10e-3, 30e-3, start=31e-3)
+
+
+def test_reading_rejects_a_record_that_ends_early_or_starts_late():
+    times, atest = ramp(stop=40e-3)
+    with pytest.raises(ProcedureError):
+        reading(times, atest, 1e-3, 30e-3)
+    times, atest = ramp()
+    late = times > 35e-3
+    with pytest.raises(ProcedureError):
+        reading(times[late], atest[late], 1e-3, 30e-3)
+
+
+def test_reading_rejects_missing_and_garbled_records():
+    times, atest = ramp()
+    with pytest.raises(ProcedureError):
+        reading([], [], 1e-3, 30e-3)
+    with pytest.raises(ProcedureError):
+        reading(times, atest[:-1], 1e-3, 30e-3)
+    broken = atest.copy()
+    broken[700] = math.nan
+    with pytest.raises(ProcedureError):
+        reading(times, broken, 1e-3, 30e-3)
+    with pytest.raises(ProcedureError):
+        reading(times[::-1], atest, 1e-3, 30e-3)
+    with pytest.raises(ProcedureError):
+        reading(times, ["0.15"] * (times.size - 1) + ["x"], 1e-3, 30e-3)
+    with pytest.raises(ProcedureError):
+        reading(np.stack([times, times]), np.stack([atest, atest]), 1e-3, 30e-3)
+
+
+def test_reading_rejects_uneven_samples_and_too_few():
+    times, atest = ramp()
+    uneven = np.concatenate([times[:700], times[700:] + 20e-6])
+    uneven[700:] = np.maximum(uneven[700:], uneven[699] + 70e-6)
+    with pytest.raises(ProcedureError):
+        reading(uneven, atest, 1e-3, 30e-3)
+    sparse = np.arange(0, 31) * 2e-3
+    with pytest.raises(ProcedureError):
+        reading(sparse, 0.15 + 0 * sparse, 1e-3, 30e-3)
+
+
+def test_a_garbled_record_file_fails(tmp_path):
+    path = tmp_path / "tester_atest_27c.txt"
+    path.write_text(" 0.0 0.15\n 5e-05 0.15\n 1e-04 garbage\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, 1)
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "missing.txt", 1)
+
+
+# CODE PICK
+
+def test_a_die_like_the_model_gets_the_model_best_code():
+    vref, offset = model()
+    assert model_best_code(TEMPERATURES, vref)[0] == 16
+    assert pick_code(readings_of(vref, offset), TEMPERATURES, vref, offset)["code"] == 16
+    vref, offset = model(best=21)
+    assert model_best_code(TEMPERATURES, vref)[0] == 21
+    assert pick_code(readings_of(vref, offset), TEMPERATURES, vref, offset)["code"] == 21
+
+
+def test_the_buffer_offset_is_taken_off_at_each_temperature():
+    # 12 uV/K of offset drift reads as about four codes when it is not taken off
+    vref, offset = model(offset_drift=12e-6)
+    assert pick_code(readings_of(vref, offset), TEMPERATURES, vref, offset)["code"] == 16
+    vref, offset = model(offset_drift=-12e-6)
+    assert pick_code(readings_of(vref, offset), TEMPERATURES, vref, offset)["code"] == 16
+
+
+def test_known_slopes_of_both_signs_give_the_right_code():
+    vref, offset = model()
+    rising = pick_code(readings_of(vref, offset, 2e-3, 3 * STEP), TEMPERATURES, vref, offset)
+    falling = pick_code(readings_of(vref, offset, -2e-3, -3 * STEP), TEMPERATURES, vref, offset)
+    assert rising["code"] == 13
+    assert falling["code"] == 19
+    curvature_slope = CURVATURE * ((70 - 35) ** 2 - (27 - 35) ** 2) / (70 - 27)
+    assert rising["model_slope"] == pytest.approx(curvature_slope, rel=1e-6)
+    assert rising["slope"] - rising["model_slope"] == pytest.approx(3 * STEP, rel=1e-6)
+    assert falling["slope"] - falling["model_slope"] == pytest.approx(-3 * STEP, rel=1e-6)
+    vref, offset = model(best=10)
+    assert pick_code(readings_of(vref, offset, 0, -5 * STEP), TEMPERATURES, vref, offset)["code"] == 15
+    assert pick_code(readings_of(vref, offset, 0, 5 * STEP), TEMPERATURES, vref, offset)["code"] == 5
+
+
+def test_the_predicted_tc_at_the_pick_is_the_curvature_alone():
+    vref, offset = model()
+    pick = pick_code(readings_of(vref, offset, 0, 3 * STEP), TEMPERATURES, vref, offset)
+    curve = vref[:, 13] + 3 * STEP * (TEMPERATURES - 27)
+    height = -CURVATURE * 35 ** 2
+    assert pick["tc_ppm"] == pytest.approx(height / (curve.mean() * 70) * 1e6, rel=1e-6)
+
+
+def test_a_pick_past_the_range_clips_to_its_end():
+    vref, offset = model()
+    assert pick_code(readings_of(vref, offset, 0, 40 * STEP), TEMPERATURES, vref, offset)["code"] == 0
+    assert pick_code(readings_of(vref, offset, 0, -40 * STEP), TEMPERATURES, vref, offset)["code"] == 31
+    vref, offset = model(best=29)
+    assert pick_code(readings_of(vref, offset, 0, -6 * STEP), TEMPERATURES, vref, offset)["code"] == 31
+
+
+def test_a_missing_or_garbled_reading_fails():
+    vref, offset = model()
+    good = readings_of(vref, offset)
+    with pytest.raises(ProcedureError):
+        pick_code({27.0: good[27.0]}, TEMPERATURES, vref, offset)
+    with pytest.raises(ProcedureError):
+        pick_code({27.0: good[27.0], 70.0: math.nan}, TEMPERATURES, vref, offset)
+    with pytest.raises(ProcedureError):
+        pick_code({27.0: good[27.0], 70.0: "0.151"}, TEMPERATURES, vref, offset)
+    with pytest.raises(ProcedureError):
+        pick_code({27.0: good[27.0], 70.0: None}, TEMPERATURES, vref, offset)
+    with pytest.raises(ProcedureError):
+        pick_code({25.0: good[27.0], 70.0: good[70.0]}, TEMPERATURES, vref, offset)
+
+
+def test_bad_model_tables_fail():
+    vref, offset = model()
+    good = readings_of(vref, offset)
+    with pytest.raises(ProcedureError):
+        pick_code(good, TEMPERATURES, vref[:, :31], offset)
+    with pytest.raises(ProcedureError):
+        pick_code(good, TEMPERATURES, vref, offset[:-1])
+    with pytest.raises(ProcedureError):
+        pick_code(good, TEMPERATURES[:-1], vref[:-1], offset[:-1])
+    broken = vref.copy()
+    broken[3, 7] = math.nan
+    with pytest.raises(ProcedureError):
+        pick_code(good, TEMPERATURES, broken, offset)
+    with pytest.raises(ProcedureError):
+        pick_code(good, TEMPERATURES, vref[:, :16], offset, codes=range(16))
+    with pytest.raises(ProcedureError):
+        model_best_code(TEMPERATURES[::-1], vref)
+
+
+# NOISE
+
+def test_noise_rms_of_white_and_flicker_densities():
+    frequencies = np.geomspace(0.1, 1e5, 121)
+    white = np.full_like(frequencies, 1e-6)
+    assert noise_rms(frequencies, white, 0.1, 100) == pytest.approx(1e-6 * math.sqrt(99.9), rel=1e-3)
+    flicker = 1e-6 / np.sqrt(frequencies)
+    assert noise_rms(frequencies, flicker, 0.1, 100) == pytest.approx(1e-6 * math.sqrt(math.log(1000)), rel=1e-3)
+
+
+def test_noise_rms_of_a_window_mean():
+    # white noise through a 10 ms mean has a noise bandwidth of 1 / (2 * 10 ms) = 50 Hz, less what
+    # lies below 0.1 Hz and above 100 kHz
+    frequencies = np.geomspace(0.1, 1e5, 121)
+    white = np.full_like(frequencies, 1e-6)
+    bandwidth = 50 - 0.1 - 1 / (math.pi ** 2 * 10e-3 ** 2 * 1e5)
+    assert noise_rms(frequencies, white, 0.1, 1e5, 10e-3) == pytest.approx(1e-6 * math.sqrt(bandwidth), rel=2e-3)
+    assert noise_rms(frequencies, white, 0.1, 1e5, 20e-3) == pytest.approx(1e-6 * math.sqrt(25 - 0.1), rel=5e-3)
+
+
+def test_noise_rms_rejects_a_short_or_garbled_spectrum():
+    frequencies = np.geomspace(1, 1e5, 101)
+    density = np.full_like(frequencies, 1e-6)
+    with pytest.raises(ProcedureError):
+        noise_rms(frequencies, density, 0.1, 100)
+    with pytest.raises(ProcedureError):
+        noise_rms(frequencies, density, 1, 1e6)
+    broken = density.copy()
+    broken[5] = math.nan
+    with pytest.raises(ProcedureError):
+        noise_rms(frequencies, broken, 1, 100)
+    with pytest.raises(ProcedureError):
+        noise_rms(frequencies[::-1], density, 1, 100)
+    with pytest.raises(ProcedureError):
+        noise_rms(frequencies, density[:-1], 1, 100)
+    with pytest.raises(ProcedureError):
+        noise_rms([], [], 1, 100)
