@@ -63,6 +63,16 @@ atest-mismatch: gds $(CROSS_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) atest --corner $(SLOW),$(FAST) --samples 30 -j $(JOBS) --out build/atest-mismatch/corners
 	$(SIGNOFF) sim $(CROSS_CONFIG) atest --corner ss_70C_1v60 --samples 30 -j $(JOBS) --out build/atest-mismatch/crossing
 
+# tester pick on 30 fixed-seed samples at typical, with the model fitted once at the nominal, since
+# a fit on each sample would see its mismatch, which production never has
+.PHONY: tester-mismatch
+TESTER_MISMATCH := build/tester-mismatch
+TESTER_MODEL := $(CURDIR)/$(TESTER_MISMATCH)/nominal/spec/tester/$(TYPICAL)/model_parameters.json
+tester-mismatch: gds
+	$(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) --samples 0 -j 1 --out $(TESTER_MISMATCH)/nominal
+	VOLPIN_TESTER_MODEL=$(TESTER_MODEL) $(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) \
+	  --samples 30 -j $(JOBS) --out $(TESTER_MISMATCH)/samples
+
 # datasheet curves from the trim, startup and psr benches at the three corners
 plots: gds
 	$(SIGNOFF) sim $(CONFIG) trim startup psr --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots
