@@ -76,17 +76,23 @@ waits:
      - 80 ms
 
 The IBIAS waits are checked by the function bench (ATEST error at the wait in
-the table below), with ATEST starting at 0 V. The other figures here come from
-scratch runs outside the benches: at ss, 27 C, the residual after IBIAS is
-0.10 mV at 20 ms and 0.02 mV at 30 ms, which matters because the tester's slope
-is read between 27 and 70 C; with ATEST starting at VDD it settles in 6.4 ms at
-tt and 28.2 ms at ss, 0 C; after a full-range code step (31 to 0 and back) it
-is 0.5 mV from its settled reading after 20 ms and under 0.1 mV after 30 ms at
-ss, 27 C, and 0.4 mV after 80 ms at ss, 0 C. Each reading is averaged over at
-least 10 ms, since the RC adds noise below 100 Hz (about 25 uV rms with the
-earlier 2 pF on the buffer side, from a scratch run; not rerun with 5 pF). No
-bench yet steps the code in test mode or measures that noise; both are listed
-as open. The tester procedure reads ATEST at code 16 at 27 C and 70 C.
+the table below), with ATEST starting at 0 V. The code-change waits are checked
+by the tester_sequence bench, which steps the code from 16 to 31, 0 and 16 in
+test mode through the 2 kohm of the trim drivers and reads ATEST at the wait
+after each step. ATEST is within 0.50 mV of VREF at that wait at every corner,
+and within 0.5 mV of its reading 9.1 ms after the slowest step at tt and
+67.4 ms at ss, 0 C. Two figures come from scratch runs outside the benches: at
+ss, 27 C, the residual after IBIAS is 0.10 mV at 20 ms and 0.02 mV at 30 ms,
+which matters because the tester's slope is read between 27 and 70 C, and with
+ATEST starting at VDD it settles in 6.4 ms at tt and 28.2 ms at ss, 0 C.
+
+Each reading is the mean of ATEST over a window of at least 10 ms from the wait.
+The RC on the buffer input puts most of the noise of ATEST - VREF below
+100 Hz, so the mean over 10 ms removes little of it: 16.7 uV rms at tt against
+21.5 uV from 0.1 to 100 Hz. These noise figures are estimates from a .noise
+analysis at code 16 in test mode, since ngspice's devices are silent in a
+transient. Two readings with 17 uV each give a slope error of about 0.55 uV/K
+rms between 27 and 70 C, a fifth of the 2.7 uV/K that one code moves on average.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +117,34 @@ as open. The tester procedure reads ATEST at code 16 at 27 C and 70 C.
      - open
      - off
      - high impedance through the closed gate
+
+Production trim
+---------------
+
+The tester trims each die from two readings of ATEST at code 16, one at 27 C
+and one at 70 C, each taken as above. The procedure is ``volpin/tester.py``:
+
+- The model's buffer offset (ATEST - VREF in test mode) at each temperature is
+  taken off its reading. The offset falls by 0.36 to 0.49 mV from 27 to 70 C
+  at the three corners, which would read as a slope of 3 to 4 codes.
+- The die's difference from the model at code 16 is taken as a straight line
+  through the two temperatures.
+- That line is added to the model's VREF at every code over 0 to 70 C, and
+  the code of least box-method TC is picked. A die beyond either end of the
+  trim range gets code 0 or 31.
+
+The tester bench runs this procedure on the whole macro at each corner and
+records the pick against the model's own best code (row tester_pick). It needs
+the Verilog-A model's fit and tables, which are not built, so no pick is
+recorded yet. The offset figures above are from the bench's readings (ATEST
+against the transistors' VREF over the reading window), from scratch runs with
+the transistors' own tables in place of the model. In those runs the pick was
+the transistors' best code at every corner (12, 18 and 27). The same stand-in
+at tt on the 30 fixed-seed samples of ``make tester-mismatch`` picked each
+sample's own best code on 19 samples and one code off on 11 (nine above, two
+below), with a TC at the pick of 20.9 to 31.3 ppm/C against 20.9 to 26.7 ppm/C
+at the best codes. Part of the miss is the sample's own offset drift, which
+the nominal model does not know.
 
 Electrical characteristics
 --------------------------
@@ -241,6 +275,30 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 0.071
      - 4
      - function bench
+   * - \|ATEST - VREF\| at the code-change wait, worst step of 16, 31, 0, 16 (mV)
+     - 0.23
+     - 0.50
+     - 0.32
+     - 4
+     - tester_sequence bench
+   * - ATEST within 0.5 mV of its reading after a code step, worst step (ms)
+     - 9.1
+     - 67.4
+     - 1.0
+     -
+     - tester_sequence bench
+   * - noise of ATEST - VREF, 0.1 to 100 Hz, estimate (uV rms)
+     - 21.5
+     - 18.0
+     - 12.1
+     -
+     - tester_sequence bench
+   * - the same, mean over 10 ms, estimate (uV rms)
+     - 16.7
+     - 15.8
+     - 9.8
+     -
+     - tester_sequence bench
    * - buffer phase margin into the gate and 10 pF (deg)
      - 87.1
      - 87.4

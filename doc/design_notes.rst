@@ -196,6 +196,16 @@ buffer, gate and control logic still as schematics.
   13.3% per group, from the single units' VT spread, which the trim search
   absorbs by picking another code; it is recorded, not a row.
 
+Tester
+------
+
+- **The noise analysis after the code steps stored nothing.** The
+  tester_sequence deck runs its transient with a ``save`` list of ATEST and
+  VREF, which stays in force, so the ``noise`` analysis that follows kept no
+  vector and ngspice reported no data for it. It also refused the supply as
+  its input source, which had no AC value. The deck now clears the list with
+  ``delete all`` before ``noise``, and the supply source has ``AC 1``.
+
 Control logic
 -------------
 

@@ -74,7 +74,13 @@ make target is named.
      - The model carries the offset against temperature and the tester
        procedure subtracts it.
      - tester bench at every corner (row tester_pick)
-     - Open. The model and the tester procedure are not built yet.
+     - Open. The tester procedure takes the model's offset off each reading
+       at its own temperature (unit tests on synthetic tables), and the
+       tester bench waits for the model. The offset falls by 0.36 to 0.49 mV
+       from 27 to 70 C at the three corners, 3 to 4 codes of false slope. In
+       scratch runs of the tester bench with the transistors' own tables in
+       place of the model, the pick was the transistors' best code at every
+       corner.
    * - R6
      - At ff, 70 C, code 0 sat at 83 to 86 mV, too low for the buffer mirror.
      - serious
@@ -137,28 +143,34 @@ make target is named.
      - serious
      - The same 20 ms wait at 27 C, where the residual is under 0.01 mV.
      - tester bench at every corner (row tester_pick)
-     - Open. The tester procedure is not built yet and must use the datasheet
-       waits. With 5 pF on SENSE (R15) the residual at ss, 27 C is 0.10 mV at
+     - Open. With 5 pF on SENSE (R15) the residual at ss, 27 C is 0.10 mV at
        20 ms and 0.02 mV at 30 ms (scratch run), so the wait from 27 C up is
-       now 30 ms.
+       now 30 ms. The tester bench reads at that wait and averages 10 ms. In
+       the scratch runs with the transistors' own tables in place of the model
+       (R5), the 27 C reading lay 7 uV from the settled offset at ss, a false
+       slope of -0.16 uV/K, under a tenth of a code. The row waits for the
+       model.
    * - R12
      - ss, 0 C, trim code stepped from 31 to 0 in test mode. ATEST lags VREF by
        6.4 mV after 10 ms and 1.4 mV after 20 ms.
      - minor
      - The datasheet gives a wait after each code change in test mode.
      - a transient bench that steps the code in test mode
-     - Open. With 5 pF on SENSE (R15) the waits are 30 ms from 27 C up and
-       80 ms below: scratch runs of a full-range step leave under 0.1 mV after
-       30 ms at ss, 27 C, and 0.4 mV after 80 ms at ss, 0 C. The bench comes
-       with the tester procedure.
+     - Met. With 5 pF on SENSE (R15) the waits are 30 ms from 27 C up and
+       80 ms below. The tester_sequence bench steps the code from 16 to 31, 0
+       and 16 and leaves 0.23, 0.50 and 0.32 mV between ATEST and VREF at the
+       wait at tt, ss and ff (own row tester_sequence_error, 4 mV).
    * - R13
      - tt, test mode, noise of ATEST - VREF: 24.6 uV rms below 100 Hz with the
        RC against 10.6 uV without it, about the kT/C of 2 pF.
      - minor
      - The tester averages each reading over at least 10 ms.
      - .noise in test mode
-     - Open. The figure is from a scratch run of the review pass with 2 pF and
-       was not rerun with 5 pF; the averaging goes into the tester procedure.
+     - Met. With 5 pF, .noise in test mode (tester_sequence bench) estimates
+       21.5, 18.0 and 12.1 uV rms from 0.1 to 100 Hz at tt, ss and ff, and
+       16.7, 15.8 and 9.8 uV for the 10 ms mean that the tester procedure
+       takes. Two such readings give about 0.55 uV/K rms of slope between 27
+       and 70 C, a fifth of a code.
    * - R14
      - Trim bench with 16 mismatch samples a corner: every best code falls 3 to
        5 codes under the nominal one (3 to 6 at ss against 8, 9 to 13 at tt

@@ -78,6 +78,7 @@ row names one. `doc/datasheet.rst` gives every corner.
 | settle | at most 50 ms | 19.65 ms | ss | extracted, startup bench |
 | atest_error | at most 4 mV | 0.32 mV | ff | extracted, atest bench |
 | atest_error_mismatch, 30 samples | at most 4 mV | 2.05 mV | tt | extracted, atest bench |
+| tester_sequence_error, ATEST at the code-change wait (own row) | at most 4 mV | 0.50 mV | ss | extracted, tester_sequence bench |
 | toggle_kick | at most 0.5 mV | 0.176 mV | tt | extracted, toggle bench |
 | buffer_stability | at least 45 deg | 86.8 deg | ff | extracted, stability bench |
 | sizing_check, recorded | none | -10.8% | tt | extracted, sizing bench |
@@ -85,7 +86,7 @@ row names one. `doc/datasheet.rst` gives every corner.
 | trim_ratio (volpin_trim alone) | at most 1% | 0.0605% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
 | model_match | at most 1 mV | not built | | pending |
-| tester_pick, recorded | none | not built | | pending |
+| tester_pick, recorded | none | needs the model | | pending |
 | logic_bench | 0 failures | not built | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | pending |
 
@@ -121,6 +122,7 @@ measurement code and the sizing script are Python 3.11 with numpy and scipy;
 | `make sizing` | the sizing script against an S2 sweep at typical |
 | `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner |
 | `make atest-mismatch` | the ATEST error on 30 samples at the slow and fast corners and at ss, 70 C, 1.6 V |
+| `make tester-mismatch` | the tester bench at typical, once to fit the model and then on 30 fixed-seed samples against that fit, each with its own trim search |
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
 | `make plots` | the datasheet's curves from the trim, startup and psr benches at the three corners |
