@@ -8,20 +8,25 @@ FAST := ff_70C_2v00
 CORNERS := $(TYPICAL),$(SLOW),$(FAST)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test gds pytest signoff sizing trim-mismatch atest-mismatch gmin crossings plots layout-png clean
+.PHONY: sim test gds model pytest signoff sizing trim-mismatch atest-mismatch gmin crossings plots layout-png clean
 
 # MAIN JOB
-sim: gds
+sim: gds model
 	$(SIGNOFF) sim $(CONFIG) function --corner $(TYPICAL) -j 1
 
 # CI
-test: gds pytest signoff
+test: gds model pytest signoff
 
 # drawn blocks into build/gds
 gds:
 	$(PYTHON_EXE) layout/volpin_layout.py
 
-pytest:
+# Verilog-A model, loaded by every run on signoff/volpin.toml
+model:
+	mkdir -p build/model
+	openvaf model/volpin.va -o build/model/volpin.osdi
+
+pytest: model
 	python3 -m pytest -q tests
 
 signoff:
@@ -31,15 +36,15 @@ signoff:
 	done
 
 # RECORDED RUNS OUTSIDE CI
-sizing: gds
+sizing: gds model
 	$(SIGNOFF) sim $(CONFIG) sizing --corner $(TYPICAL) -j 1 --out build/signoff/sizing
 
 # trim search on 30 fixed-seed samples at each corner
-trim-mismatch: gds
+trim-mismatch: gds model
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/trim-mismatch
 
 # gmin of 1e-15 against 1e-16 at the slow corner
-gmin: gds
+gmin: gds model
 	mkdir -p build/gmin
 	sed -e 's/gmin=1e-15/gmin=1e-16/' -e 's/^name = "volpin"/name = "volpin-gmin16"/' $(CONFIG) > build/gmin/volpin-gmin16.toml
 	$(SIGNOFF) sim $(CONFIG) trim dc --corner $(SLOW) -j $(JOBS) --samples 0 --out build/gmin/gmin15
@@ -48,7 +53,7 @@ gmin: gds
 # shortest bench of each block at the crossings of the ranges
 CROSSINGS := ff_70C_1v60,ss_0C_2v00,ss_70C_1v60,ff_0C_2v00,ss_0C_1v60_low_rc,ff_70C_2v00_high_rc
 CROSS_CONFIG := build/cross/volpin-crossings.toml
-crossings: gds $(CROSS_CONFIG)
+crossings: gds model $(CROSS_CONFIG)
 	$(SIGNOFF) sim $(CROSS_CONFIG) function dc trim atest stability toggle startup \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/cross/run
 
@@ -59,12 +64,12 @@ $(CROSS_CONFIG): $(CONFIG) benches/crossings.toml
 	  grep -v -e '^include' -e '^name = "volpin"' $(CONFIG); cat benches/crossings.toml; } > $@
 
 # ATEST error on 30 fixed-seed samples at the slow and fast corners and the slow, hot, low-supply crossing
-atest-mismatch: gds $(CROSS_CONFIG)
+atest-mismatch: gds model $(CROSS_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) atest --corner $(SLOW),$(FAST) --samples 30 -j $(JOBS) --out build/atest-mismatch/corners
 	$(SIGNOFF) sim $(CROSS_CONFIG) atest --corner ss_70C_1v60 --samples 30 -j $(JOBS) --out build/atest-mismatch/crossing
 
 # datasheet curves from the trim, startup and psr benches at the three corners
-plots: gds
+plots: gds model
 	$(SIGNOFF) sim $(CONFIG) trim startup psr --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py build/plots
 

@@ -65,7 +65,7 @@ make target is named.
      - Met. The best codes are 12, 18 and 27 at ss, tt and ff (trim bench,
        ``make plots``; the base moved for R14). VREF at codes 0, 16 and 31 is
        137.3, 152.7 and 161.5 mV at tt, and 128.9 mV at code 0 at ff (dc
-       bench). The script's optimum S2/S1 lies 10.8% below the sweep's at tt
+       bench). The script's optimum S2/S1 lies 11.8% below the sweep's at tt
        (sizing bench, row sizing_check, recorded).
    * - R5
      - The buffer offset drifts with temperature (its output NMOS sits at

@@ -109,6 +109,20 @@ def test_gate_at_density_in_weak_inversion():
     assert n == pytest.approx(1.35, rel=0.01)
 
 
+def test_gate_at_density_skips_a_flat_foot_but_not_a_flat_step_above_the_target():
+    gate, current = acm_sweep(vt=0.45, n=1.35, isq=8e-8, aspect=4.0, celsius=27.0)
+    density = 1e-11
+    clean = sizing.gate_at_density(gate, current, 4.0, density, 27.0)
+    foot = current.copy()
+    foot[:3] = foot[3]
+    assert sizing.gate_at_density(gate, foot, 4.0, density, 27.0) == pytest.approx(clean)
+    target = int(np.searchsorted(current / 4.0, density))
+    step = current.copy()
+    step[target + 5] = step[target + 4]
+    with pytest.raises(SizingError):
+        sizing.gate_at_density(gate, step, 4.0, density, 27.0)
+
+
 def test_fit_device_reproduces_the_operating_gate_voltage():
     temps = np.array([0.0, 35.0, 70.0])
     gate = 0.40 - 1.0e-3 * temps
@@ -165,6 +179,16 @@ def test_core_geometry():
     assert geometry.unit_aspect == pytest.approx(2.0)
     assert (geometry.base_units, geometry.trim_units) == (2, 1)
     assert sizing.code_for_ratio(0.5, geometry) == pytest.approx(0.0)
+
+
+def test_core_geometry_skips_extracted_dummies():
+    extracted = CORE.replace(".ends volpin_core",
+                             "X9 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=2 pd=1 as=0 ps=0 w=6 l=3\n"
+                             "X10 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=0.25\n"
+                             ".ends volpin_core")
+    geometry = sizing.core_geometry(extracted)
+    assert geometry.s1 == pytest.approx(8.0)
+    assert (geometry.base_units, geometry.trim_units) == (2, 1)
 
 
 def test_core_geometry_rejects_unequal_units_and_missing_cells():

@@ -133,7 +133,14 @@ def gate_at_density(gate, current, aspect, density, celsius):
     if vg.size != ids.size or np.any(ids <= 0) or np.any(np.diff(vg) <= 0):
         raise SizingError("the sweep must have rising gate voltages and positive currents")
     log_density = np.log(ids / ratio)
-    if np.any(np.diff(log_density) <= 0):
+
+    # Currents far below abstol can repeat at the foot of a cold sweep, so only the part
+    # above the last repeat is used.
+    rising = np.diff(log_density) > 0
+    if not rising.all():
+        start = int(np.flatnonzero(~rising)[-1]) + 1
+        vg, log_density = vg[start:], log_density[start:]
+    if vg.size < 2:
         raise SizingError("drain current does not rise with the gate")
     if not log_density[0] < target < log_density[-1]:
         raise SizingError("the operating current density lies outside the sweep")
@@ -262,6 +269,10 @@ def _devices(lines, model):
             continue
         fields = match.group(2).split()
         if model.lower() not in (f.lower() for f in fields):
+            continue
+
+        # layout dummies come back from extraction with drain, gate and source on one net
+        if len(fields) > 3 and fields[0].lower() == fields[1].lower() == fields[2].lower():
             continue
         values = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", match.group(2)))
         try:

@@ -1,0 +1,555 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from volpin import sizing
+from volpin.measure import MeasureError, read_wrdata
+from volpin.spice import ROOT, SimulationError, run_ngspice
+
+OSDI = ROOT / "build" / "model" / "volpin.osdi"
+MODULE = "volpin"
+REFERENCE_CELSIUS = 27.0
+BITS = 5
+CODES = tuple(range(2 ** BITS))
+MID_CODE = 16
+
+FIT_CODES = (0, 8, 16, 24, 31)
+FIT_TEMPERATURES = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0)
+BUFFER_TEMPERATURES = (0.0, 27.0, 70.0)
+LINE_SUPPLIES = (1.6, 2.0)  # V, ends of the supply range
+IBIAS_NOMINAL = 1e-6        # A, from the tester
+LOAD_STEP = 10e-9           # A into ATEST for the output resistance
+PSR_FREQUENCY = 100.0       # Hz
+
+# Every parameter that the fit sets, in the order of the card.
+PARAMETERS = (
+    "tref", "dvt", "dalpha", "curvature", "n1", "n2", "a", "b", "b_tc",
+    "isq1", "isq2", "s1", "unit_aspect", "base_units",
+    "i_core", "i_core_tc", "i_core_tc2", "line", "vdd_ref",
+    "n_out", "c_vref", "c_supply",
+    "offset", "offset_tc", "offset_tc2", "r_buffer", "ibias_nominal", "ibias_sat", "n_bias", "r_on",
+)
+
+
+class ModelError(ValueError):
+    """An input to the model fit is missing, malformed or out of range."""
+
+
+def _array(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not an array of numbers") from None
+    if array.size < minimum:
+        raise ModelError(f"{name} needs at least {minimum} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _number(value, name, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise ModelError(f"{name} must be {'positive and ' if positive else ''}finite, got {value!r}")
+    return number
+
+
+def _distinct(values, name, count):
+    if np.unique(values).size < count:
+        raise ModelError(f"{name} needs at least {count} distinct values")
+
+
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** BITS:
+        raise ModelError(f"trim code {code!r} is not an integer from 0 to {2 ** BITS - 1}")
+    return int(code)
+
+
+def _params(params, names=PARAMETERS):
+    if not isinstance(params, dict):
+        raise ModelError("the parameters are not a dictionary")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise ModelError("missing parameters: " + ", ".join(missing))
+    unknown = [name for name in params if name not in PARAMETERS]
+    if unknown:
+        raise ModelError("unknown parameters: " + ", ".join(unknown))
+    return {name: _number(params[name], name) for name in params}
+
+
+# VREF EQUATION
+# The same equation as model/volpin.va, for the fit and its tests.
+
+CORE = ("tref", "dvt", "dalpha", "curvature", "n1", "n2", "a", "b", "b_tc", "isq1", "isq2", "s1",
+        "unit_aspect", "base_units", "i_core", "i_core_tc", "i_core_tc2", "line", "vdd_ref")
+
+
+def core_current(params, celsius):
+    p = _params(params, ("tref", "i_core", "i_core_tc", "i_core_tc2"))
+    delta = np.asarray(celsius, dtype=float) - p["tref"]
+    return p["i_core"] * np.exp(p["i_core_tc"] * delta + p["i_core_tc2"] * delta ** 2)
+
+
+def vref_equation(params, celsius, code, vdd):
+    """DC VREF of the model at one code, against temperature."""
+    p = _params(params, CORE)
+    celsius = np.asarray(celsius, dtype=float)
+    phit = sizing.thermal_voltage(celsius)
+    delta = celsius - p["tref"]
+    s2 = p["unit_aspect"] * (p["base_units"] + _code(code))
+    vt_difference = p["dvt"] - p["dalpha"] * delta + p["curvature"] * delta ** 2
+    current = core_current(p, celsius)
+    ratio = p["n1"] / p["n2"]
+    b_eff = 1 + ratio * (p["b"] + p["b_tc"] * delta - 1)
+    return ((vt_difference / p["n2"]
+             + phit * np.log(s2 * p["isq2"] / (p["s1"] * p["isq1"]))
+             + (ratio - 1) * phit * np.log(current / (2 * math.e * p["s1"] * p["isq1"]))
+             - ratio * p["a"] * phit) / b_eff
+            + p["line"] * (vdd - p["vdd_ref"]))
+
+
+# FITS
+
+def fit_current(celsius, currents, reference=REFERENCE_CELSIUS):
+    """I_core at the reference temperature and the first two orders of ln(I_core)."""
+    temps = _array(celsius, "temperatures", minimum=3).ravel()
+    amps = _array(currents, "core currents", minimum=3).ravel()
+    if temps.size != amps.size:
+        raise ModelError("temperatures and core currents differ in length")
+    if np.any(amps <= 0):
+        raise ModelError("core current must be positive")
+    _distinct(temps, "the current fit", 3)
+    second, first, zeroth = np.polyfit(temps - reference, np.log(amps), 2)
+    return {"i_core": float(math.exp(zeroth)), "i_core_tc": float(first), "i_core_tc2": float(second)}
+
+
+def fit_core(celsius, codes, vref, fixed):
+    """VT1 - VT2 and B, each with its orders in temperature, from VREF at several codes.
+
+    With the devices' n, I_SQ, A and the core current fixed, B' VREF - (VT1 - VT2)/n2 is
+    known at every point. B' and VT1 - VT2 are polynomials in temperature, so their
+    coefficients follow by linear least squares.
+    """
+    temps = _array(celsius, "temperatures", minimum=3)
+    grid = _array(vref, "VREF", minimum=6)
+    if temps.ndim != 1:
+        raise ModelError("temperatures must be a vector")
+    codes = [_code(code) for code in codes]
+    if grid.shape != (len(codes), temps.size):
+        raise ModelError(f"VREF has shape {grid.shape}, expected {(len(codes), temps.size)}")
+    _distinct(temps, "the core fit", 3)
+    _distinct(codes, "the core fit", 2)
+    p = _params(fixed, [name for name in CORE if name not in ("dvt", "dalpha", "curvature", "b", "b_tc", "line")])
+
+    phit = sizing.thermal_voltage(temps)
+    delta = temps - p["tref"]
+    ratio = p["n1"] / p["n2"]
+    current = core_current(p, temps)
+    known = (np.log(p["isq2"] / (p["s1"] * p["isq1"]))
+             + (ratio - 1) * np.log(current / (2 * math.e * p["s1"] * p["isq1"])) - ratio * p["a"])
+    rows, rhs = [], []
+    for index, code in enumerate(codes):
+        s2 = p["unit_aspect"] * (p["base_units"] + code)
+        for k in range(temps.size):
+            rows.append([grid[index, k], grid[index, k] * delta[k], -1.0, -delta[k], -delta[k] ** 2])
+            rhs.append(phit[k] * (math.log(s2) + known[k]))
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    b_eff, b_eff_tc, order0, order1, order2 = solution
+    if not np.all(b_eff + b_eff_tc * delta > 0):
+        raise ModelError(f"the fit gives B' = {b_eff:.4g}, so VREF does not rise with S2")
+    return {"dvt": float(p["n2"] * order0), "dalpha": float(-p["n2"] * order1),
+            "curvature": float(p["n2"] * order2), "b": float(1 + (b_eff - 1) / ratio),
+            "b_tc": float(b_eff_tc / ratio)}
+
+
+def fit_line(supplies, vrefs):
+    """VREF against VDD, V/V."""
+    vdd = _array(supplies, "supplies", minimum=2)
+    vref = _array(vrefs, "VREF", minimum=2)
+    if vdd.size != vref.size:
+        raise ModelError("supplies and VREF differ in length")
+    _distinct(vdd, "the line fit", 2)
+    return float(np.polyfit(vdd, vref, 1)[0])
+
+
+def fit_offset(celsius, offsets, reference=REFERENCE_CELSIUS):
+    """Buffer offset at the reference temperature and its first two orders."""
+    temps = _array(celsius, "temperatures", minimum=3)
+    volts = _array(offsets, "offsets", minimum=3)
+    if temps.size != volts.size:
+        raise ModelError("temperatures and offsets differ in length")
+    _distinct(temps, "the offset fit", 3)
+    second, first, zeroth = np.polyfit(temps - reference, volts, 2)
+    return {"offset": float(zeroth), "offset_tc": float(first), "offset_tc2": float(second)}
+
+
+def fit_output(admittance, psr, current, celsius, line, frequency=PSR_FREQUENCY):
+    """n_out, C_VREF and C from VDD to VREF, from the block's VREF admittance and PSR at one frequency.
+
+    The model's VREF node is g = I_core/(n_out phi_t) to its DC value in parallel with C_VREF,
+    plus C_supply from VDD. Its admittance is g + jw(C_VREF + C_supply), and its PSR is
+    (line g + jw C_supply)/(g + jw(C_VREF + C_supply)), so C_supply matches |PSR| exactly.
+    """
+    try:
+        admittance = complex(admittance)
+    except (TypeError, ValueError):
+        raise ModelError(f"admittance is not a number: {admittance!r}") from None
+    if not (math.isfinite(admittance.real) and math.isfinite(admittance.imag)):
+        raise ModelError("admittance is not finite")
+    gain = _number(psr, "|PSR|", positive=True)
+    current = _number(current, "core current", positive=True)
+    line = _number(line, "line")
+    omega = 2 * math.pi * _number(frequency, "frequency", positive=True)
+    conductance, total = admittance.real, admittance.imag / omega
+    if conductance <= 0 or total <= 0:
+        raise ModelError(f"VREF admittance {admittance} is not that of a resistor and a capacitor")
+    if gain >= 1:
+        raise ModelError(f"|PSR| of {gain} is not an attenuation")
+    square = gain ** 2 * (conductance ** 2 + (omega * total) ** 2) - (line * conductance) ** 2
+    coupling = math.sqrt(square) / omega if square > 0 else 0.0
+    if coupling >= total:
+        raise ModelError("the PSR needs more coupling from VDD than VREF has capacitance")
+    return {"n_out": current / (conductance * sizing.thermal_voltage(celsius)),
+            "c_vref": total - coupling, "c_supply": coupling}
+
+
+def fit_buffer(ibias_voltage, load_step, atest_step, output_step, n_bias, celsius=REFERENCE_CELSIUS):
+    """Follower output resistance, switch on-resistance and IBIAS diode from one load step."""
+    step = _number(load_step, "load step", positive=True)
+    atest = _number(atest_step, "ATEST step")
+    output = _number(output_step, "buffer output step")
+    voltage = _number(ibias_voltage, "IBIAS voltage", positive=True)
+    n_bias = _number(n_bias, "n_bias", positive=True)
+    r_buffer = -output / step
+    r_on = -(atest - output) / step
+    if r_buffer <= 0 or r_on <= 0:
+        raise ModelError(f"a load step of {step} A gave ATEST {atest} V and output {output} V")
+    sat = IBIAS_NOMINAL / math.expm1(voltage / (n_bias * sizing.thermal_voltage(celsius)))
+    return {"r_buffer": r_buffer, "r_on": r_on, "ibias_sat": sat, "n_bias": n_bias,
+            "ibias_nominal": IBIAS_NOMINAL}
+
+
+# BLOCK DECKS
+
+def _bits(code):
+    return [(_code(code) >> bit) & 1 for bit in range(BITS)]
+
+
+def _enables(vdd_node="vdd"):
+    """EN pins that follow the supply as the logic drives them, from the code parameter."""
+    return [f"Een{bit} en{bit} 0 {vdd_node} 0 {{floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})}}"
+            for bit in range(BITS)]
+
+
+def _reference():
+    return ["Xcore vdd 0 vx vref volpin_core",
+            "Xtrim vx vref 0 en0 en1 en2 en3 en4 volpin_trim",
+            "Xfilter vref 0 volpin_filter"]
+
+
+def _test_path(test_on):
+    return ["Xbuf vdd 0 ibias vref bufout volpin_buf",
+            "Xgate bufout atest on on_n vdd 0 volpin_tgate",
+            f"Eon on 0 vdd 0 {1 if test_on else 0}",
+            f"Eon_n on_n 0 vdd 0 {0 if test_on else 1}",
+            "Ctester atest 0 10p",
+            "Rhold atest 0 10G"]
+
+
+def _title_and_includes(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}"]
+
+
+def _result(run, name):
+    return run / f"model_{name}.txt"
+
+
+def core_deck(header, netlist, run, vdd):
+    lines = _title_and_includes("Volpin model fit, reference block over temperature", header, netlist)
+    lines += [".param code = 0", f"Vsupply vdd 0 {vdd}"] + _enables() + _reference()
+    lines += [".control", "set num_threads=1", "save v(vref) i(Vsupply)"]
+    for code in FIT_CODES:
+        lines += [f"alterparam code = {code}", "reset",
+                  f"dc temp {FIT_TEMPERATURES[0]} {FIT_TEMPERATURES[-1]} {FIT_TEMPERATURES[1] - FIT_TEMPERATURES[0]}",
+                  "let current = -i(Vsupply)",
+                  f"wrdata {_result(run, f'core_code{code}')} v(vref) current"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def line_deck(header, netlist, run):
+    """Operating points at the supply ends, each from a reset, since a sweep hides steps under reltol."""
+    lines = _title_and_includes("Volpin model fit, VREF against supply", header, netlist)
+    lines += [f".param code = {MID_CODE}", ".param supply = 1.8", "Vsupply vdd 0 {supply}"]
+    lines += _enables() + _reference() + [".control", "set num_threads=1", "save v(vref)"]
+    for index, supply in enumerate(LINE_SUPPLIES):
+        lines += [f"alterparam supply = {supply}", "reset", "op",
+                  f"wrdata {_result(run, f'line{index}')} v(vref)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def buffer_deck(header, netlist, run, vdd):
+    """Test mode at mid code: offset at each temperature, then a load step into ATEST."""
+    lines = _title_and_includes("Volpin model fit, test buffer and switch", header, netlist)
+    lines += [f".param code = {MID_CODE}", ".param load = 0", f"Vsupply vdd 0 {vdd}"]
+    lines += _enables() + _reference() + _test_path(True)
+    lines += [f"Ibias 0 ibias {IBIAS_NOMINAL}", "Rbias_out ibias 0 100Meg", "Iload atest 0 {load}",
+              ".control", "set num_threads=1", "save v(vref) v(atest) v(bufout) v(ibias)"]
+    for index, celsius in enumerate(BUFFER_TEMPERATURES):
+        lines += [f"dc temp {celsius} {celsius} 1",
+                  f"wrdata {_result(run, f'buffer_t{index}')} v(vref) v(atest) v(bufout) v(ibias)"]
+    lines += [f"dc temp {REFERENCE_CELSIUS} {REFERENCE_CELSIUS} 1",
+              f"wrdata {_result(run, 'buffer_load0')} v(atest) v(bufout)",
+              f"alterparam load = {LOAD_STEP}", "reset",
+              f"dc temp {REFERENCE_CELSIUS} {REFERENCE_CELSIUS} 1",
+              f"wrdata {_result(run, 'buffer_load1')} v(atest) v(bufout)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def output_deck(header, netlist, run, vdd):
+    """VREF's admittance and PSR in normal mode at mid code, at the corner's temperature."""
+    lines = _title_and_includes("Volpin model fit, VREF pole and supply coupling", header, netlist)
+    lines += [f".param code = {MID_CODE}", f"Vsupply vsupply 0 DC {vdd} AC 1", "Rsupply vsupply vdd 1"]
+    lines += _enables() + _reference() + _test_path(False)
+    lines += ["Rbias_out ibias 0 100Meg", "Iprobe 0 vref DC 0 AC 0",
+              ".control", "set num_threads=1", "save v(vref)",
+              "ac dec 10 10 1k",
+              "let real_part = real(v(vref))", "let imaginary_part = imag(v(vref))",
+              f"wrdata {_result(run, 'psr')} real_part imaginary_part",
+              "alter @Vsupply[acmag] = 0", "alter @Iprobe[acmag] = 1",
+              "ac dec 10 10 1k",
+              "let real_part = real(v(vref))", "let imaginary_part = imag(v(vref))",
+              f"wrdata {_result(run, 'impedance')} real_part imaginary_part",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# READING BLOCK RUNS
+
+def header_temperature(header):
+    """The corner temperature that a header sets with .temp, exactly once."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise ModelError(str(error)) from None
+    found = re.findall(r"^\s*\.temp\s+(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError(f"{header}: .temp set {len(found)} times, expected once")
+    return _number(found[0], ".temp")
+
+
+def _complex_at(path, frequency):
+    scale, (real, imaginary) = read_wrdata(path, 2)
+    if not scale[0] <= frequency <= scale[-1]:
+        raise ModelError(f"{path}: {frequency} Hz lies outside the run")
+    log_f = np.log(scale)
+    return complex(np.interp(math.log(frequency), log_f, real), np.interp(math.log(frequency), log_f, imaginary))
+
+
+def _single(path, columns):
+    _, vectors = read_wrdata_rows(path, columns, 1)
+    return [float(vector[0]) for vector in vectors]
+
+
+def read_wrdata_rows(path, columns, rows):
+    """A wrdata file of exactly `rows` rows; read_wrdata wants two or more."""
+    values = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != 2 * columns:
+                    raise ModelError(f"{path}: {len(fields)} fields, expected {2 * columns}")
+                values.append([float(field) for field in fields])
+    except OSError as error:
+        raise ModelError(str(error)) from None
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if len(values) != rows:
+        raise ModelError(f"{path}: {len(values)} rows, expected {rows}")
+    table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: a value is not finite")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(columns)]
+
+
+def _clear(run, prefix):
+    for path in Path(run).glob(f"{prefix}*.txt"):
+        path.unlink()
+
+
+def fit_model(header, netlist, run, vdd):
+    """Every card parameter of model/volpin.va, fitted from block runs at this corner."""
+    run = Path(run)
+    vdd = _number(vdd, "vdd", positive=True)
+    corner_celsius = header_temperature(header)
+    _clear(run, "model_")
+
+    # devices and geometry from the sizing script
+    devices = sizing.size(header, netlist, run, vdd)
+    geometry = devices["geometry"]
+    a, _ = sizing.fit_ab(*sizing.fit_range(*sizing.VREF_RANGE, FIT_TEMPERATURES[0], FIT_TEMPERATURES[-1]))
+    params = {"tref": REFERENCE_CELSIUS, "n1": devices["m1"].n, "n2": devices["m2"].n, "a": a,
+              "isq1": devices["m1"].isq, "isq2": devices["m2"].isq, "s1": geometry.s1,
+              "unit_aspect": geometry.unit_aspect, "base_units": float(geometry.base_units),
+              "vdd_ref": vdd}
+
+    # core over temperature at the fit codes
+    run_ngspice(core_deck(header, netlist, run, vdd), run, "model_core")
+    grid, currents, temps = [], [], None
+    for code in FIT_CODES:
+        scale, (vref, current) = read_wrdata(_result(run, f"core_code{code}"), 2)
+        if temps is None:
+            temps = scale
+        elif not np.array_equal(scale, temps):
+            raise ModelError(f"code {code} was swept over other temperatures")
+        grid.append(vref)
+        currents.append(current)
+    if not np.allclose(temps, FIT_TEMPERATURES):
+        raise ModelError(f"the core sweep ran at {list(temps)} C")
+    params.update(fit_current(np.tile(temps, len(FIT_CODES)), np.concatenate(currents)))
+    params.update(fit_core(temps, FIT_CODES, np.array(grid), params))
+
+    # line
+    run_ngspice(line_deck(header, netlist, run), run, "model_line")
+    line_vref = [_single(_result(run, f"line{index}"), 1)[0] for index in range(len(LINE_SUPPLIES))]
+    params["line"] = fit_line(LINE_SUPPLIES, line_vref)
+
+    # buffer and switch
+    run_ngspice(buffer_deck(header, netlist, run, vdd), run, "model_buffer")
+    offsets, ibias = [], None
+    for index, celsius in enumerate(BUFFER_TEMPERATURES):
+        scale, (vref, atest, _, bias) = read_wrdata_rows(_result(run, f"buffer_t{index}"), 4, 1)
+        if scale[0] != celsius:
+            raise ModelError(f"the buffer run at {celsius} C reports {scale[0]} C")
+        offsets.append(atest[0] - vref[0])
+        if celsius == REFERENCE_CELSIUS:
+            ibias = bias[0]
+    if ibias is None:
+        raise ModelError("the buffer runs miss the reference temperature")
+    params.update(fit_offset(BUFFER_TEMPERATURES, offsets))
+    atest0, output0 = _single(_result(run, "buffer_load0"), 2)
+    atest1, output1 = _single(_result(run, "buffer_load1"), 2)
+    params.update(fit_buffer(ibias, LOAD_STEP, atest1 - atest0, output1 - output0, params["n1"]))
+
+    # VREF pole and supply coupling
+    run_ngspice(output_deck(header, netlist, run, vdd), run, "model_output")
+    psr = _complex_at(_result(run, "psr"), PSR_FREQUENCY)
+    impedance = _complex_at(_result(run, "impedance"), PSR_FREQUENCY)
+    if impedance == 0:
+        raise ModelError("VREF impedance is zero")
+    current = float(core_current(params, corner_celsius))
+    params.update(fit_output(1 / impedance, abs(psr), current, corner_celsius, params["line"]))
+
+    missing = [name for name in PARAMETERS if name not in params]
+    if missing:
+        raise ModelError("the fit left out " + ", ".join(missing))
+    return {name: float(params[name]) for name in PARAMETERS}
+
+
+# MODEL CARD AND DECKS
+
+def model_card(params, name="volpin_model"):
+    """The .model line of the fitted parameters."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", str(name)):
+        raise ModelError(f"{name!r} is not a model name")
+    p = _params(params)
+    lines = [f".model {name} {MODULE}"]
+    lines += [f"+ {key}={p[key]:.10g}" for key in PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+def macro_lines(params, name="volpin_model"):
+    """The model in place of the macro, with the pins, loads and tester channels of benches/macro.spice."""
+    lines = [model_card(params, name).rstrip("\n"),
+             f"Ndut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en ibias vref atest {name}",
+             ".param code = 16"]
+    for bit in range(BITS):
+        lines += [f"Etrim{bit} trim{bit}_drv 0 vdd 0 {{floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})}}",
+                  f"Rtrim{bit} trim{bit}_drv trim{bit} 2k"]
+    lines += ["Ccomparator vref 0 200f", "Ctester atest 0 10p",
+              ".param ibias_on = 0 test_on = 0",
+              "Ibias 0 ibias {1u * ibias_on}", "Rbias_out ibias 0 100Meg",
+              "Vtest test_en_drv 0 {vdd * test_on}", "Rtest test_en_drv test_en 1k",
+              "Rhold atest 0 10G"]
+    return lines
+
+
+def table_deck(params, run, vdd, temperatures, codes):
+    lines = ["Volpin model, VREF at each code and temperature and the buffer offset",
+             f".param vdd = {vdd}", "Vsupply vsupply 0 {vdd}", "Rsupply vsupply vdd 1"]
+    lines += macro_lines(params)
+    lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set appendwrite",
+              "save v(vref) v(atest)"]
+    for code in codes:
+        lines += [f"alterparam code = {code}", "reset"]
+        for celsius in temperatures:
+            lines += [f"dc temp {celsius} {celsius} 1", f"wrdata {_result(run, f'table_code{code}')} v(vref)"]
+    lines += [f"alterparam code = {MID_CODE}", "alterparam ibias_on = 1", "alterparam test_on = 1", "reset"]
+    for celsius in temperatures:
+        lines += [f"dc temp {celsius} {celsius} 1", f"wrdata {_result(run, 'table_offset')} v(vref) v(atest)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _check_grid(temperatures, codes):
+    temps = _array(temperatures, "temperatures")
+    if temps.ndim != 1:
+        raise ModelError("temperatures must be a vector")
+    codes = [_code(code) for code in codes]
+    if not codes:
+        raise ModelError("no codes")
+    return temps, codes
+
+
+def read_temperature_rows(path, temperatures, columns):
+    scale, vectors = read_wrdata_rows(path, columns, len(temperatures))
+    if not np.allclose(scale, temperatures):
+        raise ModelError(f"{path}: ran at {list(scale)} C, expected {list(temperatures)}")
+    return vectors
+
+
+def model_tables(params, run, vdd, temperatures, codes):
+    """VREF[temperature, code] and the buffer offset[temperature], in V, simulated in ngspice."""
+    run = Path(run)
+    temps, codes = _check_grid(temperatures, codes)
+    vdd = _number(vdd, "vdd", positive=True)
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} does not exist; run make model")
+    _clear(run, "model_table_")
+    run_ngspice(table_deck(params, run, vdd, temps, codes), run, "model_table")
+    vref = np.empty((temps.size, len(codes)))
+    for column, code in enumerate(codes):
+        (vref[:, column],) = read_temperature_rows(_result(run, f"table_code{code}"), temps, 1)
+    vref_test, atest = read_temperature_rows(_result(run, "table_offset"), temps, 2)
+    return vref, atest - vref_test
+
+
+def model_psr_deck(params, run, vdd, celsius):
+    lines = ["Volpin model, supply rejection in normal mode", f".temp {celsius}",
+             f".param vdd = {vdd}", "Vsupply vsupply 0 DC {vdd} AC 1", "Rsupply vsupply vdd 1"]
+    lines += macro_lines(params)
+    lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "save v(vref)",
+              "ac dec 10 10 1k", "let real_part = real(v(vref))", "let imaginary_part = imag(v(vref))",
+              f"wrdata {_result(run, 'psr_model')} real_part imaginary_part", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_psr_db(params, run, vdd, celsius, frequency=PSR_FREQUENCY):
+    """The model's VREF over VDD at one frequency and temperature, in dB, at mid code."""
+    run = Path(run)
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} does not exist; run make model")
+    _clear(run, "model_psr_model")
+    deck = model_psr_deck(params, run, _number(vdd, "vdd", positive=True), _number(celsius, "temperature"))
+    run_ngspice(deck, run, "model_psr")
+    return 20 * math.log10(abs(_complex_at(_result(run, "psr_model"), frequency)))

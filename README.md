@@ -80,7 +80,7 @@ row names one. `doc/datasheet.rst` gives every corner.
 | atest_error_mismatch, 30 samples | at most 4 mV | 2.05 mV | tt | extracted, atest bench |
 | toggle_kick | at most 0.5 mV | 0.176 mV | tt | extracted, toggle bench |
 | buffer_stability | at least 45 deg | 86.8 deg | ff | extracted, stability bench |
-| sizing_check, recorded | none | -10.8% | tt | extracted, sizing bench |
+| sizing_check, recorded | none | -11.8% | tt | extracted, sizing bench |
 | core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
 | trim_ratio (volpin_trim alone) | at most 1% | 0.0605% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
