@@ -72,7 +72,7 @@ def main():
     transistor = np.empty((len(CHECK_TEMPERATURES), len(model.CODES)))
     for code in model.CODES:
         (transistor[:, code],) = model.read_temperature_rows(run / f"check_code{code}.txt", CHECK_TEMPERATURES, 1)
-    psr_transistor = 20 * math.log10(abs(model._complex_at(run / "check_psr.txt", model.PSR_FREQUENCY)))
+    psr_transistor = 20 * math.log10(abs(model.complex_at(run / "check_psr.txt", model.PSR_FREQUENCY)))
     vref_test, atest = model.read_temperature_rows(run / "check_offset.txt", CHECK_TEMPERATURES, 2)
     offset_transistor = atest - vref_test
 

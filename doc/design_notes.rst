@@ -207,3 +207,35 @@ Control logic
 - **A comment after an instance became extra nodes.** A `*` after the nodes of
   an instance line is not a comment in ngspice. Device reasons sit on their own
   comment lines above the instance, or after a `;`.
+
+Verilog-A model
+---------------
+
+The model is fitted at each corner from block runs and judged against the
+whole macro with core, trim array and filter extracted (model bench).
+
+- **The sizing script counted the layout's dummies.** On the extracted
+  netlists it found 20 base units and 34 M1 fingers, since the dummies come
+  back as devices with every terminal on VSS. The model, which takes S2 as the
+  base units plus the code, then bowed against the code by up to 0.17 mV at
+  tt. The script now skips a device whose drain, gate and source share one
+  net. The model's worst error fell to 0.064 mV, and the sizing bench's
+  ratio error at tt moved from -10.8% to -11.8%.
+- **The sizing script stopped at the slow corner.** At ss, 0 C the lvt
+  sweep's current repeats once near 0.6 fA, far under abstol, and the script
+  asked for a strictly rising current over the whole sweep. It now uses the
+  part of the sweep above the last repeat.
+- **A fixed B left a slope error that grew with the code.** VREF rises with
+  ln(S2) by phi_t/B', and the block runs give 0.933 of phi_t at 0 C and 0.938
+  at 70 C. With B constant the model's 0 to 70 C slope was off by up to
+  1.2 uV/K, a quarter of a trim step. B now has a first-order temperature
+  term, fitted with the rest, which leaves 0.15 to 0.31 uV/K and a worst
+  VREF error of 0.021 to 0.034 mV at the three corners.
+- **The model's PSR first ran at 27 C.** The model's own decks include no
+  corner header, so the .ac run took the default temperature and missed the
+  transistors' PSR by -10.5 dB at ss and +13.8 dB at ff. The deck now sets
+  the corner temperature. The model then lies within 0.08 dB of the macro at
+  100 Hz, where the buffer's input network (its pair's well on VDD, through
+  SENSE and the pseudo-resistor) sets the PSR. The core, trim array and
+  filter alone, with EN held by its own source, give -134 dB at tt (scratch
+  run).

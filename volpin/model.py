@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from volpin import sizing
-from volpin.measure import MeasureError, read_wrdata
+from volpin.measure import read_wrdata
 from volpin.spice import ROOT, SimulationError, run_ngspice
 
 OSDI = ROOT / "build" / "model" / "volpin.osdi"
@@ -236,13 +236,9 @@ def fit_buffer(ibias_voltage, load_step, atest_step, output_step, n_bias, celsiu
 
 # BLOCK DECKS
 
-def _bits(code):
-    return [(_code(code) >> bit) & 1 for bit in range(BITS)]
-
-
-def _enables(vdd_node="vdd"):
+def _enables():
     """EN pins that follow the supply as the logic drives them, from the code parameter."""
-    return [f"Een{bit} en{bit} 0 {vdd_node} 0 {{floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})}}"
+    return [f"Een{bit} en{bit} 0 vdd 0 {{floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})}}"
             for bit in range(BITS)]
 
 
@@ -345,7 +341,7 @@ def header_temperature(header):
     return _number(found[0], ".temp")
 
 
-def _complex_at(path, frequency):
+def complex_at(path, frequency):
     scale, (real, imaginary) = read_wrdata(path, 2)
     if not scale[0] <= frequency <= scale[-1]:
         raise ModelError(f"{path}: {frequency} Hz lies outside the run")
@@ -443,8 +439,8 @@ def fit_model(header, netlist, run, vdd):
 
     # VREF pole and supply coupling
     run_ngspice(output_deck(header, netlist, run, vdd), run, "model_output")
-    psr = _complex_at(_result(run, "psr"), PSR_FREQUENCY)
-    impedance = _complex_at(_result(run, "impedance"), PSR_FREQUENCY)
+    psr = complex_at(_result(run, "psr"), PSR_FREQUENCY)
+    impedance = complex_at(_result(run, "impedance"), PSR_FREQUENCY)
     if impedance == 0:
         raise ModelError("VREF impedance is zero")
     current = float(core_current(params, corner_celsius))
@@ -552,4 +548,4 @@ def model_psr_db(params, run, vdd, celsius, frequency=PSR_FREQUENCY):
     _clear(run, "model_psr_model")
     deck = model_psr_deck(params, run, _number(vdd, "vdd", positive=True), _number(celsius, "temperature"))
     run_ngspice(deck, run, "model_psr")
-    return 20 * math.log10(abs(_complex_at(_result(run, "psr_model"), frequency)))
+    return 20 * math.log10(abs(complex_at(_result(run, "psr_model"), frequency)))

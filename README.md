@@ -58,9 +58,9 @@ From `signoff sim` of each bench at the three corners of
 `signoff run signoff/volpin.toml` runs, which ends SIGNOFF OPEN), and from the
 make targets named. "extracted" means that the core, trim array and filter are
 their extracted netlists, while the buffer, switch and control logic are
-schematics with estimated junction areas and wire loads. The Verilog-A model is
-not built, so no figure comes from it. Worst over the three corners unless the
-row names one. `doc/datasheet.rst` gives every corner.
+schematics with estimated junction areas and wire loads. The model_match row
+compares the Verilog-A model with a run of that macro. Worst over the three
+corners unless the row names one. `doc/datasheet.rst` gives every corner.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ row names one. `doc/datasheet.rst` gives every corner.
 | core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
 | trim_ratio (volpin_trim alone) | at most 1% | 0.0605% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
-| model_match | at most 1 mV | not built | | pending |
+| model_match | at most 1 mV | 0.034 mV | ss | model against extracted, model bench |
 | tester_pick, recorded | none | not built | | pending |
 | logic_bench | 0 failures | not built | | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | not built | | pending |
@@ -96,6 +96,47 @@ at 8 to 10 (ss), 14 to 16 (tt) and 21 to 25 (ff), with a worst trimmed TC of
 datasheet.
 
 `signoff/pending` lists every row and part that is still open, with its reason.
+
+## Verilog-A model
+
+`model/volpin.va` models the macro for a top level of your own. VREF follows
+eq. (3.31) of the thesis, extended with the n1 - n2 term in ln(I_core), the code's
+S2 (18 base units plus the code), a second-order term in VT1 - VT2 and a line
+term. VREF drives its DC value through I_core/(n_out phi_t) with C_VREF and a
+capacitance from VDD, which are fitted at 100 Hz. The test buffer is a follower
+whose offset is a parabola in temperature, with an output conductance that
+scales with the current into IBIAS, behind a switch of fixed on-resistance
+closed by TEST_EN. The trim and TEST_EN pins switch at VDD/2. Power-up and noise
+are not modelled.
+
+`make model` compiles it with OpenVAF into `build/model/volpin.osdi`. The model
+bench fits the card at each corner from block runs (reference at codes 0, 8, 16,
+24 and 31 over 0 to 70 C, two supplies, buffer and switch at 0, 27 and 70 C, and
+an .ac run) and writes it to its run folder as `volpin_model.spice`, beside
+`model_codes.csv`. In ngspice, load the library and swap the macro's X line for
+an N line with the same pins:
+
+```
+.include volpin_model.spice
+Nvolpin vdd vss trim0 trim1 trim2 trim3 trim4 test_en ibias vref atest volpin_model
+.control
+pre_osdi build/model/volpin.osdi
+.endc
+```
+
+An `osdi build/model/volpin.osdi` line in `.spiceinit` does the same as
+`pre_osdi`. The bench then runs the whole macro on transistors at all 32 codes at
+0, 27 and 70 C, which no fit point comes from.
+
+| corner | max error | worst slope error, 0 to 70 C | PSR at 100 Hz, model minus transistors |
+|---|---|---|---|
+| tt_27C_1v80 | 0.024 mV | 0.15 uV/K | -0.05 dB |
+| ss_0C_1v60 | 0.034 mV | 0.24 uV/K | -0.07 dB |
+| ff_70C_2v00 | 0.021 mV | 0.31 uV/K | -0.06 dB |
+
+These come from `signoff sim signoff/volpin.toml model` at the three corners
+(model against extracted). The buffer offset of the model is within 2 uV of the
+macro's at 0, 27 and 70 C.
 
 ## Tools
 
@@ -109,15 +150,17 @@ The benches run in ngspice 45 with the sky130A models under `$PDK_ROOT`. The
 layout script runs in `$PYTHON_EXE` (default `/opt/eda/bin/python3`), which
 must have the klayout module; `.ci/run` installs it from PyPI where it lacks. The
 measurement code and the sizing script are Python 3.11 with numpy and scipy;
-`requirements.txt` lists the packages.
+`requirements.txt` lists the packages. The Verilog-A model is compiled with
+OpenVAF (`openvaf`).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make sim` | the function bench at typical: VREF and ATEST from power-up through test mode |
-| `make test` | the layout, the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the layout, the model, the pytest tests, then `signoff run` on every configuration in `signoff/` |
 | `make gds` | the drawn blocks into `build/gds/` with `$PYTHON_EXE` (klayout module) |
+| `make model` | the Verilog-A model into `build/model/volpin.osdi` with OpenVAF |
 | `make sizing` | the sizing script against an S2 sweep at typical |
 | `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner |
 | `make atest-mismatch` | the ATEST error on 30 samples at the slow and fast corners and at ss, 70 C, 1.6 V |
