@@ -29,7 +29,7 @@ model:
 pytest: model
 	python3 -m pytest -q tests
 
-signoff:
+signoff: gds model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -73,7 +73,7 @@ atest-mismatch: gds model $(CROSS_CONFIG)
 .PHONY: tester-mismatch
 TESTER_MISMATCH := build/tester-mismatch
 TESTER_MODEL := $(CURDIR)/$(TESTER_MISMATCH)/nominal/spec/tester/$(TYPICAL)/model_parameters.json
-tester-mismatch: gds
+tester-mismatch: gds model
 	$(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) --samples 0 -j 1 --out $(TESTER_MISMATCH)/nominal
 	VOLPIN_TESTER_MODEL=$(TESTER_MODEL) $(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) \
 	  --samples 30 -j $(JOBS) --out $(TESTER_MISMATCH)/samples
