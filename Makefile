@@ -78,9 +78,9 @@ tester-mismatch: gds model
 	VOLPIN_TESTER_MODEL=$(TESTER_MODEL) $(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) \
 	  --samples 30 -j $(JOBS) --out $(TESTER_MISMATCH)/samples
 
-# datasheet curves from the trim, startup and psr benches at the three corners
+# datasheet curves from the trim, startup, psr and model benches at the three corners
 plots: gds model
-	$(SIGNOFF) sim $(CONFIG) trim startup psr --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots
+	$(SIGNOFF) sim $(CONFIG) trim startup psr model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py build/plots
 
 # picture of the drawn blocks

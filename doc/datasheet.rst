@@ -9,8 +9,9 @@ Every figure here is from ngspice runs of the whole macro in which the
 reference core, trim array and filter are their extracted netlists (drawn by
 ``layout/volpin_layout.py``, capacitance extracted by ``signoff``) and the test
 buffer, switch and control logic are schematics with estimated junction areas
-and wire loads. A row that says otherwise names its source. Nothing here comes
-from the Verilog-A model, which is not built yet. Each row names its run, on the
+and wire loads. A row that says otherwise names its source. Only the model
+section and the tester's pick use the Verilog-A model, and each says so. Each
+row names its run, on the
 sources of this version: ``signoff sim`` of the named bench at the three
 corners tt_27C_1v80 (tt, 27 C, 1.8 V), ss_0C_1v60 (ss, 0 C, 1.6 V, high R and
 C) and ff_70C_2v00 (ff, 70 C, 2.0 V, low R and C), which runs the same decks as
@@ -133,18 +134,20 @@ and one at 70 C, each taken as above. The procedure is ``volpin/tester.py``:
   the code of least box-method TC is picked. A die beyond either end of the
   trim range gets code 0 or 31.
 
-The tester bench runs this procedure on the whole macro at each corner and
-records the pick against the model's own best code (row tester_pick). It needs
-the Verilog-A model's fit and tables, which are not built, so no pick is
-recorded yet. The offset figures above are from the bench's readings (ATEST
-against the transistors' VREF over the reading window), from scratch runs with
-the transistors' own tables in place of the model. In those runs the pick was
-the transistors' best code at every corner (12, 18 and 27). The same stand-in
-at tt on the 30 fixed-seed samples of ``make tester-mismatch`` picked each
+The tester bench runs this procedure on the whole macro at each corner, with
+the model fitted at that corner from block runs, and records the pick against
+the model's own best code (row tester_pick). The pick was the model's best code
+at every corner, 12, 18 and 27 at ss, tt and ff, which are also the trim
+bench's best codes. The offsets taken off were -0.03 and -0.45 mV at 27 and
+70 C at tt, -0.34 and -0.83 mV at ss, and +0.29 and -0.07 mV at ff, each within
+10 uV of the offset that the bench read on the transistors.
+
+``make tester-mismatch`` runs the procedure on the 30 fixed-seed samples at tt
+against the model fitted on the nominal die, as production does. It picked each
 sample's own best code on 19 samples and one code off on 11 (nine above, two
-below), with a TC at the pick of 20.9 to 31.3 ppm/C against 20.9 to 26.7 ppm/C
-at the best codes. Part of the miss is the sample's own offset drift, which
-the nominal model does not know.
+below). The TC at the pick was 20.9 to 31.3 ppm/C, against 20.9 to 26.7 ppm/C
+at the samples' own best codes. The nominal model cannot know a sample's own
+offset drift, which accounts for part of the miss.
 
 Electrical characteristics
 --------------------------
@@ -299,6 +302,12 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 9.8
      -
      - tester_sequence bench
+   * - tester's pick minus the model's best code (codes)
+     - 0
+     - 0
+     - 0
+     - (recorded)
+     - tester bench, model and extracted
    * - buffer phase margin into the gate and 10 pF (deg)
      - 87.1
      - 87.4
@@ -315,6 +324,72 @@ marked (at tt) is held at typical only, and the other corners are recorded.
 The untrimmed spread is a schematic row of the specification: with every
 block as its schematic (``signoff sim`` of the dc bench with ``--schematic``)
 it is 1.31% at tt, against 1.36% with the drawn blocks extracted.
+
+Verilog-A model
+---------------
+
+``model/volpin.va`` models the macro for a user's own top level, with the same
+pins. VREF follows eq. (3.31) of "Temperature-Compensated Subthreshold CMOS
+Voltage References for Ultra-Low Power Applications" (section 3.3), extended
+with the term of the unequal slope factors of M1 and M2 in the core current,
+the code's S2, a second-order term in the threshold difference and a line term.
+VREF reaches its DC value through the core's output conductance and C_VREF,
+with a capacitance from VDD. The test buffer is a follower whose offset is a
+parabola in temperature, behind the switch to ATEST. Start-up and noise are not
+modelled.
+
+The model bench fits the card at each corner from block runs: the core with the
+trim array and filter at codes 0, 8, 16, 24 and 31 over 0 to 70 C, two
+supplies, the buffer and switch at 0, 27 and 70 C, and an .ac run of VREF. It
+then compares the model with a separate run of the whole macro at all 32 codes
+at 0, 27 and 70 C. The capacitance from VDD is fitted to the block run's PSR at
+100 Hz, so the PSR error below shows only how far the whole macro lies from
+that block run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - worst \|model - transistors\| of VREF, 32 codes at 0, 27 and 70 C (mV)
+     - 0.024
+     - 0.034
+     - 0.021
+     - 1
+   * - worst slope error over 0 to 70 C, any code (uV/K)
+     - 0.15
+     - 0.24
+     - 0.31
+     -
+   * - PSR at 100 Hz, model minus transistors (dB)
+     - -0.05
+     - -0.07
+     - -0.06
+     -
+   * - buffer offset, model minus transistors, worst of 0, 27 and 70 C (mV)
+     - 0.002
+     - 0.002
+     - 0.002
+     -
+
+All four come from the model bench at the three corners (``make plots``), the
+model against the macro with core, trim array and filter extracted.
+
+Control logic
+-------------
+
+The macro simulates the hand netlist of low-leakage kit inverters, which the
+logic bench proves equivalent to the netlist that the kit's stock OpenROAD flow
+synthesises from the RTL. The bench's self-checking testbench drives all 64
+input vectors and a power-up test on the RTL, the hand netlist and the
+synthesised netlist, and found no failure. The flow bench routes the logic on
+sky130hd with no DRC or antenna violation, and its worst slack with a 5% derate
+is 4.076 ns against the kit's ss Liberty (-40 C, 1.60 V) and 4.034 ns against
+its ff Liberty (-40 C, 1.95 V), both hold, with a virtual clock of 10 ns and
+2 ns input and output delays. The kit has no Liberty at 0 or 70 C.
 
 Drawn blocks
 ------------
@@ -433,8 +508,9 @@ benches at ss_0C_1v60 with 1e-16: VREF at code 16 is 156.869 against
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` from the trim, startup and psr benches
-of ``make plots`` at the three corners, core, trim and filter extracted.
+The curves are drawn by ``doc/plots.py`` from the trim, startup, psr and model
+benches of ``make plots`` at the three corners, core, trim and filter
+extracted.
 
 .. image:: vref_temperature.png
 
@@ -451,3 +527,8 @@ VREF at code 16 after a 10 us supply ramp (startup bench).
 .. image:: psr.png
 
 VREF over VDD in normal mode (psr bench).
+
+.. image:: model_error.png
+
+The Verilog-A model's VREF minus the transistors' at every code, at 0, 27 and
+70 C at each corner's process and supply (model bench).

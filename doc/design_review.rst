@@ -74,13 +74,12 @@ make target is named.
      - The model carries the offset against temperature and the tester
        procedure subtracts it.
      - tester bench at every corner (row tester_pick)
-     - Open. The tester procedure takes the model's offset off each reading
-       at its own temperature (unit tests on synthetic tables), and the
-       tester bench waits for the model. The offset falls by 0.36 to 0.49 mV
-       from 27 to 70 C at the three corners, 3 to 4 codes of false slope. In
-       scratch runs of the tester bench with the transistors' own tables in
-       place of the model, the pick was the transistors' best code at every
-       corner.
+     - Met. The model carries the offset as a parabola in temperature, within
+       2 uV of the macro at 0, 27 and 70 C (model bench). The offset falls by
+       0.36 to 0.49 mV from 27 to 70 C at the three corners, 3 to 4 codes of
+       false slope, and the tester procedure takes it off each reading. The
+       tester bench picks the model's best code at every corner (row
+       tester_pick, 0 codes).
    * - R6
      - At ff, 70 C, code 0 sat at 83 to 86 mV, too low for the buffer mirror.
      - serious
@@ -143,13 +142,11 @@ make target is named.
      - serious
      - The same 20 ms wait at 27 C, where the residual is under 0.01 mV.
      - tester bench at every corner (row tester_pick)
-     - Open. With 5 pF on SENSE (R15) the residual at ss, 27 C is 0.10 mV at
+     - Met. With 5 pF on SENSE (R15) the residual at ss, 27 C is 0.10 mV at
        20 ms and 0.02 mV at 30 ms (scratch run), so the wait from 27 C up is
-       now 30 ms. The tester bench reads at that wait and averages 10 ms. In
-       the scratch runs with the transistors' own tables in place of the model
-       (R5), the 27 C reading lay 7 uV from the settled offset at ss, a false
-       slope of -0.16 uV/K, under a tenth of a code. The row waits for the
-       model.
+       now 30 ms. The tester bench reads at that wait and averages 10 ms. Its
+       readings lie within 9 uV of the model's offset at every corner, under
+       0.2 uV/K of false slope, and its pick is the model's best code.
    * - R12
      - ss, 0 C, trim code stepped from 31 to 0 in test mode. ATEST lags VREF by
        6.4 mV after 10 ms and 1.4 mV after 20 ms.

@@ -78,6 +78,24 @@ def main():
         axis.semilogx(frequency, gain, label=label)
     save(fig, axis, "psr.png", ("frequency (Hz)", "VREF / VDD (dB)"), source)
 
+    # MODEL AGAINST TRANSISTORS
+    fig, axis = figure()
+    # the check runs at 0, 27 and 70 C at each corner's process and supply
+    for (corner, label), color in zip(CORNERS.items(), ("C0", "C1", "C2")):
+        with open(spec / "model" / corner / "model_codes.csv") as handle:
+            rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+        process, _, supply = label.split(", ")
+        for celsius, style in ((0, ":"), (27, "-"), (70, "--")):
+            points = [row for row in rows if row["temperature_c"] == celsius]
+            axis.plot([row["code"] for row in points],
+                      [(row["vref_model_mv"] - row["vref_transistor_mv"]) * 1e3 for row in points],
+                      color=color, linestyle=style, marker="o", markersize=2,
+                      label=f"{process}, {supply}, at {celsius} C")
+    axis.axhline(0, color="0.3", linewidth=0.8)
+    save(fig, axis, "model_error.png", ("trim code", "model minus transistors (uV)"),
+         "model fitted from block runs against the whole macro, core, trim and filter extracted; "
+         "make plots (signoff sim)")
+
 
 if __name__ == "__main__":
     main()

@@ -78,7 +78,7 @@ reaches ON and ON_N through three buffers and an inverter.
 
 From `signoff sim` of each bench at the three corners of
 `signoff/volpin.limits.toml` on the sources of this version (the same decks that
-`signoff run signoff/volpin.toml` runs, which ends SIGNOFF OPEN), and from the
+`signoff run signoff/volpin.toml` runs), and from the
 make targets named. "extracted" means that the core, trim array and filter are
 their extracted netlists, while the buffer, switch and control logic are
 schematics with estimated junction areas and wire loads. The model_match row
@@ -109,18 +109,23 @@ corners unless the row names one. `doc/datasheet.rst` gives every corner.
 | trim_ratio (volpin_trim alone) | at most 1% | 0.0605% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
 | model_match | at most 1 mV | 0.034 mV | ss | model against extracted, model bench |
-| tester_pick, recorded | none | needs the model | | pending |
+| tester_pick, recorded | none | 0 codes | every corner | model and extracted, tester bench |
 | logic_bench | 0 failures | 0 | no corners | RTL, hand and synthesised netlists, logic bench |
 | flow_violations | 0 | 0 | no corners | routed control logic, flow bench |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 4.076 ns, 4.034 ns (hold) | ss, ff Liberty | routed control logic, flow bench |
 
-Runs outside CI, extracted: `make trim-mismatch` puts every sample's best code
-at 8 to 10 (ss), 14 to 16 (tt) and 21 to 25 (ff), with a worst trimmed TC of
-35.0 ppm/C (ss); `make atest-mismatch` gives a worst ATEST error of 2.88 mV
-(ss, 70 C, 1.6 V); `make crossings` and `make gmin` are recorded in the
-datasheet.
+Runs outside CI, with the drawn blocks extracted:
 
-`signoff/pending` lists every row and part that is still open, with its reason.
+- `make trim-mismatch` puts every sample's best code at 8 to 10 (ss), 14 to 16
+  (tt) and 21 to 25 (ff), with a worst trimmed TC of 35.0 ppm/C (ss).
+- `make atest-mismatch` gives a worst ATEST error of 2.88 mV (ss, 70 C, 1.6 V).
+- `make tester-mismatch` picks each sample's own best code on 19 of 30 samples
+  at tt and one code off on the other 11, with a trimmed TC of at most
+  31.3 ppm/C at the pick.
+- `make crossings` and `make gmin` are recorded in the datasheet.
+
+`signoff/pending` lists every row and part that is still open, with its reason. In
+this version it holds none.
 
 ## Verilog-A model
 
@@ -196,7 +201,7 @@ under `$PDK_ROOT`.
 | `make tester-mismatch` | the tester bench at typical, once to fit the model and then on 30 fixed-seed samples against that fit, each with its own trim search |
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
-| `make plots` | the datasheet's curves from the trim, startup and psr benches at the three corners |
+| `make plots` | the datasheet's curves from the trim, startup, psr and model benches at the three corners |
 | `make layout-png` | `doc/layout.png` from the drawn blocks |
 | `make logic` | the control logic's testbench on the RTL in Icarus |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow/` |
