@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from volpin import model  # noqa: E402
 from volpin.measure import MeasureError  # noqa: E402
 from volpin.sizing import SizingError  # noqa: E402
-from volpin.spice import ROOT, SimulationError, run_ngspice, signoff_environment  # noqa: E402
+from volpin.spice import ROOT, SimulationError, corner_supply, run_ngspice, signoff_environment  # noqa: E402
 
 CHECK_TEMPERATURES = (0.0, 27.0, 70.0)
 
@@ -57,10 +56,7 @@ def slope_errors(temperatures, transistor, fitted):
 
 def main():
     header, netlist, run = signoff_environment()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise SimulationError("SIGNOFF_VDD is missing or not a number") from None
+    vdd = corner_supply()
 
     params = model.fit_model(header, netlist, run, vdd)
     (run / "volpin_model.spice").write_text(model.model_card(params))

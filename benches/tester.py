@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from volpin import model  # noqa: E402
 from volpin.measure import best_code, box_tc_ppm, read_wrdata  # noqa: E402
-from volpin.spice import (CODES, ROOT, SimulationError, code_sweep, read_code_sweep,  # noqa: E402
-                          run_ngspice, signoff_environment)
+from volpin.spice import (CODES, ROOT, SimulationError, corner_supply, read_code_sweep,  # noqa: E402
+                          run_ngspice, signoff_environment, trim_search_deck)
 from volpin.tester import (MID_CODE, READ_TEMPERATURES, WINDOW, ibias_wait,  # noqa: E402
                            model_best_code, pick_code, reading)
 
@@ -60,24 +60,6 @@ def reading_deck(header, netlist, run, vdd, celsius):
     ])
 
 
-def trim_deck(header, netlist, run, vdd):
-    lines = [
-        "Volpin trim search of the sample over 0 to 70 C",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'benches' / 'macro.spice'}",
-        f"Vsupply vdd 0 {vdd}",
-        "Rbias_out ibias 0 100Meg",
-        "Vtest test_en 0 0",
-        ".control",
-        "set num_threads=1",
-        "save v(vref)",
-    ]
-    lines += code_sweep(run, "tester_trim")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 # MODEL
 
 def plain(value):
@@ -110,7 +92,7 @@ def take_reading(run, celsius):
 
 def main():
     header, netlist, run = signoff_environment()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = corner_supply()
 
     readings = {}
     normal_vref = {}
@@ -137,7 +119,9 @@ def main():
         return
 
     # SAMPLE'S OWN TRIM SEARCH
-    run_ngspice(trim_deck(header, netlist, run, vdd), run, "tester_trim")
+    deck = trim_search_deck(header, netlist, run, vdd, "tester_trim",
+                            "Volpin trim search of the sample over 0 to 70 C")
+    run_ngspice(deck, run, "tester_trim")
     tc = {}
     for code in CODES:
         temps, vref = read_code_sweep(run, "tester_trim", code)

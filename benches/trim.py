@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,32 +6,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from volpin.measure import best_code, box_tc_ppm, slope_per_kelvin  # noqa: E402
-from volpin.spice import (CODES, ROOT, code_sweep, read_code_sweep, run_ngspice,  # noqa: E402
-                          signoff_environment)
-
-
-def deck(header, netlist, run, vdd):
-    lines = [
-        "Volpin trim search over 0 to 70 C",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'benches' / 'macro.spice'}",
-        f"Vsupply vdd 0 {vdd}",
-        "Rbias_out ibias 0 100Meg",
-        "Vtest test_en 0 0",
-        ".control",
-        "set num_threads=1",
-        "save v(vref)",
-    ]
-    lines += code_sweep(run, "trim")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+from volpin.spice import (CODES, corner_supply, read_code_sweep, run_ngspice,  # noqa: E402
+                          signoff_environment, trim_search_deck)
 
 
 def main():
     header, netlist, run = signoff_environment()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    run_ngspice(deck(header, netlist, run, vdd), run, "trim")
+    vdd = corner_supply()
+    deck = trim_search_deck(header, netlist, run, vdd, "trim", "Volpin trim search over 0 to 70 C")
+    run_ngspice(deck, run, "trim")
 
     tc = {}
     slope = {}

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from volpin.measure import MeasureError, read_wrdata
-from volpin.spice import SimulationError, run_ngspice, signoff_environment
+from volpin.spice import corner_supply, run_ngspice, signoff_environment
 
 K_OVER_Q = 8.617333262e-5  # V/K
 ZERO_CELSIUS = 273.15
@@ -419,10 +418,7 @@ def report(result):
 
 def main():
     header, netlist, run = signoff_environment()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise SimulationError("SIGNOFF_VDD is missing or not a number") from None
+    vdd = corner_supply()
     try:
         print(report(size(header, netlist, run, vdd)))
     except (SizingError, MeasureError) as error:

@@ -26,6 +26,14 @@ def signoff_environment():
     return header, netlist, run
 
 
+def corner_supply():
+    """The corner's VDD that the sign-off tool gives a command bench."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise SimulationError("SIGNOFF_VDD is missing or not a number") from None
+
+
 def run_ngspice(deck_text, run, name):
     """Write a deck into the run folder and run ngspice on it from the project root.
 
@@ -66,3 +74,22 @@ def read_code_sweep(run, prefix, code):
     if len(temps) != SWEEP_POINTS or temps[0] != 0 or temps[-1] != 70:
         raise SimulationError(f"code {code}: the sweep did not cover 0 to 70 C in {SWEEP_POINTS} points")
     return temps, vref
+
+
+def trim_search_deck(header, netlist, run, vdd, prefix, title):
+    """The whole macro in normal mode, VREF over 0 to 70 C at every trim code."""
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'benches' / 'macro.spice'}",
+        f"Vsupply vdd 0 {vdd}",
+        "Rbias_out ibias 0 100Meg",
+        "Vtest test_en 0 0",
+        ".control",
+        "set num_threads=1",
+        "save v(vref)",
+    ]
+    lines += code_sweep(run, prefix)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
