@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "flow"))
 
 from run_flow import FlowError, flow_variable, run_flow  # noqa: E402
-from volpin.digital import (ReportError, count_drc_violations, read_antenna_nets,  # noqa: E402
+from volpin.digital import (ReportError, bench_folder, count_drc_violations, read_antenna_nets,  # noqa: E402
                             read_metric, worst_slack)
 
 TOOLS = ("yosys", "openroad", "make")
@@ -83,14 +82,7 @@ def cell_figures(work):
 
 
 def main():
-    try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        sys.exit("flow: SIGNOFF_DIR is not set; run this through signoff")
-    run.mkdir(parents=True, exist_ok=True)
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    if missing:
-        sys.exit("flow: missing tools: " + ", ".join(missing))
+    run = bench_folder("flow", TOOLS)
 
     work = run / "flow"
     try:

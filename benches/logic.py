@@ -1,5 +1,3 @@
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +7,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "flow"))
 
 from run_flow import FlowError, run_flow  # noqa: E402
-from volpin.digital import ReportError, read_equiv_status, read_failures  # noqa: E402
+from volpin.digital import ReportError, bench_folder, read_equiv_status, read_failures  # noqa: E402
 from volpin.netlist import NetlistError, kit_folder, spice_to_verilog  # noqa: E402
 
 TOOLS = ("iverilog", "vvp", "yosys", "openroad", "make")
@@ -79,14 +77,7 @@ def prove(run, hand, synthesised):
 
 
 def main():
-    try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        sys.exit("logic: SIGNOFF_DIR is not set; run this through signoff")
-    run.mkdir(parents=True, exist_ok=True)
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    if missing:
-        sys.exit("logic: missing tools: " + ", ".join(missing))
+    run = bench_folder("logic", TOOLS)
 
     try:
         models = kit_models()

@@ -1,10 +1,27 @@
 import json
 import math
+import os
 import re
+import shutil
+import sys
+from pathlib import Path
 
 
 class ReportError(ValueError):
     """A tool's output that is missing, cut short or not understood."""
+
+
+def bench_folder(bench, tools):
+    """Run folder of a command bench, once every tool that it calls is found."""
+    try:
+        run = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        sys.exit(f"{bench}: SIGNOFF_DIR is not set; run this through signoff")
+    missing = [tool for tool in tools if shutil.which(tool) is None]
+    if missing:
+        sys.exit(f"{bench}: missing tools: " + ", ".join(missing))
+    run.mkdir(parents=True, exist_ok=True)
+    return run
 
 
 # TESTBENCH AND PROOF

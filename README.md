@@ -85,6 +85,10 @@ schematics with estimated junction areas and wire loads. The model_match row
 compares the Verilog-A model with a run of that macro. Worst over the three
 corners unless the row names one. `doc/datasheet.rst` gives every corner.
 
+On this version `signoff run signoff/volpin.toml --release` ends SIGNOFF PASS,
+with the locked limits compared, 20 of 20 rows met and the 3 planted faults
+caught. The three drawn blocks' configurations each end SIGNOFF PASS in CI.
+
 | row | limit | figure | where | source |
 |---|---|---|---|---|
 | function_tt, VREF at code 16 | 60 to 250 mV | 152.7 mV | tt | extracted, function bench |
