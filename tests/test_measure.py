@@ -173,6 +173,17 @@ def test_read_wrdata(tmp_path):
     assert list(a) == [1.0, 1.5] and list(b) == [2.0, 2.5]
 
 
+def test_read_wrdata_holds_the_row_count(tmp_path):
+    path = tmp_path / "one.txt"
+    path.write_text(" 27 0.15 27 0.16\n")
+    scale, (first, second) = read_wrdata(path, 2, rows=1)
+    assert list(scale) == [27] and first[0] == 0.15 and second[0] == 0.16
+    with pytest.raises(MeasureError):
+        read_wrdata(path, 2)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, 2, rows=2)
+
+
 def test_read_wrdata_rejects_garbled_files(tmp_path):
     short = tmp_path / "short.txt"
     short.write_text("0 1 0\n1 2 1\n")

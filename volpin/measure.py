@@ -131,13 +131,14 @@ def worst_figure(figures):
 
 # NGSPICE OUTPUT
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, rows=None):
     """Read an ngspice wrdata file of `columns` vectors against one scale.
 
     wrdata writes the scale before every vector, so a row holds 2 * columns
-    numbers. Returns the scale and a list of the vectors.
+    numbers. The file must hold exactly `rows` rows where that is given, and
+    at least two otherwise. Returns the scale and a list of the vectors.
     """
-    rows = []
+    values = []
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
@@ -147,14 +148,16 @@ def read_wrdata(path, columns):
                 if len(fields) != 2 * columns:
                     raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
                 try:
-                    rows.append([float(f) for f in fields])
+                    values.append([float(f) for f in fields])
                 except ValueError as error:
                     raise MeasureError(f"{path}:{number}: {error}") from None
     except OSError as error:
         raise MeasureError(str(error)) from None
-    if len(rows) < 2:
+    if rows is None and len(values) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    table = np.array(rows)
+    if rows is not None and len(values) != rows:
+        raise MeasureError(f"{path}: {len(values)} rows, expected {rows}")
+    table = np.array(values)
     scale = table[:, 0]
     for column in range(2, 2 * columns, 2):
         if not np.array_equal(table[:, column], scale):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from volpin import sizing
-from volpin.measure import read_wrdata
+from volpin.measure import MeasureError, read_wrdata
 from volpin.spice import ROOT, SimulationError, run_ngspice
 
 OSDI = ROOT / "build" / "model" / "volpin.osdi"
@@ -355,27 +355,14 @@ def _single(path, columns):
 
 
 def read_wrdata_rows(path, columns, rows):
-    """A wrdata file of exactly `rows` rows; read_wrdata wants two or more."""
-    values = []
+    """A wrdata file of exactly `rows` rows, every value finite."""
     try:
-        with open(path) as handle:
-            for line in handle:
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 2 * columns:
-                    raise ModelError(f"{path}: {len(fields)} fields, expected {2 * columns}")
-                values.append([float(field) for field in fields])
-    except OSError as error:
+        scale, vectors = read_wrdata(path, columns, rows)
+    except MeasureError as error:
         raise ModelError(str(error)) from None
-    except ValueError as error:
-        raise ModelError(f"{path}: {error}") from None
-    if len(values) != rows:
-        raise ModelError(f"{path}: {len(values)} rows, expected {rows}")
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
+    if not (np.all(np.isfinite(scale)) and all(np.all(np.isfinite(vector)) for vector in vectors)):
         raise ModelError(f"{path}: a value is not finite")
-    return table[:, 0], [table[:, 2 * k + 1] for k in range(columns)]
+    return scale, vectors
 
 
 def _clear(run, prefix):
