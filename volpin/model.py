@@ -6,14 +6,12 @@ import numpy as np
 
 from volpin import sizing
 from volpin.measure import MeasureError, read_wrdata
-from volpin.spice import ROOT, SimulationError, run_ngspice
+from volpin.spice import CODES, MID_CODE, ROOT, SimulationError, run_ngspice
 
 OSDI = ROOT / "build" / "model" / "volpin.osdi"
 MODULE = "volpin"
 REFERENCE_CELSIUS = 27.0
 BITS = 5
-CODES = tuple(range(2 ** BITS))
-MID_CODE = 16
 
 FIT_CODES = (0, 8, 16, 24, 31)
 FIT_TEMPERATURES = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0)

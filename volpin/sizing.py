@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from volpin.measure import MeasureError, read_wrdata
-from volpin.spice import corner_supply, run_ngspice, signoff_environment
+from volpin.spice import MID_CODE, corner_supply, run_ngspice, signoff_environment
 
 K_OVER_Q = 8.617333262e-5  # V/K
 ZERO_CELSIUS = 273.15
@@ -18,7 +18,6 @@ VREF_NOMINAL = 0.150  # V, M1 drain and M2 source in the device sweeps
 VDS2_NOMINAL = 0.150  # V, M2 drain to source in its sweep
 GATE_STEP = 0.002  # V
 GATE_STOP = 1.2  # V
-MID_CODE = 16
 
 M1_MODEL = "sky130_fd_pr__nfet_01v8"
 M2_MODEL = "sky130_fd_pr__nfet_01v8_lvt"

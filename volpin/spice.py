@@ -55,6 +55,7 @@ def run_ngspice(deck_text, run, name):
 # TRIM CODE SWEEPS
 
 CODES = range(32)
+MID_CODE = 16
 TEMPERATURE_SWEEP = "dc temp 0 70 5"
 SWEEP_POINTS = 15
 

@@ -1,9 +1,8 @@
 import numpy as np
 
 from volpin.measure import MeasureError, best_code, box_tc_ppm
+from volpin.spice import CODES, MID_CODE
 
-CODES = range(32)
-MID_CODE = 16
 READ_TEMPERATURES = (27.0, 70.0)
 WINDOW = 10e-3
 MINIMUM_SAMPLES = 10
