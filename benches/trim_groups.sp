@@ -4,10 +4,16 @@ Volpin trim groups against their binary weights
 Xtrim vx vref 0 en0 en1 en2 en3 en4 volpin_trim
 
 * CORE OPERATING POINT
-* VX and VREF as the whole macro settles them at mid code at the typical corner.
-Vvx vx_src 0 0.295
-Rvx vx_src vx 1k
-Vvref vref_src 0 0.153
+* A second array at mid code under the core's schematic settles VX and VREF at the corner's own
+* operating point, and the array under test is held there through 1 kohm.
+.include spice/volpin_core.spice
+Xcore_ref vdd 0 vx_ref vref_ref volpin_core
+Xtrim_ref vx_ref vref_ref 0 0 0 0 0 vdd volpin_trim
+Vsupply vdd 0 {vdd}
+Evx vx_src 0 vx_ref 0 1
+Rvx vx_src vx_sense 1k
+Vvx vx vx_sense 0
+Evref vref_src 0 vref_ref 0 1
 Rvref vref_src vref 1k
 
 * ENABLES
@@ -25,7 +31,7 @@ Ren4 en4_drv en4 2k
 
 .control
 set num_threads=1
-save i(vvx)
+save i(vvx) v(vx_ref) v(vref_ref)
 
 * ALL GROUPS OFF
 * Each op starts a new plot, so the currents are carried in shell variables.
@@ -84,6 +90,10 @@ let group0_na = ($i0)*1e9
 let leak_pa = ($leak)*1e12
 echo "group0_na = $&group0_na"
 echo "leak_pa = $&leak_pa"
+let vx_mv = v(vx_ref)*1e3
+let vref_mv = v(vref_ref)*1e3
+echo "vx_mv = $&vx_mv"
+echo "vref_mv = $&vref_mv"
 echo "ratio1 = $&ratio1"
 echo "ratio2 = $&ratio2"
 echo "ratio3 = $&ratio3"
