@@ -68,6 +68,20 @@ atest-mismatch: gds model $(CROSS_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) atest --corner $(SLOW),$(FAST) --samples 30 -j $(JOBS) --out build/atest-mismatch/corners
 	$(SIGNOFF) sim $(CROSS_CONFIG) atest --corner ss_70C_1v60 --samples 30 -j $(JOBS) --out build/atest-mismatch/crossing
 
+# whole VREF excursion of every test-mode event at the slow corner, on a 100 ms record of the toggle deck
+RECOVERY := build/recovery
+RECOVERY_CONFIG := $(RECOVERY)/volpin-recovery.toml
+.PHONY: toggle-recovery
+toggle-recovery: gds model
+	mkdir -p $(RECOVERY)
+	sed -e 's/^\( *\)tran 1u 1.2m 0 2u$$/\1tran 2u 100m 0 20u/' benches/toggle.sp > $(RECOVERY)/toggle_recovery.sp
+	grep -q '^ *tran 2u 100m 0 20u$$' $(RECOVERY)/toggle_recovery.sp
+	sed -e 's|^name = "volpin"|name = "volpin-recovery"|' \
+	  -e 's|^deck = "benches/toggle.sp"|deck = "$(RECOVERY)/toggle_recovery.sp"|' \
+	  -e 's|^post = "python3 benches/toggle.py"|post = "python3 benches/toggle.py recovery"|' $(CONFIG) > $(RECOVERY_CONFIG)
+	grep -q 'toggle.py recovery' $(RECOVERY_CONFIG)
+	$(SIGNOFF) sim $(RECOVERY_CONFIG) toggle --corner $(SLOW) --samples 0 -j $(JOBS) --out $(RECOVERY)/run
+
 # tester pick on 30 fixed-seed samples at typical, with the model fitted once at the nominal, since
 # a fit on each sample would see its mismatch, which production never has
 .PHONY: tester-mismatch
