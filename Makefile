@@ -8,7 +8,7 @@ FAST := ff_70C_2v00
 CORNERS := $(TYPICAL),$(SLOW),$(FAST)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test gds model pytest signoff sizing trim-mismatch atest-mismatch gmin crossings plots layout-png clean
+.PHONY: sim test gds model pytest signoff sizing trim-mismatch atest-mismatch atest-drift gmin crossings plots layout-png clean
 
 # MAIN JOB
 sim: gds model
@@ -67,6 +67,22 @@ $(CROSS_CONFIG): $(CONFIG) benches/crossings.toml
 atest-mismatch: gds model $(CROSS_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) atest --corner $(SLOW),$(FAST) --samples 30 -j $(JOBS) --out build/atest-mismatch/corners
 	$(SIGNOFF) sim $(CROSS_CONFIG) atest --corner ss_70C_1v60 --samples 30 -j $(JOBS) --out build/atest-mismatch/crossing
+
+# buffer offset change from 27 to 70 C, nominal and on 30 fixed-seed samples, at the three
+# corners and at the kit's skewed process corners
+SKEWED := sf_27C_1v80,fs_27C_1v80
+SKEW_CONFIG := build/skew/volpin-skew.toml
+atest-drift: gds model $(SKEW_CONFIG)
+	$(SIGNOFF) sim $(CONFIG) atest_drift --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/atest-drift/corners
+	$(SIGNOFF) sim $(CONFIG) atest_drift --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/atest-drift/corners-samples
+	$(SIGNOFF) sim $(SKEW_CONFIG) atest_drift --corner $(SKEWED) --samples 0 -j $(JOBS) --out build/atest-drift/skewed
+	$(SIGNOFF) sim $(SKEW_CONFIG) atest_drift --corner $(SKEWED) --samples 30 -j $(JOBS) --out build/atest-drift/skewed-samples
+
+# the macro's benches at the skewed corners in place of the sign-off corners
+$(SKEW_CONFIG): $(CONFIG) benches/skew_corners.toml
+	mkdir -p build/skew
+	{ echo 'kind = "models"'; echo 'kit = "sky130"'; echo 'name = "volpin-skew"'; \
+	  grep -v -e '^include' -e '^name = "volpin"' $(CONFIG); cat benches/skew_corners.toml; } > $@
 
 # tester pick on 30 fixed-seed samples at typical, with the model fitted once at the nominal, since
 # a fit on each sample would see its mismatch, which production never has
