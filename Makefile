@@ -68,15 +68,13 @@ atest-mismatch: gds model $(CROSS_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) atest --corner $(SLOW),$(FAST) --samples 30 -j $(JOBS) --out build/atest-mismatch/corners
 	$(SIGNOFF) sim $(CROSS_CONFIG) atest --corner ss_70C_1v60 --samples 30 -j $(JOBS) --out build/atest-mismatch/crossing
 
-# buffer offset change from 27 to 70 C, nominal and on 30 fixed-seed samples, at the three
+# buffer offset change from 27 to 70 C on 30 fixed-seed samples and the nominal, at the three
 # corners and at the kit's skewed process corners
 SKEWED := sf_27C_1v80,fs_27C_1v80
 SKEW_CONFIG := build/skew/volpin-skew.toml
 atest-drift: gds model $(SKEW_CONFIG)
-	$(SIGNOFF) sim $(CONFIG) atest_drift --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/atest-drift/corners
-	$(SIGNOFF) sim $(CONFIG) atest_drift --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/atest-drift/corners-samples
-	$(SIGNOFF) sim $(SKEW_CONFIG) atest_drift --corner $(SKEWED) --samples 0 -j $(JOBS) --out build/atest-drift/skewed
-	$(SIGNOFF) sim $(SKEW_CONFIG) atest_drift --corner $(SKEWED) --samples 30 -j $(JOBS) --out build/atest-drift/skewed-samples
+	$(SIGNOFF) sim $(CONFIG) atest_drift --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/atest-drift/corners
+	$(SIGNOFF) sim $(SKEW_CONFIG) atest_drift --corner $(SKEWED) --samples 30 -j $(JOBS) --out build/atest-drift/skewed
 
 # the macro's benches at the skewed corners in place of the sign-off corners
 $(SKEW_CONFIG): $(CONFIG) benches/skew_corners.toml

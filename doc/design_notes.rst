@@ -150,6 +150,169 @@ Test buffer
   the 4 pF and 5 pF runs are different sets of dies: with 4 pF the same runs
   gave 2.09, 2.29 and 2.64 mV, and 2.21 mV at tt.
 
+Offset drift between the tester's two temperatures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tester takes the VREF slope from two readings of ATEST at code 16, at 27 C
+and at 70 C, so the buffer's offset must not change between them. The buffer
+is now a two-stage follower. The pair (pfet_01v8, W = 33, L = 3) drives the
+mirror input D1 from its OUT side and the first-stage output D2 from its SENSE
+side. D2 is the gate of ten nfet units (W = 10, L = 4) at the mirror's W/L and
+current, which sink the output source against OUT, and 4.8 pF of MIM from D2 to
+OUT sets the unity-gain frequency. Both mirror drains and both pair drains
+therefore sit at one VGS. D2 is 15 mV above D1 at every corner and
+temperature, from the output units' shorter channel, which gives 77 uV of
+offset and no drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current
+   * - IBIAS diode and PB leg
+     - 1 uA each
+   * - pair tail
+     - 1 uA
+   * - output stage
+     - 5 uA
+
+Figures in this subsection are with the buffer as a schematic and the core,
+trim array and filter extracted.
+
+- **The old follower's offset fell by 0.42 mV from 27 to 70 C** (atest_drift
+  bench: -420.9, -485.8 and -361.1 uV at tt, ss and ff). Two terms of about
+  1.25 mV each cancelled at 27 C only. The mirror output sat at VDS = VREF
+  (152 mV at tt) and its input at 98 mV, both at the weak-inversion saturation
+  edge, where the current carries 1 - exp(-VDS/phi_t), and the difference
+  between the two grows as phi_t rises. The L = 1 pair's drains sat at 0.53 V
+  and at VREF, and its drain-induced threshold shift opposed the mirror term.
+  In scratch runs of the whole macro on a copy of the buffer in which a
+  controlled source held the mirror input drain at OUT, the drift was -57, -51
+  and -65 uV at tt, ss and ff, which is the pair term alone and nearly
+  independent of temperature. With the pair's drain held at OUT instead it was
+  -368, -442 and -296 uV (the mirror term), and with both held -3.4, -6.1 and
+  -2.0 uV.
+- **The spread of 37 uV came from the mirror's VT mismatch.** The corner models
+  that the benches load vary only each device's threshold under mismatch
+  (delvto, with 3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8), not
+  toxe, nfactor or voff. A 1 mV VT step on each device in turn (scratch runs at
+  tt) put 30 and 27 uV of the 41 uV estimate on the two mirror devices. A
+  mirror VT error reaches the input as gm_n/gm_p, which fell from 1.16 to 1.06
+  between 27 and 70 C, because the mirror's gm/ID fell with 1/T (22.0 to
+  19.6 /V) while that of the W/L = 100 pair barely moved (18.9 to 18.5 /V).
+  In the kit's pfet the fall of gm/ID with temperature grows with current
+  density. At 0.5 uA it is 1.6% at W/L = 100, 9.7% at 33/3 and 10.4% at 25/4,
+  against 10.5% for the 20/8 mirror.
+- **The pseudo-resistor's own junction leaks.** SENSE is fed from VREF only
+  through the native, whose SENSE-side diffusion leaks 1.2 fA at 27 C and
+  40 fA at 70 C at every corner. Across an L = 25 native this lowered SENSE at
+  70 C by 3.9 uV at tt and 12.3 uV at fs, where the native's resistance is
+  highest, so even a perfect amplifier would have drifted by -1.2 uV (sf) to
+  -10.2 uV (fs) (scratch runs). The drop scales with the native's length.
+
+We tried three designs:
+
+1. **A two-stage follower with the old 100/1 pair**, the 20/8 mirror, four 20/8
+   output units at 2 uA and 3.9 pF of Miller capacitance. The nominal drift was
+   -4.0, -6.9, -2.5, -1.6 and -11.0 uV at tt, ss, ff, sf and fs, nearly all of
+   it from the leak, and the spread stayed at 37 uV (scratch runs). The phase
+   margin was 30 to 39 deg (stability bench), because the 20/8 output units put
+   3 pF of gate on D2. It lost on the spread, at fs and on stability.
+2. **A pair of W/L near 10 at 100 um2**, with 7.7 pF of Miller capacitance and
+   4 uA in the output stage. The spread estimate fell to 1.2 uV with 33/3,
+   0.8 uV with 25/4 and 4.6 uV with 40/2.5, against 9.7 uV for a
+   pfet_01v8_hvt pair of 200/0.5 (VT steps at tt). The longer channel carries
+   more charge when the tail turns on, so the kick rose from 0.171 mV with the
+   100/1 pair in the same amplifier to 0.32 mV (33/3), 0.28 mV (40/2.5) and
+   0.38 mV (25/4) at tt (toggle bench). 10 pF on SENSE brought 33/3 back to
+   0.164 mV but doubled the time constant and kept the leak, and 15 pF behind
+   an L = 12.5 native still gave 0.262 mV at ff, 0 C, 2.0 V, over the 0.25 mV
+   that the project holds. It lost on the kick.
+3. **The same pair with its charge cancelled.** When IBIAS is applied, TAIL
+   rises by about 0.58 V while PB falls by 0.67 V, so 72 fF of MIM from SENSE
+   to PB returns most of the pair's charge (with 5 pF on SENSE, the SENSE step on
+   entry fell from 8.1 mV to 1.4 mV with 50 fF, scratch run at tt). The native is shortened to
+   L = 12.5, which halves the leak drop, and SENSE has 7 pF. With 10 pF the
+   settling time at ss, 0 C was 29.6 ms against the plan's 25 ms (startup
+   bench), since SENSE is charged from VREF at power-up. The output units are
+   10/4 at the mirror's W/L, which quarters the gate load on D2, so 4.8 pF
+   gives 63 to 67 deg. With 5/2 units D2 sat 33 mV above D1 and the drift
+   reached -10 uV at tt. This design is kept.
+
+The figures of the kept design, from ``make atest-drift`` for the drift rows
+and from ``signoff sim`` of each bench at the three corners otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - offset change, 27 to 70 C, nominal (uV)
+     - -1.13
+     - -2.75
+     - -0.10
+     - +0.45
+     - -4.87
+   * - the same, sigma of 30 samples (uV)
+     - 3.55
+     - 4.51
+     - 2.90
+     - 3.41
+     - 3.55
+   * - worst \|ATEST - VREF\| over 32 codes (mV)
+     - 0.079
+     - 0.081
+     - 0.076
+     -
+     -
+   * - the same, worst of 30 samples (mV)
+     - 2.01
+     - 2.01
+     - 2.01
+     -
+     -
+   * - VREF kick, worst event (mV)
+     - 0.077
+     - 0.113
+     - 0.153
+     -
+     -
+   * - buffer phase margin (deg)
+     - 64.9
+     - 66.8
+     - 62.7
+     -
+     -
+   * - \|ATEST - VREF\| at the code-change wait (mV)
+     - 0.078
+     - 0.180
+     - 0.075
+     -
+     -
+   * - \|ATEST - VREF\| at the IBIAS wait (mV)
+     - 0.058
+     - 0.155
+     - 0.057
+     -
+     -
+
+The offset's sigma over the samples is 0.93 mV, so its 3 sigma is 2.8 mV. One
+of the 30 samples at ss changes by 10.7 uV, the largest single change at any
+corner. ``make atest-mismatch`` gives a worst ATEST error of 2.02 mV at ss,
+70 C, 1.6 V, where the old buffer gave 2.88 mV. Settling after power-up at
+ss, 0 C is 22.53 ms (startup bench), and the kick is 0.151 mV at most at the
+crossings (toggle bench on the crossings configuration). The waits are
+unchanged. Entering test mode from a settled state at ss, 1.6 V (scratch run),
+ATEST is within 1.1 uV of its settled offset 30 ms later at 27 C and within
+0.1 uV at 70 C, and within 0.09 mV after 50 ms at 0 C. The 72 fF to PB couples
+VDD onto SENSE as well, and PSR at 100 Hz is now -57.0 dB at tt and -56.2 dB
+at ss (psr bench, -61.1 dB before). Core power with IBIAS open rose from 2.501
+to 2.505 nW at tt (power bench), from the leakage of the output stage.
+
 Layout and extraction
 ---------------------
 

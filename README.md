@@ -39,7 +39,7 @@ M2 units sets its slope against temperature.
 | volpin_core | spice/volpin_core.spice | M1, the 18 base M2 units and the native pair; drawn |
 | volpin_trim | spice/volpin_trim.spice | 31 M2 units in groups of 1, 2, 4, 8 and 16 behind drain switches (written by spice/gen_trim.py); drawn |
 | volpin_filter | spice/volpin_filter.spice | cap_mim_m3_1 array on VREF; drawn |
-| volpin_buf | spice/volpin_buf.spice | PMOS-input follower biased from IBIAS, behind a native pseudo-resistor and 5 pF |
+| volpin_buf | spice/volpin_buf.spice | two-stage PMOS-input follower biased from IBIAS, behind a native pseudo-resistor and 7 pF |
 | volpin_tgate | spice/volpin_tgate.spice | transmission gate to ATEST |
 | volpin_ctrl | spice/volpin_ctrl.spice, rtl/volpin_ctrl.sv | trim and gate drivers in sky130_fd_sc_hd cells |
 | volpin | spice/volpin.spice | top level with the estimated wire loads between blocks |
@@ -202,6 +202,7 @@ under `$PDK_ROOT`.
 | `make sizing` | the sizing script against an S2 sweep at typical |
 | `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner |
 | `make atest-mismatch` | the ATEST error on 30 samples at the slow and fast corners and at ss, 70 C, 1.6 V |
+| `make atest-drift` | the buffer's offset change from 27 to 70 C on 30 samples at the three corners and at sf and fs |
 | `make tester-mismatch` | the tester bench at typical, once to fit the model and then on 30 fixed-seed samples against that fit, each with its own trim search |
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
