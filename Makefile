@@ -8,7 +8,7 @@ FAST := ff_70C_2v00
 CORNERS := $(TYPICAL),$(SLOW),$(FAST)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test gds model pytest signoff sizing trim-mismatch atest-mismatch gmin crossings plots layout-png clean
+.PHONY: sim test gds model pytest signoff sizing trim-mismatch atest-mismatch atest-drift gmin crossings plots layout-png clean
 
 # MAIN JOB
 sim: gds model
@@ -81,6 +81,20 @@ toggle-recovery: gds model
 	  -e 's|^post = "python3 benches/toggle.py"|post = "python3 benches/toggle.py recovery"|' $(CONFIG) > $(RECOVERY_CONFIG)
 	grep -q 'toggle.py recovery' $(RECOVERY_CONFIG)
 	$(SIGNOFF) sim $(RECOVERY_CONFIG) toggle --corner $(SLOW) --samples 0 -j $(JOBS) --out $(RECOVERY)/run
+
+# buffer offset change from 27 to 70 C on 30 fixed-seed samples and the nominal, at the three
+# corners and at the kit's skewed process corners
+SKEWED := sf_27C_1v80,fs_27C_1v80
+SKEW_CONFIG := build/skew/volpin-skew.toml
+atest-drift: gds model $(SKEW_CONFIG)
+	$(SIGNOFF) sim $(CONFIG) atest_drift --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/atest-drift/corners
+	$(SIGNOFF) sim $(SKEW_CONFIG) atest_drift --corner $(SKEWED) --samples 30 -j $(JOBS) --out build/atest-drift/skewed
+
+# the macro's benches at the skewed corners in place of the sign-off corners
+$(SKEW_CONFIG): $(CONFIG) benches/skew_corners.toml
+	mkdir -p build/skew
+	{ echo 'kind = "models"'; echo 'kit = "sky130"'; echo 'name = "volpin-skew"'; \
+	  grep -v -e '^include' -e '^name = "volpin"' $(CONFIG); cat benches/skew_corners.toml; } > $@
 
 # tester pick on 30 fixed-seed samples at typical, with the model fitted once at the nominal, since
 # a fit on each sample would see its mismatch, which production never has
