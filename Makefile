@@ -78,6 +78,17 @@ tester-mismatch: gds model
 	VOLPIN_TESTER_MODEL=$(TESTER_MODEL) $(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) \
 	  --samples 30 -j $(JOBS) --out $(TESTER_MISMATCH)/samples
 
+# PRODUCT CARD SET
+# The model fit at each corner, written to the card file that the tester and the model bench read.
+.PHONY: cards
+CARD_FILE := model/volpin_cards.spice
+CARDS_CONFIG := build/cards/volpin-cards.toml
+cards: gds model
+	mkdir -p build/cards
+	{ sed -e 's/^name = "volpin"/name = "volpin-cards"/' $(CONFIG); cat benches/cards.toml; } > $(CARDS_CONFIG)
+	$(SIGNOFF) sim $(CARDS_CONFIG) cards --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/cards/run
+	python3 -m volpin.cards build/cards/run $(CARD_FILE)
+
 # datasheet curves from the trim, startup, psr and model benches at the three corners
 plots: gds model
 	$(SIGNOFF) sim $(CONFIG) trim startup psr model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots

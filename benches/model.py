@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -6,12 +7,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from volpin import model  # noqa: E402
+from volpin import cards, model  # noqa: E402
 from volpin.measure import MeasureError  # noqa: E402
 from volpin.sizing import SizingError  # noqa: E402
 from volpin.spice import ROOT, SimulationError, corner_supply, run_ngspice, signoff_environment  # noqa: E402
 
 CHECK_TEMPERATURES = (0.0, 27.0, 70.0)
+OFFSET_SPAN = (27.0, 70.0)  # the tester's reading temperatures
 
 
 def macro_deck(header, netlist, run, vdd):
@@ -54,9 +56,19 @@ def slope_errors(temperatures, transistor, fitted):
     return ((fitted[high] - fitted[low]) - (transistor[high] - transistor[low])) / span
 
 
+def offset_change(offset):
+    """Buffer offset at 70 C less that at 27 C, V."""
+    low, high = (CHECK_TEMPERATURES.index(celsius) for celsius in OFFSET_SPAN)
+    return float(offset[high] - offset[low])
+
+
 def main():
     header, netlist, run = signoff_environment()
     vdd = corner_supply()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise SimulationError("SIGNOFF_CORNER is not set; run this through signoff")
+    card = cards.card_for(corner)
 
     params = model.fit_model(header, netlist, run, vdd)
     (run / "volpin_model.spice").write_text(model.model_card(params))
@@ -75,6 +87,9 @@ def main():
     # MODEL
     fitted, offset = model.model_tables(params, run, vdd, CHECK_TEMPERATURES, model.CODES)
     psr_model = model.model_psr_db(params, run, vdd, model.header_temperature(header))
+
+    # PRODUCT CARD OF THIS CORNER
+    card_vref, card_offset = model.model_tables(card, run, vdd, CHECK_TEMPERATURES, model.CODES, "card")
 
     error = fitted - transistor
     slope = slope_errors(CHECK_TEMPERATURES, transistor, fitted)
@@ -95,6 +110,14 @@ def main():
     print(f"offset_error_max_mv = {np.max(np.abs(offset - offset_transistor)) * 1e3:.4g}")
     for index, celsius in enumerate(CHECK_TEMPERATURES):
         print(f"offset_{celsius:g}c_mv = {offset[index] * 1e3:.4g}")
+
+    print(f"card: {cards.card_name(corner)} of {cards.CARD_FILE.relative_to(ROOT)}")
+    print(f"card_difference_mv = {np.max(np.abs(card_vref - fitted)) * 1e3:.4g}")
+    print(f"card_error_mv = {np.max(np.abs(card_vref - transistor)) * 1e3:.4g}")
+    print(f"offset_change_transistor_uv = {offset_change(offset_transistor) * 1e6:.4g}")
+    print(f"offset_change_model_uv = {offset_change(offset) * 1e6:.4g}")
+    print(f"offset_change_card_uv = {offset_change(card_offset) * 1e6:.4g}")
+    print(f"card_offset_change_difference_uv = {abs(offset_change(card_offset) - offset_change(offset)) * 1e6:.4g}")
 
 
 if __name__ == "__main__":

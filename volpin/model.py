@@ -465,7 +465,7 @@ def macro_lines(params, name="volpin_model"):
     return lines
 
 
-def table_deck(params, run, vdd, temperatures, codes):
+def table_deck(params, run, vdd, temperatures, codes, prefix="table"):
     lines = ["Volpin model, VREF at each code and temperature and the buffer offset",
              f".param vdd = {vdd}", "Vsupply vsupply 0 {vdd}", "Rsupply vsupply vdd 1"]
     lines += macro_lines(params)
@@ -474,10 +474,10 @@ def table_deck(params, run, vdd, temperatures, codes):
     for code in codes:
         lines += [f"alterparam code = {code}", "reset"]
         for celsius in temperatures:
-            lines += [f"dc temp {celsius} {celsius} 1", f"wrdata {_result(run, f'table_code{code}')} v(vref)"]
+            lines += [f"dc temp {celsius} {celsius} 1", f"wrdata {_result(run, f'{prefix}_code{code}')} v(vref)"]
     lines += [f"alterparam code = {MID_CODE}", "alterparam ibias_on = 1", "alterparam test_on = 1", "reset"]
     for celsius in temperatures:
-        lines += [f"dc temp {celsius} {celsius} 1", f"wrdata {_result(run, 'table_offset')} v(vref) v(atest)"]
+        lines += [f"dc temp {celsius} {celsius} 1", f"wrdata {_result(run, f'{prefix}_offset')} v(vref) v(atest)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -499,19 +499,24 @@ def read_temperature_rows(path, temperatures, columns):
     return vectors
 
 
-def model_tables(params, run, vdd, temperatures, codes):
-    """VREF[temperature, code] and the buffer offset[temperature], in V, simulated in ngspice."""
+def model_tables(params, run, vdd, temperatures, codes, prefix="table"):
+    """VREF[temperature, code] and the buffer offset[temperature], in V, simulated in ngspice.
+
+    The prefix names the run's files, so that several cards can be tabled in one folder.
+    """
     run = Path(run)
     temps, codes = _check_grid(temperatures, codes)
     vdd = _number(vdd, "vdd", positive=True)
+    if not re.fullmatch(r"[A-Za-z0-9_]+", str(prefix)):
+        raise ModelError(f"{prefix!r} cannot name a table run")
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI} does not exist; run make model")
-    _clear(run, "model_table_")
-    run_ngspice(table_deck(params, run, vdd, temps, codes), run, "model_table")
+    _clear(run, f"model_{prefix}_")
+    run_ngspice(table_deck(params, run, vdd, temps, codes, prefix), run, f"model_{prefix}")
     vref = np.empty((temps.size, len(codes)))
     for column, code in enumerate(codes):
-        (vref[:, column],) = read_temperature_rows(_result(run, f"table_code{code}"), temps, 1)
-    vref_test, atest = read_temperature_rows(_result(run, "table_offset"), temps, 2)
+        (vref[:, column],) = read_temperature_rows(_result(run, f"{prefix}_code{code}"), temps, 1)
+    vref_test, atest = read_temperature_rows(_result(run, f"{prefix}_offset"), temps, 2)
     return vref, atest - vref_test
 
 
