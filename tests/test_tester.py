@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from volpin.measure import MeasureError, read_wrdata
-from volpin.tester import (CODES, ProcedureError, code_wait, ibias_wait, model_best_code, noise_rms,
-                           pick_code, reading)
+from volpin.tester import (CODES, LEVEL_SPREAD, OUTSIDE_SIGMAS, SLOPE_SPREAD, ProcedureError, choose_card,
+                           code_wait, exact_pick_rate, ibias_wait, model_best_code, noise_rms, pick_code, pick_rate,
+                           reading, trim)
 
 TEMPERATURES = np.array([0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70], dtype=float)
 STEP = 2.7e-6
@@ -245,3 +246,159 @@ def test_noise_rms_rejects_a_short_or_garbled_spectrum():
         noise_rms(frequencies, density[:-1], 1, 100)
     with pytest.raises(ProcedureError):
         noise_rms([], [], 1, 100)
+
+
+# CARD CHOICE
+
+def card_set():
+    """Three cards whose mid-code ATEST slopes lie apart as the corners' do."""
+    return {"ss": (TEMPERATURES, *model(best=12, offset_drift=-11.4e-6)),
+            "tt": (TEMPERATURES, *model(best=18, offset_drift=-9.8e-6)),
+            "ff": (TEMPERATURES, *model(best=27, offset_drift=-8.4e-6))}
+
+
+def card_atest(card, celsius):
+    temperatures, vref, offset = card
+    return float(np.interp(celsius, temperatures, vref[:, 16] + offset))
+
+
+def blend(cards, shares):
+    return {celsius: sum(share * card_atest(cards[name], celsius) for name, share in shares.items())
+            for celsius in (27.0, 70.0)}
+
+
+@pytest.mark.parametrize("name, best", [("ss", 12), ("tt", 18), ("ff", 27)])
+def test_readings_at_a_card_choose_that_card(name, best):
+    cards = card_set()
+    readings = blend(cards, {name: 1.0})
+    choice = choose_card(readings, cards)
+    assert choice["share"][name] == pytest.approx(1.0, abs=1e-9)
+    assert sum(choice["share"].values()) == pytest.approx(1.0, abs=1e-12)
+    np.testing.assert_allclose(choice["vref"], cards[name][1], atol=1e-12)
+    np.testing.assert_allclose(choice["offset"], cards[name][2], atol=1e-12)
+    pick, _ = trim(readings, cards)
+    assert pick["code"] == best
+
+
+@pytest.mark.parametrize("pair, weight", [(("tt", "ss"), 0.3), (("ff", "tt"), 0.75)])
+def test_readings_between_two_cards_interpolate(pair, weight):
+    cards = card_set()
+    below, above = pair
+    readings = blend(cards, {below: 1 - weight, above: weight})
+    choice = choose_card(readings, cards)
+    assert choice["share"][below] == pytest.approx(1 - weight, abs=1e-9)
+    assert choice["share"][above] == pytest.approx(weight, abs=1e-9)
+    third = (set(cards) - set(pair)).pop()
+    assert choice["share"][third] == 0
+    np.testing.assert_allclose(choice["vref"], (1 - weight) * cards[below][1] + weight * cards[above][1], atol=1e-12)
+    np.testing.assert_allclose(choice["offset"], (1 - weight) * cards[below][2] + weight * cards[above][2], atol=1e-12)
+    pick, _ = trim(readings, cards)
+    assert pick["code"] == pick_code(readings, TEMPERATURES, choice["vref"], choice["offset"])["code"]
+
+
+def test_the_cards_are_ordered_by_slope_whatever_their_names():
+    cards = card_set()
+    renamed = {"c": cards["ff"], "a": cards["ss"], "b": cards["tt"]}
+    choice = choose_card(blend(cards, {"tt": 0.4, "ss": 0.6}), renamed)
+    assert choice["share"] == pytest.approx({"a": 0.6, "b": 0.4, "c": 0.0}, abs=1e-9)
+
+
+def test_a_die_just_past_an_outer_card_takes_that_card_alone():
+    cards = card_set()
+    bound = OUTSIDE_SIGMAS * SLOPE_SPREAD
+    steep = blend(cards, {"ff": 1.0})
+    steep[70.0] -= 0.9 * bound * 43
+    assert choose_card(steep, cards)["share"]["ff"] == 1.0
+    flat = blend(cards, {"ss": 1.0})
+    flat[70.0] += 0.9 * bound * 43
+    assert choose_card(flat, cards)["share"]["ss"] == 1.0
+
+
+def test_a_slope_outside_the_card_set_fails_clearly():
+    cards = card_set()
+    bound = OUTSIDE_SIGMAS * SLOPE_SPREAD
+    for name, sign in (("ss", 1), ("ff", -1)):
+        readings = blend(cards, {name: 1.0})
+        readings[70.0] += sign * 1.1 * bound * 43
+        with pytest.raises(ProcedureError, match="slope .* outside the card set"):
+            choose_card(readings, cards)
+        with pytest.raises(ProcedureError, match="outside the card set"):
+            trim(readings, cards)
+
+
+def test_a_level_outside_the_card_set_fails_clearly():
+    cards = card_set()
+    # an open ATEST reads flat, a slope that lies inside the set
+    with pytest.raises(ProcedureError, match="mV at code 16 and 27 C lies outside the card set"):
+        choose_card({27.0: 0.0, 70.0: 0.0}, cards)
+    readings = blend(cards, {"tt": 1.0})
+    shift = 1.1 * OUTSIDE_SIGMAS * LEVEL_SPREAD + 0.5e-3 * 6
+    with pytest.raises(ProcedureError, match="outside the card set"):
+        choose_card({celsius: value + shift for celsius, value in readings.items()}, cards)
+
+
+def test_bad_card_sets_fail():
+    cards = card_set()
+    readings = blend(cards, {"tt": 1.0})
+    with pytest.raises(ProcedureError):
+        choose_card(readings, {})
+    with pytest.raises(ProcedureError):
+        choose_card(readings, {"tt": cards["tt"][1:]})
+    with pytest.raises(ProcedureError):
+        choose_card(readings, dict(cards, tt=(TEMPERATURES[1:], cards["tt"][1][1:], cards["tt"][2][1:])))
+    shifted = TEMPERATURES.copy()
+    shifted[6] = 28
+    with pytest.raises(ProcedureError, match="other temperatures"):
+        choose_card(readings, dict(cards, tt=(shifted, cards["tt"][1], cards["tt"][2])))
+    with pytest.raises(ProcedureError, match="same slope"):
+        choose_card(readings, {"one": cards["tt"], "two": cards["tt"]})
+    with pytest.raises(ProcedureError):
+        choose_card({27.0: readings[27.0]}, cards)
+
+
+# EXACT-PICK RATE
+
+def test_a_perfect_slope_picks_every_die_exactly():
+    assert exact_pick_rate(0.0, 0.0, 0.0, 2e-6) == pytest.approx(1.0)
+    assert pick_rate(0.0, 0.0, 0.0, 2e-6, codes=1) == pytest.approx(1.0)
+
+
+def test_a_card_residue_alone_moves_the_rate_by_its_share_of_a_step():
+    # 0.3 of a step of 2 uV/K over 43 K: 30% of the dies round to the next code
+    residue = 0.3 * 2e-6 * 43
+    assert exact_pick_rate(0.0, 0.0, residue, 2e-6) == pytest.approx(0.7)
+    assert exact_pick_rate(0.0, 0.0, -residue, 2e-6) == pytest.approx(0.7)
+    assert pick_rate(0.0, 0.0, 1.2 * 2e-6 * 43, 2e-6, codes=1) == pytest.approx(0.8)
+
+
+def test_the_rate_agrees_with_a_monte_carlo():
+    generator = np.random.default_rng(7)
+    count = 400_000
+    noise, buffer_sigma, residue, step = 16.7e-6, 37e-6, 10e-6, 2.2e-6
+    error = (generator.normal(0, noise, (2, count)) * [[-1], [1]]).sum(axis=0)
+    error = (error + generator.normal(residue, buffer_sigma, count)) / 43 / step
+    optimum = generator.uniform(-0.5, 0.5, count)
+    picked = np.round(optimum + error)
+    assert exact_pick_rate(noise, buffer_sigma, residue, step) == pytest.approx(np.mean(picked == 0), abs=3e-3)
+    assert pick_rate(noise, buffer_sigma, residue, step, 1) == pytest.approx(np.mean(np.abs(picked) <= 1), abs=2e-3)
+
+
+def test_the_rate_falls_with_each_error_and_rises_with_the_step():
+    base = exact_pick_rate(16.7e-6, 37e-6, 0.0, 2.2e-6)
+    assert exact_pick_rate(16.7e-6, 10e-6, 0.0, 2.2e-6) > base
+    assert exact_pick_rate(30e-6, 37e-6, 0.0, 2.2e-6) < base
+    assert exact_pick_rate(16.7e-6, 37e-6, 20e-6, 2.2e-6) < base
+    assert exact_pick_rate(16.7e-6, 37e-6, 0.0, 2.6e-6) > base
+    assert exact_pick_rate((16.7e-6, 16.7e-6), 37e-6, 0.0, 2.2e-6) == pytest.approx(base)
+    assert pick_rate(16.7e-6, 37e-6, 0.0, 2.2e-6, codes=1) > base
+
+
+def test_the_rate_rejects_bad_inputs():
+    for arguments in ((-1e-6, 0, 0, 2e-6), (math.nan, 0, 0, 2e-6), (1e-6, -1e-6, 0, 2e-6), (1e-6, 0, math.inf, 2e-6),
+                      (1e-6, 0, 0, 0.0), (1e-6, 0, 0, -2e-6), ((1e-6, 1e-6, 1e-6), 0, 0, 2e-6), ("x", 0, 0, 2e-6)):
+        with pytest.raises(ProcedureError):
+            exact_pick_rate(*arguments)
+    with pytest.raises(ProcedureError):
+        pick_rate(1e-6, 0, 0, 2e-6, codes=-1)
+    with pytest.raises(ProcedureError):
+        pick_rate(1e-6, 0, 0, 2e-6, codes=0.5)

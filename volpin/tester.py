@@ -1,10 +1,13 @@
+import math
+
 import numpy as np
 
 from volpin.measure import MeasureError, best_code, box_tc_ppm
 from volpin.spice import CODES, MID_CODE
 
 READ_TEMPERATURES = (27.0, 70.0)
-WINDOW = 10e-3
+WINDOW = 10e-3        # s, the shortest mean that a reading may take
+READ_WINDOW = WINDOW  # s, the mean that the production procedure takes
 MINIMUM_SAMPLES = 10
 
 
@@ -100,6 +103,116 @@ def model_best_code(temperatures, vref, codes=CODES):
     return best_code(tc)
 
 
+# READINGS AT CODE 16
+
+def _checked_readings(readings):
+    if set(readings) != set(READ_TEMPERATURES):
+        raise ProcedureError(f"readings at {sorted(readings)} C, expected {list(READ_TEMPERATURES)} C")
+    for celsius in READ_TEMPERATURES:
+        value = readings[celsius]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+            raise ProcedureError(f"reading at {celsius:g} C is {value!r}")
+    return {celsius: float(readings[celsius]) for celsius in READ_TEMPERATURES}
+
+
+def atest_slope(readings):
+    """Slope of ATEST at code 16 between the two reading temperatures, V/K."""
+    readings = _checked_readings(readings)
+    low, high = READ_TEMPERATURES
+    return (readings[high] - readings[low]) / (high - low)
+
+
+# CARD CHOICE
+# The corners differ in the mid-code slope of ATEST by about 14 uV/K (tester
+# bench), against a mismatch spread of about 2 uV/K, so the slope alone places a
+# die between the cards. A die beyond the outer cards by more than five sigmas
+# of its own spread, in slope or in level, is no die of this product, or its
+# readings are wrong (ATEST open, a wrong oven temperature), and is refused.
+SLOPE_SPREAD = 2e-6    # V/K, sigma of the mid-code ATEST slope over mismatch samples
+LEVEL_SPREAD = 2e-3    # V, sigma of VREF at code 16 over mismatch samples at tt (1.31%)
+OUTSIDE_SIGMAS = 5.0
+
+
+def card_readings(temperatures, vref, offset):
+    """ATEST that a card predicts at code 16 at each reading temperature."""
+    temperatures, vref, offset, codes = _tables(temperatures, vref, offset, CODES)
+    mid = codes.index(MID_CODE)
+    return {celsius: float(np.interp(celsius, temperatures, vref[:, mid] + offset)) for celsius in READ_TEMPERATURES}
+
+
+def choose_card(readings, cards):
+    """Card tables for a die, chosen or interpolated from its two ATEST readings alone.
+
+    cards maps a card's name to its (temperatures, VREF, offset) tables on a
+    common temperature grid. The cards are ordered by the mid-code ATEST slope
+    that each predicts, and the die's measured slope interpolates linearly
+    between the two cards on either side of it. A die past an outer card, but
+    within the bound, takes that card alone.
+
+    Returns the blended tables, the share of each card, the measured slope and
+    each card's predicted slope.
+    """
+    readings = _checked_readings(readings)
+    if not isinstance(cards, dict) or not cards:
+        raise ProcedureError("no cards to choose from")
+    tables = {}
+    for name, card in cards.items():
+        try:
+            temperatures, vref, offset = card
+        except (TypeError, ValueError):
+            raise ProcedureError(f"card {name} is not a (temperatures, VREF, offset) triple") from None
+        tables[name] = _tables(temperatures, vref, offset, CODES)[:3]
+    grid = next(iter(tables.values()))[0]
+    for name, (temperatures, _, _) in tables.items():
+        if temperatures.shape != grid.shape or np.any(temperatures != grid):
+            raise ProcedureError(f"card {name} is tabled at other temperatures")
+
+    low, high = READ_TEMPERATURES
+    predicted = {name: card_readings(*table) for name, table in tables.items()}
+    card_slope = {name: (atest[high] - atest[low]) / (high - low) for name, atest in predicted.items()}
+    order = sorted(tables, key=lambda name: card_slope[name])
+    if len(set(card_slope.values())) != len(order):
+        raise ProcedureError("two cards predict the same slope, so the slope cannot choose between them")
+
+    # bounds
+    slope = (readings[high] - readings[low]) / (high - low)
+    slope_bound = OUTSIDE_SIGMAS * SLOPE_SPREAD
+    least, most = card_slope[order[0]], card_slope[order[-1]]
+    if not least - slope_bound <= slope <= most + slope_bound:
+        raise ProcedureError(f"ATEST slope of {slope * 1e6:.3g} uV/K at code {MID_CODE} lies outside the card set, "
+                             f"{least * 1e6:.3g} to {most * 1e6:.3g} uV/K by more than {slope_bound * 1e6:.3g} uV/K")
+    levels = [atest[low] for atest in predicted.values()]
+    level_bound = OUTSIDE_SIGMAS * LEVEL_SPREAD
+    if not min(levels) - level_bound <= readings[low] <= max(levels) + level_bound:
+        raise ProcedureError(f"ATEST of {readings[low] * 1e3:.4g} mV at code {MID_CODE} and {low:g} C lies outside "
+                             f"the card set, {min(levels) * 1e3:.4g} to {max(levels) * 1e3:.4g} mV "
+                             f"by more than {level_bound * 1e3:.3g} mV")
+
+    # neighbours and shares
+    share = dict.fromkeys(order, 0.0)
+    if slope <= least:
+        share[order[0]] = 1.0
+    elif slope >= most:
+        share[order[-1]] = 1.0
+    else:
+        upper = next(index for index, name in enumerate(order) if card_slope[name] >= slope)
+        below, above = order[upper - 1], order[upper]
+        weight = (slope - card_slope[below]) / (card_slope[above] - card_slope[below])
+        share[below], share[above] = 1.0 - weight, weight
+
+    vref = sum(share[name] * tables[name][1] for name in order)
+    offset = sum(share[name] * tables[name][2] for name in order)
+    return {"temperatures": grid, "vref": vref, "offset": offset, "share": share,
+            "slope": float(slope), "card_slope": card_slope}
+
+
+def trim(readings, cards):
+    """The tester's code for a die: the card chosen from its readings, then the pick on that card."""
+    choice = choose_card(readings, cards)
+    pick = pick_code(readings, choice["temperatures"], choice["vref"], choice["offset"])
+    return pick, choice
+
+
 # CODE PICK
 
 def pick_code(readings, temperatures, vref, offset, codes=CODES):
@@ -115,13 +228,8 @@ def pick_code(readings, temperatures, vref, offset, codes=CODES):
     and model slopes at code 16 in V/K.
     """
     temperatures, vref, offset, codes = _tables(temperatures, vref, offset, codes)
-    if set(readings) != set(READ_TEMPERATURES):
-        raise ProcedureError(f"readings at {sorted(readings)} C, expected {list(READ_TEMPERATURES)} C")
+    readings = _checked_readings(readings)
     low, high = READ_TEMPERATURES
-    for celsius in READ_TEMPERATURES:
-        value = readings[celsius]
-        if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
-            raise ProcedureError(f"reading at {celsius:g} C is {value!r}")
 
     mid = codes.index(MID_CODE)
     die = {celsius: readings[celsius] - np.interp(celsius, temperatures, offset)
@@ -134,6 +242,68 @@ def pick_code(readings, temperatures, vref, offset, codes=CODES):
     tc = {code: box_tc_ppm(temperatures, vref[:, column] + error) for column, code in enumerate(codes)}
     code, tc_pick = best_code(tc)
     return {"code": code, "tc_ppm": tc_pick, "slope": float(slope), "model_slope": float(model_slope)}
+
+
+# SLOPE-ERROR BUDGET
+
+def _positive_or_zero(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+        raise ProcedureError(f"{name} is {value!r}")
+    if value < 0:
+        raise ProcedureError(f"{name} is negative: {value!r}")
+    return float(value)
+
+
+def _integrated_cdf(t, sigma):
+    """Integral of the normal CDF of sigma from minus infinity to t."""
+    if sigma == 0:
+        return max(t, 0.0)
+    z = t / sigma
+    return sigma * (z * 0.5 * (1 + math.erf(z / math.sqrt(2))) + math.exp(-z * z / 2) / math.sqrt(2 * math.pi))
+
+
+def pick_rate(noise, buffer_sigma, card_residue, step, codes=0):
+    """Expected share of dies picked within `codes` of their best code.
+
+    The slope that the pick sees is wrong by the reading noise of the two
+    window means (noise, V rms each, one value or one a reading), the die's own
+    buffer offset change from 27 to 70 C (buffer_sigma, V) and the card's error
+    in that change (card_residue, V), each over the 43 K between the readings.
+    The error is taken as normal and counted in codes of the slope step (V/K
+    per code) near the best code, and the die's own optimum as uniform within
+    its best code, so a die is picked within k codes where the optimum plus the
+    error rounds to within k codes of it.
+    """
+    try:
+        noise = [noise] * len(READ_TEMPERATURES) if np.ndim(noise) == 0 else list(noise)
+    except TypeError:
+        raise ProcedureError(f"reading noise is {noise!r}") from None
+    if len(noise) != len(READ_TEMPERATURES):
+        raise ProcedureError(f"reading noise needs one value or {len(READ_TEMPERATURES)}, got {len(noise)}")
+    noise = [_positive_or_zero(value, "reading noise") for value in noise]
+    buffer_sigma = _positive_or_zero(buffer_sigma, "buffer offset-change sigma")
+    if isinstance(card_residue, bool) or not isinstance(card_residue, (int, float, np.floating)) \
+            or not math.isfinite(card_residue):
+        raise ProcedureError(f"card residue is {card_residue!r}")
+    step = _positive_or_zero(step, "slope step")
+    if step == 0:
+        raise ProcedureError("slope step is zero")
+    if isinstance(codes, bool) or not isinstance(codes, (int, np.integer)) or codes < 0:
+        raise ProcedureError(f"codes is {codes!r}, expected a whole number of at least 0")
+
+    low, high = READ_TEMPERATURES
+    span = high - low
+    sigma = math.sqrt(sum(value ** 2 for value in noise) + buffer_sigma ** 2) / span / step
+    mean = float(card_residue) / span / step
+    # the share of u + e within k + 1/2 codes, u uniform over one code
+    rate = (_integrated_cdf(codes + 1 - mean, sigma) - _integrated_cdf(codes - mean, sigma)
+            - _integrated_cdf(-codes - mean, sigma) + _integrated_cdf(-codes - 1 - mean, sigma))
+    return min(max(rate, 0.0), 1.0)
+
+
+def exact_pick_rate(noise, buffer_sigma, card_residue, step):
+    """Expected share of dies picked at exactly their best code; see pick_rate."""
+    return pick_rate(noise, buffer_sigma, card_residue, step, codes=0)
 
 
 # NOISE
