@@ -68,15 +68,17 @@ atest-mismatch: gds model $(CROSS_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) atest --corner $(SLOW),$(FAST) --samples 30 -j $(JOBS) --out build/atest-mismatch/corners
 	$(SIGNOFF) sim $(CROSS_CONFIG) atest --corner ss_70C_1v60 --samples 30 -j $(JOBS) --out build/atest-mismatch/crossing
 
-# tester pick on 30 fixed-seed samples at typical, with the model fitted once at the nominal, since
-# a fit on each sample would see its mismatch, which production never has
-.PHONY: tester-mismatch
-TESTER_MISMATCH := build/tester-mismatch
-TESTER_MODEL := $(CURDIR)/$(TESTER_MISMATCH)/nominal/spec/tester/$(TYPICAL)/model_parameters.json
-tester-mismatch: gds model
-	$(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) --samples 0 -j 1 --out $(TESTER_MISMATCH)/nominal
-	VOLPIN_TESTER_MODEL=$(TESTER_MODEL) $(SIGNOFF) sim $(CONFIG) tester --corner $(TYPICAL) \
-	  --samples 30 -j $(JOBS) --out $(TESTER_MISMATCH)/samples
+# tester procedure with the product card set on 30 fixed-seed samples at each corner, then its summary;
+# the summary is printed even where a sample misses a row, and the target then fails
+.PHONY: tester-production
+TESTER_PRODUCTION := build/tester-production
+tester-production: gds model
+	mkdir -p $(TESTER_PRODUCTION)
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) tester --corner $(CORNERS) --samples 30 -j $(JOBS) --out $(TESTER_PRODUCTION)/run || status=$$?; \
+	python3 -m volpin.production $(TESTER_PRODUCTION)/run > $(TESTER_PRODUCTION)/summary.txt || exit 1; \
+	cat $(TESTER_PRODUCTION)/summary.txt; \
+	exit $$status
 
 # PRODUCT CARD SET
 # The model fit at each corner, written to the card file that the tester and the model bench read.

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from volpin.measure import MeasureError, read_wrdata
-from volpin.tester import (CODES, LEVEL_SPREAD, OUTSIDE_SIGMAS, SLOPE_SPREAD, ProcedureError, choose_card,
+from volpin.tester import (CODES, LEVEL_SPREAD, OUTSIDE_SIGMAS, SLOPE_SHIFT, SLOPE_SPREAD, ProcedureError, choose_card,
                            code_wait, exact_pick_rate, ibias_wait, model_best_code, noise_rms, pick_code, pick_rate,
                            reading, trim)
 
@@ -305,7 +305,7 @@ def test_the_cards_are_ordered_by_slope_whatever_their_names():
 
 def test_a_die_just_past_an_outer_card_takes_that_card_alone():
     cards = card_set()
-    bound = OUTSIDE_SIGMAS * SLOPE_SPREAD
+    bound = SLOPE_SHIFT + OUTSIDE_SIGMAS * SLOPE_SPREAD
     steep = blend(cards, {"ff": 1.0})
     steep[70.0] -= 0.9 * bound * 43
     assert choose_card(steep, cards)["share"]["ff"] == 1.0
@@ -316,7 +316,7 @@ def test_a_die_just_past_an_outer_card_takes_that_card_alone():
 
 def test_a_slope_outside_the_card_set_fails_clearly():
     cards = card_set()
-    bound = OUTSIDE_SIGMAS * SLOPE_SPREAD
+    bound = SLOPE_SHIFT + OUTSIDE_SIGMAS * SLOPE_SPREAD
     for name, sign in (("ss", 1), ("ff", -1)):
         readings = blend(cards, {name: 1.0})
         readings[70.0] += sign * 1.1 * bound * 43

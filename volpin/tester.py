@@ -7,7 +7,10 @@ from volpin.spice import CODES, MID_CODE
 
 READ_TEMPERATURES = (27.0, 70.0)
 WINDOW = 10e-3        # s, the shortest mean that a reading may take
-READ_WINDOW = WINDOW  # s, the mean that the production procedure takes
+# A 40 ms mean adds 30 ms to each reading and takes the reading noise from
+# about 19 to 13 uV rms at tt, 27 C (.noise estimate, tester bench). The noise
+# is mostly flicker below 100 Hz, so a longer mean gains little more.
+READ_WINDOW = 40e-3   # s, the mean that the production procedure takes
 MINIMUM_SAMPLES = 10
 
 
@@ -123,13 +126,17 @@ def atest_slope(readings):
 
 
 # CARD CHOICE
-# The corners differ in the mid-code slope of ATEST by about 14 uV/K (tester
-# bench), against a mismatch spread of about 2 uV/K, so the slope alone places a
-# die between the cards. A die beyond the outer cards by more than five sigmas
-# of its own spread, in slope or in level, is no die of this product, or its
-# readings are wrong (ATEST open, a wrong oven temperature), and is refused.
+# The corners' nominal dies differ in the mid-code slope of ATEST by about
+# 14 uV/K (tester bench), so the slope alone places a die between the cards.
+# Mismatch samples sit about 6 uV/K above the nominal die of their corner, with
+# a sigma of about 2 uV/K (tester bench, 3 samples a corner), which puts half
+# of the ss dies past the ss card. A die past an outer card by more than that
+# shift and five sigmas, or whose level lies five sigmas outside the cards, is
+# no die of this product or was read wrongly (ATEST open, a wrong oven
+# temperature), and is refused.
+SLOPE_SHIFT = 6e-6     # V/K, mean of the mismatch samples less the nominal die
 SLOPE_SPREAD = 2e-6    # V/K, sigma of the mid-code ATEST slope over mismatch samples
-LEVEL_SPREAD = 2e-3    # V, sigma of VREF at code 16 over mismatch samples at tt (1.31%)
+LEVEL_SPREAD = 2e-3    # V, sigma of VREF at code 16 over mismatch samples at tt (1.31%, dc bench)
 OUTSIDE_SIGMAS = 5.0
 
 
@@ -176,7 +183,7 @@ def choose_card(readings, cards):
 
     # bounds
     slope = (readings[high] - readings[low]) / (high - low)
-    slope_bound = OUTSIDE_SIGMAS * SLOPE_SPREAD
+    slope_bound = SLOPE_SHIFT + OUTSIDE_SIGMAS * SLOPE_SPREAD
     least, most = card_slope[order[0]], card_slope[order[-1]]
     if not least - slope_bound <= slope <= most + slope_bound:
         raise ProcedureError(f"ATEST slope of {slope * 1e6:.3g} uV/K at code {MID_CODE} lies outside the card set, "
