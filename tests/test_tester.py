@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from volpin.measure import MeasureError, read_wrdata
-from volpin.tester import (CODES, LEVEL_SPREAD, OUTSIDE_SIGMAS, SLOPE_SHIFT, SLOPE_SPREAD, ProcedureError, choose_card,
+from volpin.tester import (CODES, LEVEL_BOUND, SLOPE_BOUND, ProcedureError, choose_card,
                            code_wait, exact_pick_rate, ibias_wait, model_best_code, noise_rms, pick_code, pick_rate,
                            reading, trim)
 
@@ -305,7 +305,7 @@ def test_the_cards_are_ordered_by_slope_whatever_their_names():
 
 def test_a_die_just_past_an_outer_card_takes_that_card_alone():
     cards = card_set()
-    bound = SLOPE_SHIFT + OUTSIDE_SIGMAS * SLOPE_SPREAD
+    bound = SLOPE_BOUND
     steep = blend(cards, {"ff": 1.0})
     steep[70.0] -= 0.9 * bound * 43
     assert choose_card(steep, cards)["share"]["ff"] == 1.0
@@ -316,7 +316,7 @@ def test_a_die_just_past_an_outer_card_takes_that_card_alone():
 
 def test_a_slope_outside_the_card_set_fails_clearly():
     cards = card_set()
-    bound = SLOPE_SHIFT + OUTSIDE_SIGMAS * SLOPE_SPREAD
+    bound = SLOPE_BOUND
     for name, sign in (("ss", 1), ("ff", -1)):
         readings = blend(cards, {name: 1.0})
         readings[70.0] += sign * 1.1 * bound * 43
@@ -332,7 +332,7 @@ def test_a_level_outside_the_card_set_fails_clearly():
     with pytest.raises(ProcedureError, match="mV at code 16 and 27 C lies outside the card set"):
         choose_card({27.0: 0.0, 70.0: 0.0}, cards)
     readings = blend(cards, {"tt": 1.0})
-    shift = 1.1 * OUTSIDE_SIGMAS * LEVEL_SPREAD + 0.5e-3 * 6
+    shift = 1.1 * LEVEL_BOUND
     with pytest.raises(ProcedureError, match="outside the card set"):
         choose_card({celsius: value + shift for celsius, value in readings.items()}, cards)
 

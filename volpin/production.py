@@ -6,13 +6,14 @@ from pathlib import Path
 import numpy as np
 
 from volpin.cards import CORNERS
-from volpin.tester import READ_TEMPERATURES, exact_pick_rate, pick_rate
+from volpin.tester import (LEVEL_SHIFT, LEVEL_SPREAD, READ_TEMPERATURES, SLOPE_SHIFT, SLOPE_SPREAD,
+                           exact_pick_rate, pick_rate)
 
 BENCH = "tester"
 SAMPLES = 30
 FIGURES = ("pick_code", "sample_best_code", "pick_minus_best_codes", "tc_at_pick_ppm", "sample_best_tc_ppm",
            "atest_slope_uv_per_k", "offset_change_uv", "card_offset_change_uv", "slope_step_uv_per_k",
-           "card_share_tt", "card_share_ss", "card_share_ff") + tuple(
+           "card_share_tt", "card_share_ss", "card_share_ff", "atest_27c_mv") + tuple(
     f"noise_{celsius:g}c_uv" for celsius in READ_TEMPERATURES)
 
 
@@ -51,7 +52,11 @@ def corner_runs(run_folder, corner, samples=SAMPLES):
     return runs
 
 
-def summary(corner, runs):
+def nominal_run(run_folder, corner):
+    return figures(Path(run_folder) / "spec" / BENCH / corner / "command.log")
+
+
+def summary(corner, runs, nominal):
     """Lines of the summary of one corner, and its counts."""
     picks = {sample: int(run["pick_code"]) for sample, run in runs.items()}
     bests = {sample: int(run["sample_best_code"]) for sample, run in runs.items()}
@@ -70,6 +75,7 @@ def summary(corner, runs):
     expected = exact_pick_rate(noise, buffer_sigma, residue, step)
     expected_within = pick_rate(noise, buffer_sigma, residue, step, codes=1)
     slope = column("atest_slope_uv_per_k")
+    level = column("atest_27c_mv")
 
     count = len(runs)
     lines = [
@@ -80,7 +86,14 @@ def summary(corner, runs):
         f"  TC at the pick: {tc_pick.min():.4g} to {tc_pick.max():.4g} ppm/C, "
         f"at the samples' own best: {tc_best.min():.4g} to {tc_best.max():.4g} ppm/C, "
         f"worst excess {np.max(tc_pick - tc_best):.4g} ppm/C",
-        f"  ATEST slope at code 16: {slope.mean():.4g} uV/K mean, {np.std(slope, ddof=1):.3g} uV/K sigma",
+        f"  nominal die: pick {int(nominal['pick_code'])}, best {int(nominal['sample_best_code'])}, "
+        f"TC {nominal['tc_at_pick_ppm']:.4g} against {nominal['sample_best_tc_ppm']:.4g} ppm/C",
+        f"  ATEST slope at code 16: {slope.mean():.4g} uV/K mean, {np.std(slope, ddof=1):.3g} uV/K sigma, "
+        f"{slope.mean() - nominal['atest_slope_uv_per_k']:+.3g} uV/K from the nominal die "
+        f"(the bound of the card choice takes {SLOPE_SHIFT * 1e6:+.3g} and {SLOPE_SPREAD * 1e6:.3g})",
+        f"  ATEST at code 16 and 27 C: {level.mean():.5g} mV mean, {np.std(level, ddof=1):.3g} mV sigma, "
+        f"{level.mean() - nominal['atest_27c_mv']:+.3g} mV from the nominal die "
+        f"(the bound takes {LEVEL_SHIFT * 1e3:+.3g} and {LEVEL_SPREAD * 1e3:.3g})",
         "  card shares: " + ", ".join(f"{name} {column(f'card_share_{name}').min():.3g} to "
                                       f"{column(f'card_share_{name}').max():.3g}" for name in ("ss", "tt", "ff")),
         "  budget: reading noise " + " and ".join(f"{value * 1e6:.3g}" for value in noise)
@@ -98,7 +111,8 @@ def main(argv):
         raise SystemExit("usage: python3 -m volpin.production RUN_FOLDER [SAMPLES]")
     samples = int(argv[2]) if len(argv) == 3 else SAMPLES
     try:
-        results = [summary(corner, corner_runs(argv[1], corner, samples)) for corner in CORNERS]
+        results = [summary(corner, corner_runs(argv[1], corner, samples), nominal_run(argv[1], corner))
+                   for corner in CORNERS]
     except (SummaryError, ValueError) as error:
         raise SystemExit(f"tester production summary failed: {error}")
     for lines, *_ in results:

@@ -128,16 +128,19 @@ def atest_slope(readings):
 # CARD CHOICE
 # The corners' nominal dies differ in the mid-code slope of ATEST by about
 # 14 uV/K (tester bench), so the slope alone places a die between the cards.
-# Mismatch samples sit about 6 uV/K above the nominal die of their corner, with
-# a sigma of about 2 uV/K (tester bench, 3 samples a corner), which puts half
-# of the ss dies past the ss card. A die past an outer card by more than that
-# shift and five sigmas, or whose level lies five sigmas outside the cards, is
-# no die of this product or was read wrongly (ATEST open, a wrong oven
-# temperature), and is refused.
-SLOPE_SHIFT = 6e-6     # V/K, mean of the mismatch samples less the nominal die
-SLOPE_SPREAD = 2e-6    # V/K, sigma of the mid-code ATEST slope over mismatch samples
-LEVEL_SPREAD = 2e-3    # V, sigma of VREF at code 16 over mismatch samples at tt (1.31%, dc bench)
+# Mismatch samples of every corner sit 6.3 to 6.6 uV/K above their nominal die
+# and 2.5 mV below it, with sigmas of 2.0 uV/K and 2.2 mV (make
+# tester-production, 30 samples a corner), so half of the ss dies lie past the
+# ss card. A die beyond the outer cards by more than that shift and five
+# sigmas, in slope or in level, is no die of this product or was read wrongly
+# (ATEST open, a wrong oven temperature), and is refused.
+SLOPE_SHIFT = 6.4e-6   # V/K, mid-code ATEST slope of the mismatch samples less the nominal die's
+SLOPE_SPREAD = 2.0e-6  # V/K, its sigma over the samples
+LEVEL_SHIFT = -2.5e-3  # V, the same for ATEST at code 16 at 27 C
+LEVEL_SPREAD = 2.2e-3  # V
 OUTSIDE_SIGMAS = 5.0
+SLOPE_BOUND = abs(SLOPE_SHIFT) + OUTSIDE_SIGMAS * SLOPE_SPREAD
+LEVEL_BOUND = abs(LEVEL_SHIFT) + OUTSIDE_SIGMAS * LEVEL_SPREAD
 
 
 def card_readings(temperatures, vref, offset):
@@ -183,17 +186,15 @@ def choose_card(readings, cards):
 
     # bounds
     slope = (readings[high] - readings[low]) / (high - low)
-    slope_bound = SLOPE_SHIFT + OUTSIDE_SIGMAS * SLOPE_SPREAD
     least, most = card_slope[order[0]], card_slope[order[-1]]
-    if not least - slope_bound <= slope <= most + slope_bound:
+    if not least - SLOPE_BOUND <= slope <= most + SLOPE_BOUND:
         raise ProcedureError(f"ATEST slope of {slope * 1e6:.3g} uV/K at code {MID_CODE} lies outside the card set, "
-                             f"{least * 1e6:.3g} to {most * 1e6:.3g} uV/K by more than {slope_bound * 1e6:.3g} uV/K")
+                             f"{least * 1e6:.3g} to {most * 1e6:.3g} uV/K, by more than {SLOPE_BOUND * 1e6:.3g} uV/K")
     levels = [atest[low] for atest in predicted.values()]
-    level_bound = OUTSIDE_SIGMAS * LEVEL_SPREAD
-    if not min(levels) - level_bound <= readings[low] <= max(levels) + level_bound:
+    if not min(levels) - LEVEL_BOUND <= readings[low] <= max(levels) + LEVEL_BOUND:
         raise ProcedureError(f"ATEST of {readings[low] * 1e3:.4g} mV at code {MID_CODE} and {low:g} C lies outside "
-                             f"the card set, {min(levels) * 1e3:.4g} to {max(levels) * 1e3:.4g} mV "
-                             f"by more than {level_bound * 1e3:.3g} mV")
+                             f"the card set, {min(levels) * 1e3:.4g} to {max(levels) * 1e3:.4g} mV, "
+                             f"by more than {LEVEL_BOUND * 1e3:.3g} mV")
 
     # neighbours and shares
     share = dict.fromkeys(order, 0.0)
