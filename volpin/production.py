@@ -11,6 +11,7 @@ from volpin.tester import (LEVEL_SHIFT, LEVEL_SPREAD, READ_TEMPERATURES, SLOPE_S
 
 BENCH = "tester"
 SAMPLES = 30
+TC_EXCESS = 5.0  # ppm/C, the budget of the TC at the pick above a die's own best
 FIGURES = ("pick_code", "sample_best_code", "pick_minus_best_codes", "tc_at_pick_ppm", "sample_best_tc_ppm",
            "atest_slope_uv_per_k", "offset_change_uv", "card_offset_change_uv", "slope_step_uv_per_k",
            "card_share_tt", "card_share_ss", "card_share_ff", "atest_27c_mv") + tuple(
@@ -85,7 +86,8 @@ def summary(corner, runs, nominal):
         "  misses (sample: pick against best): " + ("; ".join(misses) if misses else "none"),
         f"  TC at the pick: {tc_pick.min():.4g} to {tc_pick.max():.4g} ppm/C, "
         f"at the samples' own best: {tc_best.min():.4g} to {tc_best.max():.4g} ppm/C, "
-        f"worst excess {np.max(tc_pick - tc_best):.4g} ppm/C",
+        f"worst excess {np.max(tc_pick - tc_best):.4g} ppm/C, "
+        f"{int(np.sum(tc_pick - tc_best > TC_EXCESS))} of {len(runs)} more than {TC_EXCESS:g} ppm/C above",
         f"  nominal die: pick {int(nominal['pick_code'])}, best {int(nominal['sample_best_code'])}, "
         f"TC {nominal['tc_at_pick_ppm']:.4g} against {nominal['sample_best_tc_ppm']:.4g} ppm/C",
         f"  ATEST slope at code 16: {slope.mean():.4g} uV/K mean, {np.std(slope, ddof=1):.3g} uV/K sigma, "
