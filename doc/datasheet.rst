@@ -122,32 +122,160 @@ rms between 27 and 70 C, a fifth of the 2.7 uV/K that one code moves on average.
 Production trim
 ---------------
 
-The tester trims each die from two readings of ATEST at code 16, one at 27 C
-and one at 70 C, each taken as above. The procedure is ``volpin/tester.py``:
+The tester holds one set of model cards for the product and never knows a
+die's corner, its supply or its own fit. The set is ``model/volpin_cards.spice``,
+with one card for each of tt_27C_1v80, ss_0C_1v60 and ff_70C_2v00, fitted from
+block runs as the model bench fits them (see Verilog-A model). ``make cards``
+writes it, and it is not edited by hand. The tester trims each die from two
+readings of ATEST at code 16, one at 27 C and one at 70 C, each the mean of
+ATEST over 40 ms from the wait above. The procedure is ``volpin/tester.py``:
 
-- The model's buffer offset (ATEST - VREF in test mode) at each temperature is
-  taken off its reading. The offset falls by 0.36 to 0.49 mV from 27 to 70 C
-  at the three corners, which would read as a slope of 3 to 4 codes.
-- The die's difference from the model at code 16 is taken as a straight line
-  through the two temperatures.
-- That line is added to the model's VREF at every code over 0 to 70 C, and
-  the code of least box-method TC is picked. A die beyond either end of the
-  trim range gets code 0 or 31.
+- Each card is tabled in the model at its own supply: VREF at every code and
+  the buffer offset (ATEST - VREF in test mode), over 0 to 70 C.
+- The slope of the two readings chooses the card. The nominal dies read -5.5,
+  -19.1 and -34.9 uV/K at ss, tt and ff, and the cards predict the same within
+  0.2 uV/K. A die between two cards gets their tables interpolated linearly in
+  the slope, and a die beyond an outer card takes that card alone.
+- A die is refused, with an error that says why, where its slope lies more
+  than 16.4 uV/K beyond the outer cards or its reading at 27 C more than
+  13.5 mV outside theirs. Mismatch moves a corner's dies by +6.4 uV/K and
+  -2.5 mV on average, with sigmas of 2.0 uV/K and 2.2 mV (``make
+  tester-production``), and each bound is that shift and five sigmas.
+- The chosen tables' buffer offset at each temperature is taken off its
+  reading. The offset falls by 0.36 to 0.49 mV from 27 to 70 C at the three
+  corners, which would read as a slope of 3 to 4 codes.
+- The die's difference from the tables at code 16 is taken as a straight line
+  through the two temperatures and added to the tables' VREF at every code,
+  and the code of least box-method TC over 0 to 70 C is picked. A die beyond
+  either end of the trim range gets code 0 or 31.
 
-The tester bench runs this procedure on the whole macro at each corner, with
-the model fitted at that corner from block runs, and records the pick against
-the model's own best code (row tester_pick). The pick was the model's best code
-at every corner, 12, 18 and 27 at ss, tt and ff, which are also the trim
-bench's best codes. The offsets taken off were -0.03 and -0.45 mV at 27 and
-70 C at tt, -0.34 and -0.83 mV at ss, and +0.29 and -0.07 mV at ff, each within
-10 uV of the offset that the bench read on the transistors.
+The mean over 40 ms rather than 10 ms adds 30 ms to each reading and lowers
+the noise on it by about a third, from 19.2 to 13.1 uV rms at tt and 27 C
+(tester bench, and a scratch run of it with a 10 ms mean).
+The noise of ATEST is mostly flicker below 100 Hz, so a longer mean gains
+little more.
 
-``make tester-mismatch`` runs the procedure on the 30 fixed-seed samples at tt
-against the model fitted on the nominal die, as production does. It picked each
-sample's own best code on 19 samples and one code off on 11 (nine above, two
-below). The TC at the pick was 20.9 to 31.3 ppm/C, against 20.9 to 26.7 ppm/C
-at the samples' own best codes. The nominal model cannot know a sample's own
-offset drift, which accounts for part of the miss.
+The tester bench runs this procedure on the whole macro at each corner with
+the product card set, and then the die's own trim search. ngspice's transient
+is silent, so the bench adds to each reading one value drawn from a normal
+distribution whose sigma is the rms of the 40 ms mean of ATEST, from a .noise
+analysis of the die at code 16 in test mode at that reading's temperature. The
+draw is seeded with the run's mismatch seed (0 for the nominal die) and the
+temperature, so every run repeats. These noise figures are estimates, as the
+other noise figures in this datasheet are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ATEST slope at code 16, 27 to 70 C (uV/K)
+     - -19.14
+     - -5.47
+     - -34.88
+   * - card chosen (share)
+     - tt 0.995, ss 0.005
+     - ss 0.991, tt 0.009
+     - ff 0.990, tt 0.010
+   * - reading noise, 40 ms mean at 27 and 70 C, estimate (uV rms)
+     - 13.1, 11.1
+     - 15.0, 11.8
+     - 11.6, 10.6
+   * - pick, and the die's own best code
+     - 18, 18
+     - 12, 12
+     - 27, 27
+   * - TC at the pick and at the die's own best code (ppm/C)
+     - 19.7, 19.7
+     - 28.4, 28.4
+     - 14.6, 14.6
+
+These come from the tester bench at the three corners (``signoff sim`` with
+no samples), the core, trim array and filter extracted. The project's own rows
+hold the pick within one code of the die's own best code (tester_pick_die) and
+the TC at the pick at most 5 ppm/C above the die's own best (tester_tc_at_pick)
+at every corner. The recorded row tester_pick compares the pick with the best
+code of the chosen tables themselves, 0 codes at every corner.
+
+``make tester-production`` runs the same bench on 30 fixed-seed mismatch
+samples at each corner and summarises the picks against each sample's own best
+code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - picked exactly, of 30
+     - 19
+     - 21
+     - 23
+   * - picked within one code, of 30
+     - 30
+     - 30
+     - 29
+   * - TC at the pick (ppm/C)
+     - 20.9 to 31.4
+     - 28.3 to 38.8
+     - 16.7 to 29.3
+   * - TC at the samples' own best codes (ppm/C)
+     - 20.9 to 26.7
+     - 27.5 to 35.0
+     - 16.7 to 22.0
+   * - worst TC at the pick above the sample's own best (ppm/C)
+     - 8.9
+     - 11.3
+     - 11.7
+   * - samples more than 5 ppm/C above their own best, of 30
+     - 6
+     - 6
+     - 3
+   * - buffer offset change from 27 to 70 C, sigma over the samples (uV)
+     - 36.7
+     - 37.5
+     - 36.1
+   * - card residue, mean of the die's offset change less the chosen tables' (uV)
+     - +29.7
+     - -3.2
+     - +25.1
+   * - slope step at the samples' best codes, mean (uV/K)
+     - 2.48
+     - 3.02
+     - 2.00
+   * - exact picks expected from the slope-error budget (%)
+     - 62
+     - 74
+     - 57
+
+Every miss was one code off but one ff sample, picked at 26 against its best
+24. At tt, 8 of the 11 misses were one code low, at ss all 9 were one code
+high, and at ff 5 of the 7 were low. The rows tester_pick_die and
+tester_tc_at_pick hold on every nominal die, but 15 of the 90 samples lie more
+than 5 ppm/C above their own best TC, all of them misses. Every figure of the
+table comes from the buffer of this version, whose offset change has a sigma
+of about 37 uV, and the run lists its misses in
+``build/tester-production/summary.txt``.
+
+The expected rate is ``exact_pick_rate`` of ``volpin/tester.py``. It takes the
+slope error as normal, with the reading noise of the two means and the buffer
+offset change as its sigma and the card residue as its mean, each over the
+43 K between the readings, counts it in steps of the slope at the best code,
+and takes each die's own optimum as uniform within its best code. The inputs
+above are those of the same run, and the noise is its rms over the samples.
+The buffer's offset change is what costs most picks, since no card can know a
+die's own: with 10 uV of sigma and no residue the same budget gives 85, 87
+and 82% at tt, ss and ff.
+
+The samples' slopes sit above their nominal die, so a tt sample takes part of
+the ss card and an ff sample part of the tt card, and with it 25 to 30 uV more
+offset change than it has on average (card residue above). Placing a die by
+its slope less that shift was tried and moved the nominal tt die off its own
+card (design notes). The residue shrinks with the difference in offset change
+between the corners.
 
 Electrical characteristics
 --------------------------
@@ -302,12 +430,24 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 9.8
      -
      - tester_sequence bench
-   * - tester's pick minus the model's best code (codes)
+   * - tester's pick minus the best code of its chosen card tables (codes)
      - 0
      - 0
      - 0
      - (recorded)
-     - tester bench, model and extracted
+     - tester bench, product cards and extracted
+   * - tester's pick minus the die's own best code (codes)
+     - 0
+     - 0
+     - 0
+     - -1 to 1 (own row)
+     - tester bench
+   * - TC at the pick above that at the die's own best code (ppm/C)
+     - 0
+     - 0
+     - 0
+     - 5 (own row)
+     - tester bench
    * - buffer phase margin into the gate and 10 pF (deg)
      - 87.1
      - 87.4
@@ -377,6 +517,49 @@ that block run.
 
 All four come from the model bench at the three corners (``make plots``), the
 model against the macro with core, trim array and filter extracted.
+
+The product card set ``model/volpin_cards.spice`` holds the fit of each of the
+three corners as a card named after it (``volpin_tt_27C_1v80`` and so on), for
+the tester. ``make cards`` runs the same fit at the three corners and writes the
+file, whose first lines say that it is generated. The model bench compares each
+corner's own fit with the card of that corner and fails where the file is
+missing or malformed or lacks the corner. The project's own rows hold the card
+to 1 mV against the transistors (card_match), the model_match limit, and its
+buffer offset change from 27 to 70 C to 10 uV of the fit's (card_offset_change).
+10 uV is 0.23 uV/K on the tester's slope, an eighth of the least slope step near
+the best codes, and costs at most two points of the exact-pick rate below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - worst \|card - transistors\| of VREF, 32 codes at 0, 27 and 70 C (mV)
+     - 0.024
+     - 0.034
+     - 0.021
+     - 1
+   * - worst \|card - own fit\| of VREF, the same points (mV)
+     - 0
+     - 0
+     - 0
+     -
+   * - buffer offset change from 27 to 70 C, card (uV)
+     - -420.8
+     - -485.8
+     - -361.1
+     -
+   * - \|card - own fit\| of that change (uV)
+     - 0
+     - 0
+     - 0
+     - 10
+
+These come from the model bench at the three corners (``signoff sim``), after
+``make cards`` on the sources of this version, model against extracted.
 
 Control logic
 -------------

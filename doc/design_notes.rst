@@ -205,6 +205,20 @@ Tester
   vector and ngspice reported no data for it. It also refused the supply as
   its input source, which had no AC value. The deck now clears the list with
   ``delete all`` before ``noise``, and the supply source has ``AC 1``.
+- **Mismatch samples take part of the wrong corner's card.** The samples of
+  every corner read 6.3 to 6.6 uV/K more mid-code slope than their nominal
+  die, while their buffer offset change keeps the nominal mean within 2 uV
+  (``make tester-production``). Placed by its slope among cards fitted on
+  nominal dies, a tt sample takes 13 to 70% of the ss card and an ff sample
+  13 to 62% of the tt card, which leaves a card residue of +29.7 and +25.1 uV
+  in the offset change at tt and ff. We tried placing each die by its slope
+  less the shift. The residue on the samples went, but the nominal tt die
+  moved 40% towards the ff card, 24 uV of residue, and was picked at code 19
+  against its best 18, 5.43 ppm/C above its best TC, past its own row's
+  5 ppm/C (tester bench at the three corners, scratch run). The procedure
+  keeps the die's own slope, and the shift only widens the bound at which a
+  die is refused. The residue shrinks with the difference in offset change
+  between the corners, which the buffer sets.
 
 Control logic
 -------------

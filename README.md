@@ -88,6 +88,9 @@ corners unless the row names one. `doc/datasheet.rst` gives every corner.
 On this version `signoff run signoff/volpin.toml --release` ends SIGNOFF PASS,
 with the locked limits compared, 20 of 20 rows met and the 3 planted faults
 caught. The three drawn blocks' configurations each end SIGNOFF PASS in CI.
+The own rows card_match, card_offset_change, tester_pick_die and
+tester_tc_at_pick were added after that run, and `signoff sim` of the model and
+tester benches meets them at the three corners.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -113,7 +116,11 @@ caught. The three drawn blocks' configurations each end SIGNOFF PASS in CI.
 | trim_ratio (volpin_trim alone) | at most 1% | 0.0605% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
 | model_match | at most 1 mV | 0.034 mV | ss | model against extracted, model bench |
-| tester_pick, recorded | none | 0 codes | every corner | model and extracted, tester bench |
+| card_match, product card against the transistors (own row) | at most 1 mV | 0.034 mV | ss | product card and extracted, model bench |
+| card_offset_change, product card against its corner's fit (own row) | at most 10 uV | 0 uV | every corner | model bench |
+| tester_pick, recorded | none | 0 codes | every corner | product cards and extracted, tester bench |
+| tester_pick_die, pick minus the die's own best code (own row) | -1 to 1 codes | 0 codes | every corner | product cards and extracted, tester bench |
+| tester_tc_at_pick, TC at the pick above the die's own best (own row) | at most 5 ppm/C | 0 ppm/C | every corner | product cards and extracted, tester bench |
 | logic_bench | 0 failures | 0 | no corners | RTL, hand and synthesised netlists, logic bench |
 | flow_violations | 0 | 0 | no corners | routed control logic, flow bench |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 4.076 ns, 4.034 ns (hold) | ss, ff Liberty | routed control logic, flow bench |
@@ -123,9 +130,12 @@ Runs outside CI, with the drawn blocks extracted:
 - `make trim-mismatch` puts every sample's best code at 8 to 10 (ss), 14 to 16
   (tt) and 21 to 25 (ff), with a worst trimmed TC of 35.0 ppm/C (ss).
 - `make atest-mismatch` gives a worst ATEST error of 2.88 mV (ss, 70 C, 1.6 V).
-- `make tester-mismatch` picks each sample's own best code on 19 of 30 samples
-  at tt and one code off on the other 11, with a trimmed TC of at most
-  31.3 ppm/C at the pick.
+- `make tester-production` trims 30 fixed-seed samples at each corner with the
+  product card set and seeded reading noise. It picks each sample's own best
+  code on 19, 21 and 23 of 30 at tt, ss and ff and within one code on 89 of
+  90, with a TC at the pick of at most 38.8 ppm/C (ss) and at most 11.7 ppm/C
+  above the sample's own best. The slope-error budget of this buffer expects
+  62, 74 and 57% exact picks.
 - `make crossings` and `make gmin` are recorded in the datasheet.
 
 `signoff/pending` lists every row and part that is still open, with its reason. In
@@ -147,8 +157,11 @@ are not modelled.
 bench fits the card at each corner from block runs (reference at codes 0, 8, 16,
 24 and 31 over 0 to 70 C, two supplies, buffer and switch at 0, 27 and 70 C, and
 an .ac run) and writes it to its run folder as `volpin_model.spice`, beside
-`model_codes.csv`. In ngspice, load the library and swap the macro's X line for
-an N line with the same pins:
+`model_codes.csv`. The production tester uses the product card set
+`model/volpin_cards.spice` instead, one card for each corner, which `make cards`
+writes from the same fit and the model bench holds each corner's fit against
+(rows card_match and card_offset_change). In ngspice, load the library and swap
+the macro's X line for an N line with the same pins:
 
 ```
 .include volpin_model.spice
@@ -202,7 +215,8 @@ under `$PDK_ROOT`.
 | `make sizing` | the sizing script against an S2 sweep at typical |
 | `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner |
 | `make atest-mismatch` | the ATEST error on 30 samples at the slow and fast corners and at ss, 70 C, 1.6 V |
-| `make tester-mismatch` | the tester bench at typical, once to fit the model and then on 30 fixed-seed samples against that fit, each with its own trim search |
+| `make cards` | the model fit at the three corners, written to the product card set `model/volpin_cards.spice` |
+| `make tester-production` | the tester bench with the product card set on 30 fixed-seed samples at each corner, then a summary of the picks against each sample's own best code |
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
 | `make plots` | the datasheet's curves from the trim, startup, psr and model benches at the three corners |
