@@ -185,7 +185,7 @@ def choose_card(readings, cards):
         raise ProcedureError("two cards predict the same slope, so the slope cannot choose between them")
 
     # bounds
-    slope = (readings[high] - readings[low]) / (high - low)
+    slope = atest_slope(readings)
     least, most = card_slope[order[0]], card_slope[order[-1]]
     if not least - SLOPE_BOUND <= slope <= most + SLOPE_BOUND:
         raise ProcedureError(f"ATEST slope of {slope * 1e6:.3g} uV/K at code {MID_CODE} lies outside the card set, "
