@@ -382,6 +382,19 @@ Tester
   keeps the die's own slope, and the shift only widens the bound at which a
   die is refused. The residue shrinks with the difference in offset change
   between the corners, which the buffer sets.
+- **A straight line through 27 and 70 C picked ss dies a code high.** With
+  the two-stage buffer and the product card set, ``make tester-production``
+  picked 25 of 30 ss samples exactly and the other five one code high, two of
+  them 6.9 and 5.6 ppm/C above their own best TC. The residue and the buffer
+  spread there are under 5 uV, so the error was in the shape that the
+  procedure gave the die's difference from the card. That difference comes
+  mostly from the M1 fingers' mismatch, and a sum of weak-inversion currents is
+  stronger than its mean device by sigma^2/(2 n phi_t), which goes as 1/T. A
+  line through the readings overstates it below 27 C. Replayed on the same
+  readings and card tables with the noise-free trim searches of those samples,
+  the line gave 28, 25 and 28 exact picks at tt, ss and ff, and a + b/T
+  (T in kelvin) through the same two points gave 29, 29 and 28 (scratch
+  replay). The procedure now takes the error as a + b/T.
 
 Control logic
 -------------

@@ -32,9 +32,9 @@ make target is named.
        at most 25 ms. C_VREF is 6 to 8 pF and the core current at tt is 1.2 to
        1.4 nA.
      - startup bench at ss_0C_1v60, codes 16 and 31 (row settle)
-     - Met. 19.65 ms at ss_0C_1v60 (code 31, code 16 19.64 ms), 2.23 ms at
-       tt and 0.22 ms at ff (startup bench, ``make plots``). The 5 pF on the
-       buffer side (R9, R15) is included.
+     - Met. 22.53 ms at ss_0C_1v60 (code 31, code 16 22.43 ms), 2.56 ms at
+       tt and 0.25 ms at ff (startup bench). The 7 pF on the buffer side (R9,
+       R15, R23) is included.
    * - R2
      - A buffer input pair small enough for the TEST_EN kick misses the 4 mV
        ATEST limit on a third of dies, and one large enough for the offset kicks
@@ -44,8 +44,8 @@ make target is named.
        gate. The pair is sized for offset with its well on VDD.
      - atest bench at every corner and with 30 samples; toggle bench with ATEST
        from 0 V and from VDD; ripple bench with the buffer off and on
-     - Met. ATEST error 0.21 to 0.32 mV at the three corners, worst of 30
-       samples 2.05 mV at tt (atest bench). Toggle and ripple are met after R9
+     - Met. ATEST error 0.076 to 0.081 mV at the three corners, worst of 30
+       samples 2.01 mV at tt (atest bench). Toggle and ripple are met after R9
        and R15.
    * - R3
      - ngspice's default gmin across about 90 junctions bypasses 7 to 21% of a
@@ -119,9 +119,10 @@ make target is named.
        and 2 pF of MIM between VREF and the input pair. The tester waits for the
        time constant on that node after applying IBIAS.
      - toggle, ripple and psr benches at every corner; ``make crossings``
-     - Met. TEST_EN kick 0.001 to 0.028 mV, ripple 0.013 to 0.029 mV, PSR at
-       100 Hz -61.6 dB at ss (psr bench, ``make plots``). The change had its own
-       review pass, R10 to R13; the buffer turning on is R15.
+     - Met. TEST_EN kick 0.001 to 0.003 mV, ripple 0.013 to 0.034 mV, PSR at
+       100 Hz -56.2 dB at ss (psr bench), where the 72 fF from SENSE to PB of
+       R23 now adds most of the coupling. The change had its own review pass,
+       R10 to R13; the buffer turning on is R15.
    * - R10
      - ss, 0 C, tester sequence of the plan: IBIAS applied, TEST_EN raised,
        ATEST read 10 ms later. Applying IBIAS lifts the buffer side of the RC
@@ -132,8 +133,8 @@ make target is named.
      - The datasheet wait after applying IBIAS is 20 ms from 27 C up and 50 ms
        below 27 C, in place of the plan's 10 ms.
      - function bench, ATEST error at the datasheet wait, every corner
-     - Met. 0.035, 0.101 and 0.071 mV at tt, ss and ff (function bench), with
-       5 pF on SENSE (R15) and the wait from 27 C up raised to 30 ms. The 10 ms
+     - Met. 0.058, 0.155 and 0.057 mV at tt, ss and ff (function bench), with
+       7 pF on SENSE (R23) and the wait from 27 C up raised to 30 ms. The 10 ms
        case was a scratch run of the review pass.
    * - R11
      - ss, 27 C, the tester's slope from readings at 27 C and 70 C. At a 10 ms
@@ -142,32 +143,31 @@ make target is named.
      - serious
      - The same 20 ms wait at 27 C, where the residual is under 0.01 mV.
      - tester bench at every corner (row tester_pick)
-     - Met. With 5 pF on SENSE (R15) the residual at ss, 27 C is 0.10 mV at
-       20 ms and 0.02 mV at 30 ms (scratch run), so the wait from 27 C up is
-       now 30 ms. The tester bench reads at that wait and averages 10 ms. Its
-       readings lie within 9 uV of the model's offset at every corner, under
-       0.2 uV/K of false slope, and its pick is the model's best code.
+     - Met. The wait from 27 C up is 30 ms. With the buffer of R23, ATEST at
+       ss, 27 C is within 1.1 uV of its settled offset at that wait (scratch
+       run). The tester bench reads at the wait and averages 40 ms.
    * - R12
      - ss, 0 C, trim code stepped from 31 to 0 in test mode. ATEST lags VREF by
        6.4 mV after 10 ms and 1.4 mV after 20 ms.
      - minor
      - The datasheet gives a wait after each code change in test mode.
      - a transient bench that steps the code in test mode
-     - Met. With 5 pF on SENSE (R15) the waits are 30 ms from 27 C up and
-       80 ms below. The tester_sequence bench steps the code from 16 to 31, 0
-       and 16 and leaves 0.23, 0.50 and 0.32 mV between ATEST and VREF at the
-       wait at tt, ss and ff (own row tester_sequence_error, 4 mV).
+     - Met. The waits are 30 ms from 27 C up and 80 ms below. The
+       tester_sequence bench steps the code from 16 to 31, 0 and 16 and leaves
+       0.078, 0.180 and 0.075 mV between ATEST and VREF at the wait at tt, ss
+       and ff (own row tester_sequence_error, 4 mV). ATEST settles within
+       0.5 mV of its reading 56.6 ms after the slowest step at ss.
    * - R13
      - tt, test mode, noise of ATEST - VREF: 24.6 uV rms below 100 Hz with the
        RC against 10.6 uV without it, about the kT/C of 2 pF.
      - minor
      - The tester averages each reading over at least 10 ms.
      - .noise in test mode
-     - Met. With 5 pF, .noise in test mode (tester_sequence bench) estimates
-       21.5, 18.0 and 12.1 uV rms from 0.1 to 100 Hz at tt, ss and ff, and
-       16.7, 15.8 and 9.8 uV for the 10 ms mean that the tester procedure
-       takes. Two such readings give about 0.55 uV/K rms of slope between 27
-       and 70 C, a fifth of a code.
+     - Met. With 7 pF, .noise in test mode (tester_sequence bench) estimates
+       18.2, 19.5 and 12.1 uV rms of ATEST - VREF from 0.1 to 100 Hz at tt, ss
+       and ff, and 14.3, 17.0 and 10.3 uV for a 10 ms mean. The tester now
+       averages 40 ms, and its own .noise of ATEST at the reading (tester
+       bench) gives 12.4 and 11.7 uV at 27 and 70 C at tt.
    * - R14
      - Trim bench with 16 mismatch samples a corner: every best code falls 3 to
        5 codes under the nominal one (3 to 6 at ss against 8, 9 to 13 at tt
@@ -191,12 +191,15 @@ make target is named.
        pseudo-resistor. The old toggle bench kept IBIAS on across its edges.
      - serious
      - The toggle bench counts the tester's whole sequence and TEST_EN alone,
-       each event from its own operating point. The input pair is W = 100,
-       L = 1 (same area) and SENSE has 5 pF in place of 2.
+       each event from its own operating point. The input pair was W = 100,
+       L = 1 (same area) and SENSE 5 pF in place of 2. Since R23 the pair is
+       W = 33, L = 3, 72 fF from SENSE to PB returns its channel charge, and
+       SENSE has 7 pF.
      - toggle bench at every corner (row toggle_kick)
-     - Met. Worst event 0.176 mV at tt, 0.104 mV at ss and 0.170 mV at ff
-       (exit from test mode), and 0.230 mV at ff, 0 C, 2.0 V (``make
-       crossings``), against 0.5 mV and the plan's 0.25 mV.
+     - Met. With the buffer of R23 the worst event is 0.077 mV at tt (exit),
+       0.113 mV at ss (entry) and 0.153 mV at ff (exit), and 0.151 mV at ff,
+       0 C, 2.0 V (toggle bench on the crossings), against 0.5 mV and the
+       plan's 0.25 mV.
    * - R16
      - Ripple bench at tt with the VREF to VDD wire load raised from 0.5 to
        100 fF: 1.27 mV, so the ripple row fails at about 78 fF. A met5 VDD
@@ -207,7 +210,7 @@ make target is named.
      - extracted netlists of the drawn blocks; ripple and psr benches
      - Met for the drawn blocks. Extracted VDD to VREF 0 fF inside them, with
        the top level's estimates about 0.8 fF; a met5 VSS sheet covers the
-       filter. Ripple 0.013 to 0.029 mV. SENSE is in the buffer, which is not
+       filter. Ripple 0.013 to 0.034 mV. SENSE is in the buffer, which is not
        drawn yet.
    * - R17
      - An extraction that merges M1's fingers into one device would share one
@@ -233,9 +236,10 @@ make target is named.
      - atest bench with 30 samples at ss, 70 C, 1.6 V: worst 3.58 mV on a
        systematic part of about 1.9 mV, about one die in a hundred over 4 mV.
      - minor
-     - Lower systematic offset: the W = 100, L = 1 pair of R15, whose drain
-       pull on its threshold opposes the mirror's residual.
+     - Lower systematic offset. The W = 100, L = 1 pair of R15 first, whose
+       drain pull on its threshold opposed the mirror's residual. The
+       two-stage buffer of R23 holds both mirror drains at one voltage.
      - ``make atest-mismatch``: 30 samples at ss_0C_1v60, ff_70C_2v00 and
        ss, 70 C, 1.6 V, worst at most 3 mV
-     - Met. Worst 2.09 mV at ss_0C_1v60, 2.14 mV at ff_70C_2v00 and 2.88 mV at
-       ss, 70 C, 1.6 V; systematic 0.21 to 0.32 mV at the three corners.
+     - Met. Worst 2.01 mV at ss_0C_1v60, 2.01 mV at ff_70C_2v00 and 2.02 mV at
+       ss, 70 C, 1.6 V; systematic 0.076 to 0.081 mV at the three corners.

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from volpin.measure import MeasureError, read_wrdata
+from volpin.measure import MeasureError, box_tc_ppm, read_wrdata
 from volpin.tester import (CODES, LEVEL_BOUND, SLOPE_BOUND, ProcedureError, choose_card,
                            code_wait, exact_pick_rate, ibias_wait, model_best_code, noise_rms, pick_code, pick_rate,
                            reading, trim)
@@ -159,12 +159,31 @@ def test_known_slopes_of_both_signs_give_the_right_code():
     assert pick_code(readings_of(vref, offset, 0, 5 * STEP), TEMPERATURES, vref, offset)["code"] == 5
 
 
-def test_the_predicted_tc_at_the_pick_is_the_curvature_alone():
+def test_a_die_whose_error_goes_as_one_over_t_is_predicted_exactly():
+    # 2 mV and 0.6 V*K of error against the model, -6.7 uV/K at 27 C or about 2.5 codes
+    vref, offset = model()
+    kelvin = TEMPERATURES + 273.15
+    error = 2e-3 + 0.6 / kelvin - 0.6 / 300.15
+    readings = {celsius: float(np.interp(celsius, TEMPERATURES, vref[:, 16] + error + offset))
+                for celsius in (27.0, 70.0)}
+    pick = pick_code(readings, TEMPERATURES, vref, offset)
+    tc = {code: box_tc_ppm(TEMPERATURES, vref[:, code] + error) for code in CODES}
+    assert pick["code"] == min(tc, key=tc.get)
+    assert pick["tc_ppm"] == pytest.approx(tc[pick["code"]], rel=1e-9)
+    assert pick["code"] in (18, 19)
+
+
+def test_a_straight_line_error_is_predicted_with_the_bow_of_one_over_t():
+    # the same chord through 27 and 70 C as 3 steps a kelvin, spread as a + b/T over 0 to 70 C
     vref, offset = model()
     pick = pick_code(readings_of(vref, offset, 0, 3 * STEP), TEMPERATURES, vref, offset)
-    curve = vref[:, 13] + 3 * STEP * (TEMPERATURES - 27)
+    inverse = 1 / (TEMPERATURES + 273.15)
+    weight = (inverse - 1 / 300.15) / (1 / 343.15 - 1 / 300.15)
+    curve = vref[:, 13] + 3 * STEP * 43 * weight
+    assert pick["code"] == 13
+    assert pick["tc_ppm"] == pytest.approx(box_tc_ppm(TEMPERATURES, curve), rel=1e-6)
     height = -CURVATURE * 35 ** 2
-    assert pick["tc_ppm"] == pytest.approx(height / (curve.mean() * 70) * 1e6, rel=1e-6)
+    assert pick["tc_ppm"] > height / (curve.mean() * 70) * 1e6
 
 
 def test_a_pick_past_the_range_clips_to_its_end():

@@ -12,6 +12,7 @@ WINDOW = 10e-3        # s, the shortest mean that a reading may take
 # is mostly flicker below 100 Hz, so a longer mean gains little more.
 READ_WINDOW = 40e-3   # s, the mean that the production procedure takes
 MINIMUM_SAMPLES = 10
+KELVIN = 273.15
 
 
 class ProcedureError(MeasureError):
@@ -128,16 +129,16 @@ def atest_slope(readings):
 # CARD CHOICE
 # The corners' nominal dies differ in the mid-code slope of ATEST by about
 # 14 uV/K (tester bench), so the slope alone places a die between the cards.
-# Mismatch samples of every corner sit 6.3 to 6.6 uV/K above their nominal die
-# and 2.5 mV below it, with sigmas of 2.0 uV/K and 2.2 mV (make
-# tester-production, 30 samples a corner), so half of the ss dies lie past the
-# ss card. A die beyond the outer cards by more than that shift and five
+# Mismatch samples of every corner sit 6.4 to 6.6 uV/K above their nominal die
+# and 2.7 mV below it, with sigmas of 1.5 uV/K and 2.5 mV (make
+# tester-production, 30 samples a corner), so most ss dies lie past the ss
+# card. A die beyond the outer cards by more than that shift and five
 # sigmas, in slope or in level, is no die of this product or was read wrongly
 # (ATEST open, a wrong oven temperature), and is refused.
-SLOPE_SHIFT = 6.4e-6   # V/K, mid-code ATEST slope of the mismatch samples less the nominal die's
-SLOPE_SPREAD = 2.0e-6  # V/K, its sigma over the samples
-LEVEL_SHIFT = -2.5e-3  # V, the same for ATEST at code 16 at 27 C
-LEVEL_SPREAD = 2.2e-3  # V
+SLOPE_SHIFT = 6.5e-6   # V/K, mid-code ATEST slope of the mismatch samples less the nominal die's
+SLOPE_SPREAD = 1.5e-6  # V/K, its sigma over the samples
+LEVEL_SHIFT = -2.7e-3  # V, the same for ATEST at code 16 at 27 C
+LEVEL_SPREAD = 2.5e-3  # V
 OUTSIDE_SIGMAS = 5.0
 SLOPE_BOUND = abs(SLOPE_SHIFT) + OUTSIDE_SIGMAS * SLOPE_SPREAD
 LEVEL_BOUND = abs(LEVEL_SHIFT) + OUTSIDE_SIGMAS * LEVEL_SPREAD
@@ -227,10 +228,10 @@ def pick_code(readings, temperatures, vref, offset, codes=CODES):
     """Trim code from the ATEST readings at code 16 at 27 C and 70 C.
 
     Each reading loses the model's buffer offset at its temperature. The die's
-    error against the model at code 16, taken as a straight line through the
-    two temperatures, moves every code's model curve, and the code whose moved
-    curve has the least box-method TC over 0 to 70 C is picked, so a die past
-    the end of the trim range gets code 0 or 31.
+    error against the model at code 16 is taken as a + b/T through the two
+    temperatures (T in kelvin) and moves every code's model curve, and the code
+    whose moved curve has the least box-method TC over 0 to 70 C is picked, so
+    a die past the end of the trim range gets code 0 or 31.
 
     Returns a dict with the code, its predicted TC in ppm/C, and the measured
     and model slopes at code 16 in V/K.
@@ -245,7 +246,13 @@ def pick_code(readings, temperatures, vref, offset, codes=CODES):
     model = {celsius: np.interp(celsius, temperatures, vref[:, mid]) for celsius in READ_TEMPERATURES}
     slope = (die[high] - die[low]) / (high - low)
     model_slope = (model[high] - model[low]) / (high - low)
-    error = die[low] - model[low] + (slope - model_slope) * (temperatures - low)
+    # A die differs from the card mostly by the M1 fingers' mismatch, whose sum of weak-inversion
+    # currents is stronger than its mean device by sigma^2/(2 n phi_t), so its error goes as 1/T. A
+    # straight line through 27 and 70 C overstates that error at 0 C and picked ss dies a code high.
+    inverse = 1 / (temperatures + KELVIN)
+    inverse_low, inverse_high = (1 / (celsius + KELVIN) for celsius in READ_TEMPERATURES)
+    weight = (inverse - inverse_low) / (inverse_high - inverse_low)
+    error = die[low] - model[low] + (die[high] - model[high] - die[low] + model[low]) * weight
 
     tc = {code: box_tc_ppm(temperatures, vref[:, column] + error) for column, code in enumerate(codes)}
     code, tc_pick = best_code(tc)
