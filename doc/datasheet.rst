@@ -51,17 +51,19 @@ Operation
 
 In normal use IBIAS is open and TEST_EN low. The core starts by itself from the
 supply ramp, because the native devices conduct at zero gate-source voltage,
-and VREF is within 1% of its final value after at most 20 ms (startup bench,
+and VREF is within 1% of its final value after at most 23 ms (startup bench,
 ``make plots``).
 
 For test, the tester drives 1 uA into IBIAS, which powers the buffer, and raises
 TEST_EN, which closes the gate to ATEST; it releases both together at the end.
-Entering or leaving test mode moves VREF by at most 0.18 mV at the three
-corners and 0.23 mV at the crossings, which recovers with the core's own time
-constant (toggle bench). The buffer input is separated from VREF by an RC of
-about 2 ms at tt and up to about 19 ms at ss, 0 C, and applying IBIAS lifts the
-buffer side of it by about 5 mV. ATEST must therefore be read after these
-waits:
+Entering or leaving test mode moves VREF by at most 0.16 mV within 1 ms at
+the three corners and at the crossings (toggle bench). The buffer input is
+separated from VREF by a native pseudo-resistor and 7 pF, and the charge that
+the input pair moves when the buffer turns on reaches VREF slowly through it.
+At ss, 0 C the whole excursion on entry peaks at -0.17 mV 3.3 ms after the
+edge and is back within 0.05 mV of its old value 22 ms after it, while an exit
+stays within 0.05 mV throughout (``make toggle-recovery``, a 100 ms record of
+the toggle bench). ATEST must be read after these waits:
 
 .. list-table::
    :header-rows: 1
@@ -80,20 +82,22 @@ The IBIAS waits are checked by the function bench (ATEST error at the wait in
 the table below), with ATEST starting at 0 V. The code-change waits are checked
 by the tester_sequence bench, which steps the code from 16 to 31, 0 and 16 in
 test mode through the 2 kohm of the trim drivers and reads ATEST at the wait
-after each step. ATEST is within 0.50 mV of VREF at that wait at every corner,
-and within 0.5 mV of its reading 9.1 ms after the slowest step at tt and
-67.4 ms at ss, 0 C. Two figures come from scratch runs outside the benches: at
-ss, 27 C, the residual after IBIAS is 0.10 mV at 20 ms and 0.02 mV at 30 ms,
-which matters because the tester's slope is read between 27 and 70 C, and with
-ATEST starting at VDD it settles in 6.4 ms at tt and 28.2 ms at ss, 0 C.
+after each step. ATEST is within 0.18 mV of VREF at that wait at every corner,
+and within 0.5 mV of its reading 7.0 ms after the slowest step at tt and
+56.6 ms at ss, 0 C. A scratch run outside the benches shows the residual that
+matters to the tester's slope, which is read between 27 and 70 C: at ss, 1.6 V,
+ATEST is within 1.1 uV of its settled offset 30 ms after IBIAS at 27 C and
+within 0.1 uV at 70 C.
 
-Each reading is the mean of ATEST over a window of at least 10 ms from the wait.
-The RC on the buffer input puts most of the noise of ATEST - VREF below
-100 Hz, so the mean over 10 ms removes little of it: 16.7 uV rms at tt against
-21.5 uV from 0.1 to 100 Hz. These noise figures are estimates from a .noise
-analysis at code 16 in test mode, since ngspice's devices are silent in a
-transient. Two readings with 17 uV each give a slope error of about 0.55 uV/K
-rms between 27 and 70 C, a fifth of the 2.7 uV/K that one code moves on average.
+The buffer's offset (ATEST - VREF) is about 0.08 mV and changes by at most
+5 uV between 27 and 70 C at the three corners and at sf and fs, with a sigma of
+2.9 to 4.5 uV over 30 mismatch samples (``make atest-drift``), so it adds
+little to the tester's slope. Each reading is the mean of ATEST over at least
+10 ms from the wait, and the production procedure takes 40 ms. The RC on the
+buffer input puts most of the noise of ATEST - VREF below 100 Hz, so a mean
+removes little of it: 14.3 uV rms for a 10 ms mean at tt against 18.2 uV from
+0.1 to 100 Hz. These noise figures are estimates from a .noise analysis at
+code 16 in test mode, since ngspice's devices are silent in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -132,28 +136,28 @@ ATEST over 40 ms from the wait above. The procedure is ``volpin/tester.py``:
 
 - Each card is tabled in the model at its own supply: VREF at every code and
   the buffer offset (ATEST - VREF in test mode), over 0 to 70 C.
-- The slope of the two readings chooses the card. The nominal dies read -5.5,
-  -19.1 and -34.9 uV/K at ss, tt and ff, and the cards predict the same within
+- The slope of the two readings chooses the card. The nominal dies read +5.8,
+  -9.4 and -26.5 uV/K at ss, tt and ff, and the cards predict the same within
   0.2 uV/K. A die between two cards gets their tables interpolated linearly in
   the slope, and a die beyond an outer card takes that card alone.
 - A die is refused, with an error that says why, where its slope lies more
-  than 16.4 uV/K beyond the outer cards or its reading at 27 C more than
-  13.5 mV outside theirs. Mismatch moves a corner's dies by +6.4 uV/K and
-  -2.5 mV on average, with sigmas of 2.0 uV/K and 2.2 mV (``make
+  than 14 uV/K beyond the outer cards or its reading at 27 C more than
+  15.2 mV outside theirs. Mismatch moves a corner's dies by +6.5 uV/K and
+  -2.7 mV on average, with sigmas of 1.5 uV/K and 2.5 mV (``make
   tester-production``), and each bound is that shift and five sigmas.
 - The chosen tables' buffer offset at each temperature is taken off its
-  reading. The offset falls by 0.36 to 0.49 mV from 27 to 70 C at the three
-  corners, which would read as a slope of 3 to 4 codes.
-- The die's difference from the tables at code 16 is taken as a straight line
-  through the two temperatures and added to the tables' VREF at every code,
-  and the code of least box-method TC over 0 to 70 C is picked. A die beyond
-  either end of the trim range gets code 0 or 31.
+  reading. It changes by less than 3 uV from 27 to 70 C on the cards.
+- The die's difference from the tables at code 16 is taken as a + b/T through
+  the two temperatures (T in kelvin) and added to the tables' VREF at every
+  code, and the code of least box-method TC over 0 to 70 C is picked. A die
+  beyond either end of the trim range gets code 0 or 31. The 1/T shape follows
+  the M1 fingers' mismatch, which makes most of a die's difference from its
+  card, and a straight line picked a sixth of the ss dies a code high.
 
-The mean over 40 ms rather than 10 ms adds 30 ms to each reading and lowers
-the noise on it by about a third, from 19.2 to 13.1 uV rms at tt and 27 C
-(tester bench, and a scratch run of it with a 10 ms mean).
-The noise of ATEST is mostly flicker below 100 Hz, so a longer mean gains
-little more.
+The 40 ms mean adds 30 ms to each reading and lowers its noise from 17.4 to
+12.4 uV rms at tt and 27 C against a 10 ms mean (noise of the tester bench's
+own .noise run, with VREF's noise included). The noise of ATEST is mostly
+flicker below 100 Hz, so a longer mean gains little more.
 
 The tester bench runs this procedure on the whole macro at each corner with
 the product card set, and then the die's own trim search. ngspice's transient
@@ -172,17 +176,17 @@ other noise figures in this datasheet are.
      - ss
      - ff
    * - ATEST slope at code 16, 27 to 70 C (uV/K)
-     - -19.14
-     - -5.47
-     - -34.88
+     - -9.38
+     - +5.81
+     - -26.52
    * - card chosen (share)
-     - tt 0.995, ss 0.005
-     - ss 0.991, tt 0.009
-     - ff 0.990, tt 0.010
+     - tt 0.996, ss 0.004
+     - ss 0.995, tt 0.005
+     - ff 0.993, tt 0.007
    * - reading noise, 40 ms mean at 27 and 70 C, estimate (uV rms)
-     - 13.1, 11.1
-     - 15.0, 11.8
-     - 11.6, 10.6
+     - 12.4, 11.7
+     - 13.7, 12.2
+     - 11.5, 11.4
    * - pick, and the die's own best code
      - 18, 18
      - 12, 12
@@ -211,53 +215,50 @@ code:
      - ss
      - ff
    * - picked exactly, of 30
-     - 19
-     - 21
-     - 23
+     - 28
+     - 30
+     - 27
    * - picked within one code, of 30
      - 30
      - 30
-     - 29
+     - 30
+   * - exact picks expected from the slope-error budget (%)
+     - 87
+     - 88
+     - 84
    * - TC at the pick (ppm/C)
-     - 20.9 to 31.4
-     - 28.3 to 38.8
-     - 16.7 to 29.3
+     - 20.9 to 27.8
+     - 27.5 to 35.0
+     - 16.7 to 22.2
    * - TC at the samples' own best codes (ppm/C)
      - 20.9 to 26.7
      - 27.5 to 35.0
      - 16.7 to 22.0
    * - worst TC at the pick above the sample's own best (ppm/C)
-     - 8.9
-     - 11.3
-     - 11.7
-   * - samples more than 5 ppm/C above their own best, of 30
-     - 6
-     - 6
-     - 3
+     - 1.45
+     - 0
+     - 3.75
+   * - reading noise, rms over the samples at 27 and 70 C, estimate (uV)
+     - 12.8, 12.0
+     - 14.0, 12.5
+     - 11.8, 11.7
    * - buffer offset change from 27 to 70 C, sigma over the samples (uV)
-     - 36.7
-     - 37.5
-     - 36.1
+     - 3.4
+     - 4.6
+     - 2.9
    * - card residue, mean of the die's offset change less the chosen tables' (uV)
-     - +29.7
-     - -3.2
-     - +25.1
+     - +0.8
+     - +0.4
+     - -0.5
    * - slope step at the samples' best codes, mean (uV/K)
      - 2.48
      - 3.02
      - 2.00
-   * - exact picks expected from the slope-error budget (%)
-     - 62
-     - 74
-     - 57
 
-Every miss was one code off but one ff sample, picked at 26 against its best
-24. At tt, 8 of the 11 misses were one code low, at ss all 9 were one code
-high, and at ff 5 of the 7 were low. The rows tester_pick_die and
-tester_tc_at_pick hold on every nominal die, but 15 of the 90 samples lie more
-than 5 ppm/C above their own best TC, all of them misses. Every figure of the
-table comes from the buffer of this version, whose offset change has a sigma
-of about 37 uV, and the run lists its misses in
+The five misses are all one code off. At tt, sample 3 was picked at 15 against
+its best 14 and sample 29 at 15 against 16. At ff, sample 6 was picked at 22
+against 21, and samples 11 and 17 at 25 against 24. No sample lies more than
+5 ppm/C above its own best TC. The run lists its misses in
 ``build/tester-production/summary.txt``.
 
 The expected rate is ``exact_pick_rate`` of ``volpin/tester.py``. It takes the
@@ -265,17 +266,14 @@ slope error as normal, with the reading noise of the two means and the buffer
 offset change as its sigma and the card residue as its mean, each over the
 43 K between the readings, counts it in steps of the slope at the best code,
 and takes each die's own optimum as uniform within its best code. The inputs
-above are those of the same run, and the noise is its rms over the samples.
-The buffer's offset change is what costs most picks, since no card can know a
-die's own: with 10 uV of sigma and no residue the same budget gives 85, 87
-and 82% at tt, ss and ff.
+are those of the same run, from the table above. The reading noise is now the
+largest term by far: with it alone the budget gives 87, 88 and 85%. The
+measured rates are 93, 100 and 90%, against a binomial spread of about six
+points on 30 samples.
 
-The samples' slopes sit above their nominal die, so a tt sample takes part of
-the ss card and an ff sample part of the tt card, and with it 25 to 30 uV more
-offset change than it has on average (card residue above). Placing a die by
-its slope less that shift was tried and moved the nominal tt die off its own
-card (design notes). The residue shrinks with the difference in offset change
-between the corners.
+The samples' slopes sit above their nominal die, so a tt sample takes 26 to 60%
+of the ss card and an ff sample 25 to 55% of the tt card. The cards' offset
+changes differ by under 3 uV, so this costs under 1 uV of residue.
 
 Electrical characteristics
 --------------------------
@@ -341,21 +339,21 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 4 (at tt)
      - power bench
    * - PSR at 100 Hz (dB)
-     - -61.1
-     - -61.6
-     - -76.4
+     - -57.0
+     - -56.2
+     - -73.9
      - -35
      - psr bench, ``make plots``
    * - worst PSR, 1 Hz to 100 MHz (dB)
-     - -59.9
-     - -60.0
-     - -60.5
+     - -55.1
+     - -54.9
+     - -56.0
      -
      - psr bench, ``make plots``
    * - VREF deviation under 100 mV, 50 MHz ripple, normal and test mode (mV)
-     - 0.018, 0.017
-     - 0.014, 0.013
-     - 0.024, 0.029
+     - 0.017, 0.017
+     - 0.013, 0.013
+     - 0.034, 0.030
      - 1
      - ripple bench
    * - line sensitivity, 1.6 to 2.0 V (%/V)
@@ -365,69 +363,69 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 1 (stretch)
      - dc bench
    * - settling to 1% after a 10 us supply ramp, worst of codes 16 and 31 (ms)
-     - 2.23
-     - 19.65
-     - 0.22
+     - 2.56
+     - 22.53
+     - 0.25
      - 50
      - startup bench, ``make plots``
    * - worst \|ATEST - VREF\| over 32 codes (mV)
-     - 0.23
-     - 0.21
-     - 0.32
+     - 0.079
+     - 0.081
+     - 0.076
      - 4
      - atest bench
    * - the same, worst of 30 samples (mV)
-     - 2.05
-     - 2.09
-     - 2.14
+     - 2.01
+     - 2.01
+     - 2.01
      - 4 (at tt)
      - atest bench
    * - VREF kick, worst event of entering and leaving test mode and of TEST_EN alone (mV)
-     - 0.176
-     - 0.104
-     - 0.170
+     - 0.077
+     - 0.113
+     - 0.153
      - 0.5
      - toggle bench
    * - VREF kick of TEST_EN alone, IBIAS on (mV)
-     - 0.005
-     - 0.001
-     - 0.028
+     - 0.0013
+     - 0.0005
+     - 0.0031
      -
      - toggle bench
    * - ATEST within 0.5 mV of its reading, after IBIAS and TEST_EN (ms)
-     - 5.5
-     - 27.9
-     - 0.63
+     - 3.8
+     - 36.3
+     - 0.16
      -
      - function bench
    * - \|ATEST - VREF\| at the wait above, code 16 (mV)
-     - 0.035
-     - 0.101
-     - 0.071
+     - 0.058
+     - 0.155
+     - 0.057
      - 4
      - function bench
    * - \|ATEST - VREF\| at the code-change wait, worst step of 16, 31, 0, 16 (mV)
-     - 0.23
-     - 0.50
-     - 0.32
+     - 0.078
+     - 0.180
+     - 0.075
      - 4
      - tester_sequence bench
    * - ATEST within 0.5 mV of its reading after a code step, worst step (ms)
-     - 9.1
-     - 67.4
-     - 1.0
+     - 7.0
+     - 56.6
+     - 0.76
      -
      - tester_sequence bench
    * - noise of ATEST - VREF, 0.1 to 100 Hz, estimate (uV rms)
-     - 21.5
-     - 18.0
+     - 18.2
+     - 19.5
      - 12.1
      -
      - tester_sequence bench
    * - the same, mean over 10 ms, estimate (uV rms)
-     - 16.7
-     - 15.8
-     - 9.8
+     - 14.3
+     - 17.0
+     - 10.3
      -
      - tester_sequence bench
    * - tester's pick minus the best code of its chosen card tables (codes)
@@ -448,16 +446,28 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 0
      - 5 (own row)
      - tester bench
+   * - buffer offset change, ATEST - VREF from 27 to 70 C at code 16 (uV)
+     - -1.1
+     - -2.7
+     - -0.1
+     - 10 (own row)
+     - atest_drift bench
+   * - the same, sigma of 30 samples (uV)
+     - 3.6
+     - 4.5
+     - 2.9
+     - 10 (own row, at tt)
+     - atest_drift bench, ``make atest-drift``
    * - buffer phase margin into the gate and 10 pF (deg)
-     - 87.1
-     - 87.4
-     - 86.8
+     - 64.9
+     - 66.8
+     - 62.7
      - 45
      - stability bench
    * - buffer unity-gain frequency (kHz)
-     - 146
-     - 146
-     - 144
+     - 263
+     - 251
+     - 265
      -
      - stability bench
 

@@ -6,7 +6,9 @@ that review, were worked through by hand from the kit's models and the thesis,
 and changed the plan. R9 was found later by the whole-macro benches, and R10 to
 R13 by a separate review pass of the change that R9 brought, which had no part
 in it and worked its cases by hand and in scratch simulations. R14 to R19 come
-from the review of the first landing. Each finding names the run that must show
+from the review of the first landing, and R20 to R22 from the review of the
+built version 1. V2-3 comes from the review of the plan's version 2 for
+production trim, and R23 was met while closing R20. Each finding names the run that must show
 it closed, and the state column says what the runs of this version show. The
 failing cases are from the schematic of their time; the states are from runs in
 which the core, trim array and filter are extracted and the other blocks are
@@ -106,7 +108,7 @@ make target is named.
      - toggle bench at ss_0C_1v60
      - Met. Every event of the toggle bench starts from its own operating
        point and is measured against its value just before the edge. TEST_EN
-       alone kicks 0.001 mV at ss_0C_1v60, 0.005 mV at tt and 0.028 mV at ff.
+       alone kicks 0.0005 mV at ss_0C_1v60, 0.0013 mV at tt and 0.0031 mV at ff.
    * - R9
      - Found by the whole-macro benches after the plan review. Closing the gate
        shares the follower output with the 10 pF on ATEST, so the pair slews
@@ -243,3 +245,84 @@ make target is named.
        ss, 70 C, 1.6 V, worst at most 3 mV
      - Met. Worst 2.01 mV at ss_0C_1v60, 2.01 mV at ff_70C_2v00 and 2.02 mV at
        ss, 70 C, 1.6 V; systematic 0.076 to 0.081 mV at the three corners.
+   * - R20
+     - The tester bench fitted the model at each die's own corner, which
+       production cannot do. With one card fitted at tt, 30 fixed-seed samples
+       were picked 1 to 2 codes high at ss (33.5 to 51.5 ppm/C at the pick
+       against 27.5 to 35.0 at the best code) and -2 to +1 codes off at ff.
+       The buffer's offset fell by 0.36 to 0.49 mV from 27 to 70 C, differently
+       at each corner, with a sigma of 37 uV under mismatch.
+     - serious
+     - One product card set (``make cards``) that the model bench holds against
+       its own fit. The tester chooses or interpolates the card from the die's
+       mid-code slope alone and takes the die's error against it as
+       a + b/T through the two readings. The buffer's offset change comes
+       down to a few uV (R23).
+     - tester bench at every corner (own rows tester_pick_die and
+       tester_tc_at_pick); ``make tester-production``, 30 samples a corner
+       with seeded reading noise
+     - Met. The nominal die of every corner is picked at its own best code
+       (18, 12 and 27). Over 30 samples a corner with the product card set,
+       28, 30 and 27 are picked exactly at tt, ss and ff and every one within
+       one code, and the TC at the pick is at most 1.45, 0 and 3.75 ppm/C
+       above the sample's own best. The budget expected 87, 88 and 84% exact.
+   * - R21
+     - At ss the toggle bench's record ends while VREF is still moving, so the
+       whole excursion and its recovery were not shown there.
+     - minor
+     - A 100 ms record of the toggle deck at ss, outside the row.
+     - ``make toggle-recovery``
+     - Closed. With the buffer of R23, entering test mode at ss_0C_1v60 moves
+       VREF by 0.113 mV within 1 ms and peaks at 0.167 mV 3.3 ms after the
+       edge, and VREF is back within 0.05 mV 22.4 ms after it. Leaving test
+       mode stays within 0.047 mV.
+   * - R22
+     - ``benches/trim_groups.sp`` held VX and VREF at 0.295 and 0.153 V, the
+       typical operating point, at every corner.
+     - minor
+     - A second array at mid code under the core schematic settles VX and VREF
+       at the corner's own operating point, and the array under test is held
+       there.
+     - trim_groups bench (row trim_ratio of ``signoff/volpin_trim.toml``)
+     - Met. VX and VREF are 294.3 and 152.7 mV at tt, 300.9 and 156.9 mV at ss
+       and 282.7 and 146.6 mV at ff, and the worst group error is 0.0067,
+       0.0070 and 0.056%.
+   * - V2-3
+     - A 50 uV budget for the buffer's offset change is 1.16 uV/K over 43 K,
+       half of the 1.9 to 2.6 uV/K step near the tt and ff best codes. With
+       two 10 ms readings of 17 uV, a Monte Carlo gives 79% exact picks with
+       no card residue and 53% with 50 uV.
+     - serious
+     - Offset change at most 10 uV at every corner and at sf and fs, sigma at
+       most 10 uV. The production run draws seeded reading noise from .noise,
+       and the exact-pick rate of the whole slope-error budget is computed
+       beside the measured rate.
+     - atest_drift bench (own rows buffer_drift and buffer_drift_spread);
+       ``make atest-drift``; ``make tester-production``
+     - Met. Offset change -1.1, -2.7, -0.1, +0.4 and -4.9 uV at tt, ss, ff,
+       sf and fs, sigma 3.6, 4.5, 2.9, 3.4 and 3.6 uV over 30 samples, the
+       largest single sample 10.7 uV at ss (``make atest-drift``).
+   * - R23
+     - Found while closing R20. The five-transistor follower held its offset
+       still at 27 C only because two terms of about 1.25 mV cancelled there.
+       Its mirror drains sat at 98 mV and at VREF, on the weak-inversion
+       saturation edge, where 1 - exp(-VDS/phi_t) differs more as phi_t
+       rises, and the L = 1 pair's drains sat at 0.53 V and VREF. The spread
+       came from the mirror's VT mismatch, referred to the input by a
+       gm_n/gm_p that fell from 1.16 to 1.06 over 27 to 70 C.
+     - serious
+     - The buffer is the PMOS-input five-transistor OTA with a second stage: ten
+       nfet units at the mirror's W/L and current hold both mirror drains and
+       both pair drains at one VGS, with 4.8 pF of Miller capacitance. The pair
+       is W = 33, L = 3, whose gm/ID falls with temperature as the mirror's
+       does, 72 fF from SENSE to PB returns its channel charge, SENSE has
+       7 pF and the pseudo-resistor is L = 12.5, which halves its junction
+       leak's drop. This departs from the specification's five-transistor
+       follower, whose output device at VDS = VREF cannot hold the budget.
+     - atest_drift, atest, toggle, stability, tester_sequence, function,
+       ripple, psr and startup benches at every corner; ``make crossings``;
+       ``make atest-mismatch``
+     - Met. Phase margin 62.7 to 66.8 deg (61.5 deg at the crossings), ATEST
+       error 0.076 to 0.081 mV, worst kick 0.153 mV, PSR at 100 Hz -56.2 dB
+       at ss against -61.6 dB before. The buffer draws 7 uA from VDD in test
+       mode, besides the 1 uA into IBIAS.

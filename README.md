@@ -51,6 +51,13 @@ Each drawn block has its own configuration of kind analog
 DRC, LVS, extraction and one row on that block alone, and the macro's benches
 simulate their extracted netlists.
 
+The test buffer is the specification's PMOS-input five-transistor OTA with a
+second stage added. The production tester takes VREF's slope from two readings
+of ATEST, and the five-transistor follower, whose output device sits at
+VDS = VREF, changed its offset by 0.36 to 0.49 mV between 27 and 70 C. The
+second stage holds both mirror drains and both pair drains at one voltage, and
+the offset now changes by under 5 uV (design review R23, design notes).
+
 ## Control logic
 
 `volpin_ctrl` is combinational (EN = TRIM, ON = TEST_EN, ON_N = not TEST_EN)
@@ -85,12 +92,9 @@ schematics with estimated junction areas and wire loads. The model_match row
 compares the Verilog-A model with a run of that macro. Worst over the three
 corners unless the row names one. `doc/datasheet.rst` gives every corner.
 
-On this version `signoff run signoff/volpin.toml --release` ends SIGNOFF PASS,
-with the locked limits compared, 20 of 20 rows met and the 3 planted faults
-caught. The three drawn blocks' configurations each end SIGNOFF PASS in CI.
-The own rows card_match, card_offset_change, tester_pick_die and
-tester_tc_at_pick were added after that run, and `signoff sim` of the model and
-tester benches meets them at the three corners.
+On this version `signoff run signoff/volpin.toml` ends SIGNOFF PASS in CI
+(`.ci/run` on a clean clone), with 26 of 26 rows met and the 3 planted faults
+caught, and the three drawn blocks' configurations each end SIGNOFF PASS.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -102,18 +106,20 @@ tester benches meets them at the three corners.
 | tc_trimmed_mismatch, 30 samples (own row) | at most 150 ppm/C | 26.7 ppm/C | tt | extracted, trim bench |
 | trim_range_mismatch, 30 samples (own row) | best code 2 to 29 | 14 to 16 | tt | extracted, trim bench |
 | vref_spread, sigma over mean, 30 samples | at most 3% | 1.31% (schematic), 1.36% (extracted) | tt | dc bench, with `--schematic` and without |
-| psr_100hz | at most -35 dB | -61.1 dB | tt | extracted, psr bench |
-| ripple | at most 1 mV | 0.024 mV | ff | extracted, ripple bench |
+| psr_100hz | at most -35 dB | -56.2 dB | ss | extracted, psr bench |
+| ripple | at most 1 mV | 0.034 mV | ff | extracted, ripple bench |
 | line_stretch | at most 1 %/V (stretch) | 0.00024 %/V | ss | extracted, dc bench |
-| settle | at most 50 ms | 19.65 ms | ss | extracted, startup bench |
-| atest_error | at most 4 mV | 0.32 mV | ff | extracted, atest bench |
-| atest_error_mismatch, 30 samples | at most 4 mV | 2.05 mV | tt | extracted, atest bench |
-| tester_sequence_error, ATEST at the code-change wait (own row) | at most 4 mV | 0.50 mV | ss | extracted, tester_sequence bench |
-| toggle_kick | at most 0.5 mV | 0.176 mV | tt | extracted, toggle bench |
-| buffer_stability | at least 45 deg | 86.8 deg | ff | extracted, stability bench |
+| settle | at most 50 ms | 22.53 ms | ss | extracted, startup bench |
+| atest_error | at most 4 mV | 0.081 mV | ss | extracted, atest bench |
+| atest_error_mismatch, 30 samples | at most 4 mV | 2.01 mV | tt | extracted, atest bench |
+| tester_sequence_error, ATEST at the code-change wait (own row) | at most 4 mV | 0.180 mV | ss | extracted, tester_sequence bench |
+| toggle_kick | at most 0.5 mV | 0.153 mV | ff | extracted, toggle bench |
+| buffer_drift, ATEST - VREF from 27 to 70 C at code 16 (own row) | at most 10 uV | 2.75 uV | ss | extracted, atest_drift bench |
+| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 3.55 uV | tt | extracted, atest_drift bench |
+| buffer_stability | at least 45 deg | 62.7 deg | ff | extracted, stability bench |
 | sizing_check, recorded | none | -11.8% | tt | extracted, sizing bench |
 | core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
-| trim_ratio (volpin_trim alone) | at most 1% | 0.0605% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
+| trim_ratio (volpin_trim alone) | at most 1% | 0.056% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
 | model_match | at most 1 mV | 0.034 mV | ss | model against extracted, model bench |
 | card_match, product card against the transistors (own row) | at most 1 mV | 0.034 mV | ss | product card and extracted, model bench |
@@ -129,13 +135,19 @@ Runs outside CI, with the drawn blocks extracted:
 
 - `make trim-mismatch` puts every sample's best code at 8 to 10 (ss), 14 to 16
   (tt) and 21 to 25 (ff), with a worst trimmed TC of 35.0 ppm/C (ss).
-- `make atest-mismatch` gives a worst ATEST error of 2.88 mV (ss, 70 C, 1.6 V).
+- `make atest-mismatch` gives a worst ATEST error of 2.02 mV (ss, 70 C, 1.6 V).
+- `make atest-drift` gives a buffer offset change from 27 to 70 C of -1.1,
+  -2.7, -0.1, +0.4 and -4.9 uV at tt, ss, ff, sf and fs, with a sigma of 3.6,
+  4.5, 2.9, 3.4 and 3.6 uV over 30 samples (largest sample 10.7 uV, ss).
 - `make tester-production` trims 30 fixed-seed samples at each corner with the
   product card set and seeded reading noise. It picks each sample's own best
-  code on 19, 21 and 23 of 30 at tt, ss and ff and within one code on 89 of
-  90, with a TC at the pick of at most 38.8 ppm/C (ss) and at most 11.7 ppm/C
-  above the sample's own best. The slope-error budget of this buffer expects
-  62, 74 and 57% exact picks.
+  code on 28, 30 and 27 of 30 at tt, ss and ff and within one code on all 90,
+  with a TC at the pick of at most 35.0 ppm/C (ss) and at most 3.75 ppm/C
+  above the sample's own best. The slope-error budget expects 87, 88 and 84%
+  exact picks.
+- `make toggle-recovery` records the whole VREF excursion at ss: entering test
+  mode peaks at 0.167 mV 3.3 ms after the edge and is back within 0.05 mV after
+  22.4 ms.
 - `make crossings` and `make gmin` are recorded in the datasheet.
 
 `signoff/pending` lists every row and part that is still open, with its reason. In
@@ -216,6 +228,7 @@ under `$PDK_ROOT`.
 | `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner |
 | `make atest-mismatch` | the ATEST error on 30 samples at the slow and fast corners and at ss, 70 C, 1.6 V |
 | `make atest-drift` | the buffer's offset change from 27 to 70 C on 30 samples at the three corners and at sf and fs |
+| `make toggle-recovery` | the toggle bench on a 100 ms record at the slow corner, with each event's peak and its time back within 0.05 mV |
 | `make cards` | the model fit at the three corners, written to the product card set `model/volpin_cards.spice` |
 | `make tester-production` | the tester bench with the product card set on 30 fixed-seed samples at each corner, then a summary of the picks against each sample's own best code |
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
