@@ -515,14 +515,14 @@ that block run.
      - 0.31
      -
    * - PSR at 100 Hz, model minus transistors (dB)
-     - -0.05
-     - -0.07
-     - -0.06
+     - -0.04
+     - -0.04
+     - -0.04
      -
-   * - buffer offset, model minus transistors, worst of 0, 27 and 70 C (mV)
-     - 0.002
-     - 0.002
-     - 0.002
+   * - buffer offset, model minus transistors, worst of 0, 27 and 70 C (uV)
+     - 0.10
+     - 0.03
+     - 0.01
      -
 
 All four come from the model bench at the three corners (``make plots``), the
@@ -537,7 +537,7 @@ missing or malformed or lacks the corner. The project's own rows hold the card
 to 1 mV against the transistors (card_match), the model_match limit, and its
 buffer offset change from 27 to 70 C to 10 uV of the fit's (card_offset_change).
 10 uV is 0.23 uV/K on the tester's slope, an eighth of the least slope step near
-the best codes, and costs at most two points of the exact-pick rate below.
+the best codes, and costs at most two points of the exact-pick rate (see Production trim).
 
 .. list-table::
    :header-rows: 1
@@ -558,9 +558,9 @@ the best codes, and costs at most two points of the exact-pick rate below.
      - 0
      -
    * - buffer offset change from 27 to 70 C, card (uV)
-     - -420.8
-     - -485.8
-     - -361.1
+     - -1.17
+     - -2.75
+     - -0.10
      -
    * - \|card - own fit\| of that change (uV)
      - 0
@@ -614,9 +614,9 @@ three corners.
    * - volpin_trim
      - 78.11 x 28.13
      - worst error of a group's current against its weight (%)
-     - 0.0066
-     - 0.0071
-     - 0.0605
+     - 0.0067
+     - 0.0070
+     - 0.0562
      - 1
      - ``signoff run signoff/volpin_trim.toml``
    * - volpin_filter
@@ -676,8 +676,43 @@ holds the tt samples in its own rows tc_trimmed_mismatch and
 trim_range_mismatch.
 
 ``make atest-mismatch`` holds the worst \|ATEST - VREF\| over 32 codes at
-2.09 mV at ss_0C_1v60, 2.14 mV at ff_70C_2v00 and 2.88 mV at ss, 70 C, 1.6 V,
-against 4 mV; at tt the sign-off's own mismatch run gives 2.05 mV.
+2.01 mV at ss_0C_1v60, 2.01 mV at ff_70C_2v00 and 2.02 mV at ss, 70 C, 1.6 V,
+against 4 mV; at tt the sign-off's own mismatch run gives 2.01 mV.
+
+``make atest-drift`` runs the buffer drift bench, ATEST - VREF at code 16 from
+27 to 70 C, on the nominal die and 30 samples at each corner and at the kit's
+sf and fs corners at 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal (uV)
+     - Sigma of 30 samples (uV)
+     - Samples (uV)
+   * - tt_27C_1v80
+     - -1.13
+     - 3.55
+     - -5.9 to +7.7
+   * - ss_0C_1v60
+     - -2.75
+     - 4.51
+     - -10.7 to +8.1
+   * - ff_70C_2v00
+     - -0.10
+     - 2.90
+     - -4.3 to +7.0
+   * - sf, 1.8 V
+     - +0.45
+     - 3.41
+     - -4.4 to +8.9
+   * - fs, 1.8 V
+     - -4.87
+     - 3.55
+     - -9.5 to +4.1
+
+CI holds the nominal change at the three corners within 10 uV (own row
+buffer_drift) and the sigma at tt within 10 uV (buffer_drift_spread).
 
 Crossings
 ---------
@@ -686,13 +721,15 @@ Crossings
 startup benches at six crossings of the specification's ranges outside CI:
 ff at 70 C and 1.6 V, ss at 0 C and 2.0 V, ss at 70 C and 1.6 V, ff at 0 C and
 2.0 V, ss transistors with low R and C, and ff transistors with high R and C.
-Every figure of these benches held its limit at every crossing in the run of
-this version. The worst figures were an ATEST error of 0.97 mV over 32 codes
-(ss, 70 C, 1.6 V), an ATEST error at the wait of 0.83 mV (the same crossing),
-a settling time of 19.37 ms (ss, 0 C, 2.0 V), a kick of 0.230 mV on leaving
-test mode (ff, 0 C, 2.0 V), a TC of 28.41 ppm/C at the best code (ss, 0 C,
-2.0 V) and a phase margin of 86.9 deg. The slowest ATEST after IBIAS was
-33.4 ms (ss transistors, 0 C, low R and C), inside the 50 ms wait.
+Every figure of these benches held its limit at every crossing. The function,
+atest, stability, toggle and startup benches were run again with the buffer of
+this version, and the dc and trim benches, in which the buffer is off, with
+the buffer before it. The worst figures were an ATEST error of 0.081 mV over
+32 codes (ss transistors, low R and C), an ATEST error at the wait of 0.19 mV
+(ss, 70 C, 1.6 V), a settling time of 22.19 ms (ss, 0 C, 2.0 V), a kick of
+0.151 mV (ff, 0 C, 2.0 V), a TC of 28.41 ppm/C at the best code (ss, 0 C,
+2.0 V) and a phase margin of 61.5 deg (ff, 0 C, 2.0 V). The slowest ATEST
+after IBIAS was 40.9 ms (ss, 0 C, 2.0 V), inside the 50 ms wait.
 
 The gmin used by every run is 1e-15. ``make gmin`` repeats the trim and dc
 benches at ss_0C_1v60 with 1e-16: VREF at code 16 is 156.869 against

@@ -189,13 +189,13 @@ An `osdi build/model/volpin.osdi` line in `.spiceinit` does the same as
 
 | corner | max error | worst slope error, 0 to 70 C | PSR at 100 Hz, model minus transistors |
 |---|---|---|---|
-| tt_27C_1v80 | 0.024 mV | 0.15 uV/K | -0.05 dB |
-| ss_0C_1v60 | 0.034 mV | 0.24 uV/K | -0.07 dB |
-| ff_70C_2v00 | 0.021 mV | 0.31 uV/K | -0.06 dB |
+| tt_27C_1v80 | 0.024 mV | 0.15 uV/K | -0.04 dB |
+| ss_0C_1v60 | 0.034 mV | 0.24 uV/K | -0.04 dB |
+| ff_70C_2v00 | 0.021 mV | 0.31 uV/K | -0.04 dB |
 
 These come from `signoff sim signoff/volpin.toml model` at the three corners
-(model against extracted). The buffer offset of the model is within 2 uV of the
-macro's at 0, 27 and 70 C.
+(model against extracted). The buffer offset of the model is within 0.1 uV of
+the macro's at 0, 27 and 70 C.
 
 ## Tools
 
