@@ -537,7 +537,7 @@ missing or malformed or lacks the corner. The project's own rows hold the card
 to 1 mV against the transistors (card_match), the model_match limit, and its
 buffer offset change from 27 to 70 C to 10 uV of the fit's (card_offset_change).
 10 uV is 0.23 uV/K on the tester's slope, an eighth of the least slope step near
-the best codes, and costs at most two points of the exact-pick rate (see Production trim).
+the best codes, and costs at most three points of the exact-pick rate (see Production trim).
 
 .. list-table::
    :header-rows: 1
