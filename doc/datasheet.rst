@@ -357,8 +357,8 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 1
      - ripple bench
    * - line sensitivity, 1.6 to 2.0 V (%/V)
-     - 0.00007
-     - 0.00024
+     - 0.00006
+     - 0.00012
      - 0.00013
      - 1 (stretch)
      - dc bench

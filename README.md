@@ -108,7 +108,7 @@ caught, and the three drawn blocks' configurations each end SIGNOFF PASS.
 | vref_spread, sigma over mean, 30 samples | at most 3% | 1.31% (schematic), 1.36% (extracted) | tt | dc bench, with `--schematic` and without |
 | psr_100hz | at most -35 dB | -56.2 dB | ss | extracted, psr bench |
 | ripple | at most 1 mV | 0.034 mV | ff | extracted, ripple bench |
-| line_stretch | at most 1 %/V (stretch) | 0.00024 %/V | ss | extracted, dc bench |
+| line_stretch | at most 1 %/V (stretch) | 0.00013 %/V | ff | extracted, dc bench |
 | settle | at most 50 ms | 22.53 ms | ss | extracted, startup bench |
 | atest_error | at most 4 mV | 0.081 mV | ss | extracted, atest bench |
 | atest_error_mismatch, 30 samples | at most 4 mV | 2.01 mV | tt | extracted, atest bench |
