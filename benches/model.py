@@ -11,9 +11,9 @@ from volpin import cards, model  # noqa: E402
 from volpin.measure import MeasureError  # noqa: E402
 from volpin.sizing import SizingError  # noqa: E402
 from volpin.spice import ROOT, SimulationError, corner_supply, run_ngspice, signoff_environment  # noqa: E402
+from volpin.tester import offset_change  # noqa: E402
 
 CHECK_TEMPERATURES = (0.0, 27.0, 70.0)
-OFFSET_SPAN = (27.0, 70.0)  # the tester's reading temperatures
 
 
 def macro_deck(header, netlist, run, vdd):
@@ -54,12 +54,6 @@ def slope_errors(temperatures, transistor, fitted):
     if span <= 0:
         raise MeasureError("temperatures span no range")
     return ((fitted[high] - fitted[low]) - (transistor[high] - transistor[low])) / span
-
-
-def offset_change(offset):
-    """Buffer offset at 70 C less that at 27 C, V."""
-    low, high = (CHECK_TEMPERATURES.index(celsius) for celsius in OFFSET_SPAN)
-    return float(offset[high] - offset[low])
 
 
 def main():
@@ -114,10 +108,11 @@ def main():
     print(f"card: {cards.card_name(corner)} of {cards.CARD_FILE.relative_to(ROOT)}")
     print(f"card_difference_mv = {np.max(np.abs(card_vref - fitted)) * 1e3:.4g}")
     print(f"card_error_mv = {np.max(np.abs(card_vref - transistor)) * 1e3:.4g}")
-    print(f"offset_change_transistor_uv = {offset_change(offset_transistor) * 1e6:.4g}")
-    print(f"offset_change_model_uv = {offset_change(offset) * 1e6:.4g}")
-    print(f"offset_change_card_uv = {offset_change(card_offset) * 1e6:.4g}")
-    print(f"card_offset_change_difference_uv = {abs(offset_change(card_offset) - offset_change(offset)) * 1e6:.4g}")
+    change = {name: offset_change(CHECK_TEMPERATURES, values)
+              for name, values in (("transistor", offset_transistor), ("model", offset), ("card", card_offset))}
+    for name, value in change.items():
+        print(f"offset_change_{name}_uv = {value * 1e6:.4g}")
+    print(f"card_offset_change_difference_uv = {abs(change['card'] - change['model']) * 1e6:.4g}")
 
 
 if __name__ == "__main__":

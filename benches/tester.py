@@ -11,7 +11,7 @@ from volpin.measure import MeasureError, best_code, box_tc_ppm, read_echoed, rea
 from volpin.spice import (CODES, ROOT, SimulationError, corner_supply, read_code_sweep,  # noqa: E402
                           run_ngspice, signoff_environment, trim_search_deck)
 from volpin.tester import (MID_CODE, READ_TEMPERATURES, READ_WINDOW, ProcedureError, ibias_wait,  # noqa: E402
-                           model_best_code, noise_rms, reading, trim)
+                           model_best_code, noise_rms, offset_change, reading, trim)
 
 EVENT = 1e-3
 SAMPLE = 50e-6
@@ -138,11 +138,6 @@ def card_tables(run):
                                           f"card_{corner}")
         tables[corner] = (MODEL_TEMPERATURES, vref, offset)
     return tables
-
-
-def offset_change(temperatures, offset):
-    low, high = READ_TEMPERATURES
-    return float(np.interp(high, temperatures, offset) - np.interp(low, temperatures, offset))
 
 
 def main():

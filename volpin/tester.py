@@ -126,6 +126,12 @@ def atest_slope(readings):
     return (readings[high] - readings[low]) / (high - low)
 
 
+def offset_change(temperatures, offset):
+    """Buffer offset at the upper reading temperature less that at the lower, V."""
+    low, high = READ_TEMPERATURES
+    return float(np.interp(high, temperatures, offset) - np.interp(low, temperatures, offset))
+
+
 # CARD CHOICE
 # The corners' nominal dies differ in the mid-code slope of ATEST by about
 # 14 uV/K (tester bench), so the slope alone places a die between the cards.
