@@ -1,6 +1,6 @@
 * MACRO UNDER TEST
 .include spice/volpin.spice
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en ibias vref atest volpin
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en curv_en ibias vref atest volpin
 
 * TRIM PINS
 * The host drives TRIM from fuse latches on the same rail, so each pin follows
@@ -16,6 +16,12 @@ Rtrim1 trim1_drv trim1 2k
 Rtrim2 trim2_drv trim2 2k
 Rtrim3 trim3_drv trim3 2k
 Rtrim4 trim4_drv trim4 2k
+
+* MODE PIN
+* CURV_EN comes from the same fuse word as TRIM; curv=1 runs the curvature mode.
+.param curv=0
+Ecurv curv_en_drv 0 vdd 0 {curv}
+Rcurv curv_en_drv curv_en 2k
 
 * LOADS
 Ccomparator vref 0 200f

@@ -1,6 +1,7 @@
 Volpin trim code steps in test mode and ATEST noise
 .include spice/volpin.spice
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en ibias vref atest volpin
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en curv_en ibias vref atest volpin
+Rcurv curv_en 0 2k
 
 * LOADS
 Ccomparator vref 0 200f

@@ -5,15 +5,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from volpin.measure import best_code, box_tc_ppm, slope_per_kelvin  # noqa: E402
-from volpin.spice import (CODES, corner_supply, read_code_sweep, run_ngspice,  # noqa: E402
+from volpin.measure import best_code, box_tc_ppm, box_tilt, slope_per_kelvin  # noqa: E402
+from volpin.spice import (CODES, chip_mode, corner_supply, read_code_sweep, run_ngspice,  # noqa: E402
                           signoff_environment, trim_search_deck)
 
 
 def main():
     header, netlist, run = signoff_environment()
     vdd = corner_supply()
-    deck = trim_search_deck(header, netlist, run, vdd, "trim", "Volpin trim search over 0 to 70 C")
+    deck = trim_search_deck(header, netlist, run, vdd, "trim", "Volpin trim search over 0 to 70 C", chip_mode())
     run_ngspice(deck, run, "trim")
 
     tc = {}
@@ -28,9 +28,15 @@ def main():
     (run / "trim_codes.csv").write_text("\n".join(rows) + "\n")
 
     code, tc_best = best_code(tc)
+
+    # The cap left with the slope trimmed continuously: the best code's curve less its box tilt
+    temps, vref = read_code_sweep(run, "trim", code)
+    residual_cap = box_tc_ppm(temps, vref - box_tilt(temps, vref) * temps)
+
     step = max(abs(slope[c + 1] - slope[c]) for c in CODES if c + 1 in slope)
     print(f"tc_best_ppm = {tc_best:.4g}")
     print(f"best_code = {code}")
+    print(f"residual_cap_ppm = {residual_cap:.4g}")
     print(f"tc_code16_ppm = {tc[16]:.4g}")
     print(f"slope_step_max_uv_per_k = {step:.4g}")
     print(f"slope_code0_uv_per_k = {slope[0]:.4g}")

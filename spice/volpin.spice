@@ -1,13 +1,14 @@
 * Volpin nanowatt voltage reference macro
-.subckt volpin VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_EN IBIAS VREF ATEST
+.subckt volpin VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_EN CURV_EN IBIAS VREF ATEST
 
 * CONTROL
-Xctrl VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_EN EN0 EN1 EN2 EN3 EN4 ON ON_N volpin_ctrl
+Xctrl VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_EN CURV_EN EN0 EN1 EN2 EN3 EN4 ON ON_N CURV CURV_N volpin_ctrl
 
 * REFERENCE
 Xcore VDD VSS VX VREF volpin_core
 Xtrim VX VREF VSS EN0 EN1 EN2 EN3 EN4 volpin_trim
 Xfilter VREF VSS volpin_filter
+Xcurv VDD VSS VX VREF CURV CURV_N volpin_curv
 
 * TEST PATH
 Xbuf VDD VSS IBIAS VREF BUFOUT volpin_buf
@@ -28,4 +29,6 @@ Cwire_en4 EN4 VSS 4f
 Cwire_en4_vref EN4 VREF 0.3f
 Cwire_on ON VSS 3f
 Cwire_on_n ON_N VSS 3f
+Cwire_curv CURV VSS 3f
+Cwire_curv_n CURV_N VSS 3f
 .ends volpin

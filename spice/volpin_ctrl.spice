@@ -1,4 +1,4 @@
-.subckt volpin_ctrl VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_EN EN0 EN1 EN2 EN3 EN4 ON ON_N
+.subckt volpin_ctrl VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST_EN CURV_EN EN0 EN1 EN2 EN3 EN4 ON ON_N CURV CURV_N
 
 * TRIM BUFFERS
 * Every stage is a clkinvlp_2. Its stacked pull-down and L = 0.25 hvt pull-up leak
@@ -25,5 +25,11 @@ Xon test_n VSS VSS VDD VDD ON sky130_fd_sc_hd__clkinvlp_2
 Xmid test_n VSS VSS VDD VDD test_p sky130_fd_sc_hd__clkinvlp_4
 * 10 fF gate load
 Xon_n test_p VSS VSS VDD VDD ON_N sky130_fd_sc_hd__clkinvlp_2
+
+* MODE DRIVE
+Xcurv_in CURV_EN VSS VSS VDD VDD curv_in_n sky130_fd_sc_hd__clkinvlp_2
+Xcurv curv_in_n VSS VSS VDD VDD CURV sky130_fd_sc_hd__clkinvlp_2
+Xcurv_mid curv_in_n VSS VSS VDD VDD curv_buf sky130_fd_sc_hd__clkinvlp_2
+Xcurv_n curv_buf VSS VSS VDD VDD CURV_N sky130_fd_sc_hd__clkinvlp_2
 
 .ends

@@ -23,4 +23,16 @@ XN WELL VSS VREF VSS sky130_fd_pr__nfet_05v0_nvt w=10.3 l=4 ad=2.987 as=2.987 pd
 * 21.8 x 23.1 um well. It leaks under 1% of the branch at 70 C.
 XW VSS WELL sky130_fd_pr__model__parasitic__diode_pd2nw area=504.5 perim=89.88
 
+* RECENTRING FINGERS
+* Six more M1 fingers in the core's size, switched in at their common source with the branch.
+* They raise S1 by 6/32, whose PTAT step in VREF takes back most of the branch's own mean slope
+* and returns every best code to about where the normal mode has it.
+XSM SRC CURV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1_1 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1_2 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1_3 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1_4 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1_5 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1_6 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends volpin_curv

@@ -34,6 +34,18 @@ def corner_supply():
         raise SimulationError("SIGNOFF_VDD is missing or not a number") from None
 
 
+def chip_mode():
+    """The level of CURV_EN that a row sets with at = {curv = ...}: 0 (normal) unless set."""
+    text = os.environ.get("SIGNOFF_CURV", "0")
+    try:
+        level = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_CURV is {text!r}, not 0 or 1") from None
+    if level not in (0.0, 1.0):
+        raise SimulationError(f"SIGNOFF_CURV is {text!r}, not 0 or 1")
+    return int(level)
+
+
 def run_ngspice(deck_text, run, name):
     """Write a deck into the run folder and run ngspice on it from the project root.
 
@@ -91,13 +103,14 @@ def read_code_sweep(run, prefix, code):
     return temps, vref
 
 
-def trim_search_deck(header, netlist, run, vdd, prefix, title):
-    """The whole macro in normal mode, VREF over 0 to 70 C at every trim code."""
+def trim_search_deck(header, netlist, run, vdd, prefix, title, curv=0):
+    """The whole macro in the given mode, VREF over 0 to 70 C at every trim code."""
     lines = [
         title,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'macro.spice'}",
+        f".param curv = {curv}",
         f"Vsupply vdd 0 {vdd}",
         "Rbias_out ibias 0 100Meg",
         "Vtest test_en 0 0",
