@@ -18,9 +18,10 @@ Rtrim3 trim3_drv trim3 2k
 Rtrim4 trim4_drv trim4 2k
 
 * MODE PIN
-* CURV_EN comes from the same fuse word as TRIM; curv=1 runs the curvature mode.
-.param curv=0
-Ecurv curv_en_drv 0 vdd 0 {curv}
+* CURV_EN comes from the same fuse latches as TRIM. curv=1 runs the curvature mode, and a
+* bench that toggles the mode steps the pin to curv_to at curv_edge.
+.param curv=0 curv_to={curv} curv_edge=10
+Vcurv curv_en_drv 0 PWL(0 {vdd*curv} {curv_edge} {vdd*curv} {curv_edge+5n} {vdd*curv_to})
 Rcurv curv_en_drv curv_en 2k
 
 * LOADS

@@ -35,4 +35,13 @@ XM1_4 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58
 XM1_5 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM1_6 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* KICK CANCELLATION
+* Turning the branch on lifts the well by VX - VREF, and the comb's junction capacitance kicks
+* VREF up by about 2.5 mV before the loop pulls it down to the new value. At the same edge XD
+* drops this MIM capacitor's free plate from VREF to VSS, which takes about 30 fC back out of
+* VREF. Turning the branch off shorts its plates again and moves no charge.
+XK DUMP VREF sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF, bottom plate on VREF
+XDA DUMP CURV_N VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDB DUMP CURV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends volpin_curv

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from volpin.measure import (MeasureError, best_code, box_tc_ppm, box_tilt, edge_kick, peak_deviation,
-                            read_echoed, read_wrdata, settle_time, slope_per_kelvin, value_at,
+                            read_echoed, read_wrdata, settle_time, slope_per_kelvin, step_overshoot, value_at,
                             worst_figure)
 
 
@@ -233,3 +233,19 @@ def test_the_box_tilt_leaves_the_least_height_where_the_least_squares_slope_does
 def test_the_box_tilt_needs_a_temperature_span():
     with pytest.raises(MeasureError):
         box_tilt([27.0, 27.0], [0.15, 0.16])
+
+
+def test_step_overshoot_counts_only_what_passes_either_value():
+    t = np.linspace(0, 10e-3, 10001)
+    clean = np.where(t < 1e-3, 0.1527, 0.1488 + 0.0039 * np.exp(-(t - 1e-3) / 0.4e-3))
+    assert step_overshoot(t, clean, 1e-3, 1e-6) == pytest.approx(0.0)
+    kicked = clean + np.where((t >= 1e-3) & (t < 1.1e-3), 0.0024, 0.0)
+    assert step_overshoot(t, kicked, 1e-3, 1e-6) == pytest.approx(0.0024, abs=2e-5)
+    undershoot = clean - np.where(t > 5e-3, 0.0003 * np.exp(-(t - 5e-3) / 1e-3), 0.0)
+    assert step_overshoot(t, undershoot, 1e-3, 1e-6) == pytest.approx(0.0003, abs=1e-5)
+
+
+def test_step_overshoot_needs_samples_after_the_edge():
+    t = np.linspace(0, 1e-3, 11)
+    with pytest.raises(MeasureError):
+        step_overshoot(t, t, 2e-3, 1e-6)

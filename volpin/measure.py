@@ -136,6 +136,22 @@ def edge_kick(times, values, edge, window, lead):
     return peak_deviation(times, values, edge - lead, edge + window, before)
 
 
+def step_overshoot(times, values, edge, lead):
+    """Largest excursion after an edge outside the span from the value before it to the final value.
+
+    A step that moves straight to its new value gives zero; a kick either way past the
+    old or the new value counts. The final value is the last sample.
+    """
+    times, values = _vectors(times, values)
+    before = value_at(times, values, edge - lead)
+    final = values[-1]
+    after = values[times >= edge]
+    if after.size == 0:
+        raise MeasureError(f"no sample after the edge at {edge}")
+    low, high = min(before, final), max(before, final)
+    return float(max(0.0, after.max() - high, low - after.min()))
+
+
 def worst_figure(figures):
     """Name and value of the largest figure; the first name wins a tie."""
     if not figures:
