@@ -14,7 +14,7 @@ TOOLS = ("iverilog", "vvp", "yosys", "openroad", "make")
 RTL = ROOT / "rtl" / "volpin_ctrl.sv"
 TESTBENCH = ROOT / "tb" / "volpin_ctrl_tb.sv"
 HAND_NETLIST = ROOT / "spice" / "volpin_ctrl.spice"
-OUTPUT_BITS = 7
+OUTPUT_BITS = 9
 
 
 class BenchError(RuntimeError):

@@ -17,6 +17,6 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
 # A fixed 60 um square, far above what the cells need, so that the stock grid's
-# met4 and met5 straps (27 um pitch) cross the core and the thirteen pins fit.
+# met4 and met5 straps (27 um pitch) cross the core and the sixteen pins fit.
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4

@@ -11,7 +11,7 @@ create_clock -name virtual_clock -period $clk_period
 set_input_delay $io_delay -clock virtual_clock [all_inputs]
 set_output_delay $io_delay -clock virtual_clock [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
-set_load 0.01 [all_outputs]  ;# trim switch and gate inputs, about 10 fF
+set_load 0.01 [all_outputs]  ;# switch gates of the trim, test and curvature paths, about 10 fF
 
 # DERATE
 set_timing_derate -early 0.95 -cell_delay -net_delay

@@ -100,7 +100,10 @@ def test_bus_with_a_gap_fails():
 
 def test_control_netlist_converts_with_the_kit():
     text = spice_to_verilog((ROOT / "spice" / "volpin_ctrl.spice").read_text(), "volpin_ctrl")
-    assert "module volpin_ctrl (trim, test_en, en, on, on_n);" in text
+    assert "module volpin_ctrl (trim, test_en, curv_en, en, on, on_n, curv, curv_n);" in text
     assert "  output [4:0] en;" in text
+    assert "  input curv_en;" in text
+    assert "  output curv_n;" in text
     assert "sky130_fd_sc_hd__clkinvlp_4 Xmid (.A(test_n), .Y(test_p));" in text
-    assert text.count("sky130_fd_sc_hd__clkinvlp_") == 14
+    assert "sky130_fd_sc_hd__clkinvlp_2 Xcurv_n (.A(curv_buf), .Y(curv_n));" in text
+    assert text.count("sky130_fd_sc_hd__clkinvlp_") == 18
