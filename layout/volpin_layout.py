@@ -56,6 +56,14 @@ class Drawing:
         index = self.layout.layer(*LAYERS[f"{metal}_label"])
         self.cell.shapes(index).insert(db.DText(text, x, y))
 
+    def polygon(self, layer, boxes):
+        """Boxes merged into one shape on a layer."""
+        region = db.Region()
+        for x1, y1, x2, y2 in boxes:
+            region.insert(db.DBox(x1, y1, x2, y2).to_itype(DBU))
+        region.merge()
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
 
 # VOLPIN_CORE
 
@@ -142,10 +150,10 @@ class CoreDrawing(Drawing):
         self.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
-    def tap(self, x1, y1, x2, y2):
-        """P-tap strip, 0.41 um across, with its licons and li."""
+    def tap(self, x1, y1, x2, y2, implant="psdm"):
+        """Tap strip, 0.41 um across, with its licons and li; a p-tap unless nsdm is given."""
         self.box("tap", x1, y1, x2, y2)
-        self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
         left, bottom, right, top = self.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
         if x2 - x1 > y2 - y1:
             local = (left - 0.08, bottom, right + 0.08, top)
@@ -614,7 +622,242 @@ def draw_filter(layout):
     drawing.label("met5", "VSS", strap + 1.7, extent / 2)
 
 
-CELLS = {"volpin_core": draw_core, "volpin_trim": draw_trim, "volpin_filter": draw_filter}
+# VOLPIN_CURV
+
+# leaker well, drawn at the size that XW stands for
+WELL_WIDTH = 21.84
+WELL_HEIGHT = 23.10
+WELL_TAP = 0.18  # n-tap ring in from the well edge
+TAP_WIDTH = 0.41
+
+# XJ's drain comb
+COMB_FINGERS = 29
+COMB_PITCH = 0.69
+COMB_WIDTH = 0.42
+COMB_HEIGHT = 20.0  # fingers and spine
+SPINE = 0.27
+COMB_X = 1.05
+COMB_Y = 1.01
+
+# XS, XC and XJ
+SWITCH_WIDTH = 0.42
+SWITCH_LENGTH = 0.5
+
+# device row over the well
+ROW_Y = 25.5
+ROW_X = 5.0
+RECENTRE_SLOTS = 8  # six fingers and a dummy at each end
+CLEAR_X = 1.0       # XC
+CHARGE_X = 3.2      # XS
+GROUND_X = 17.0     # XSM
+GROUND_WIDTH = 1.0
+PIN_TOP = ROW_Y + 3.1
+
+# native leaker
+LEAKER_X = 25.41
+LEAKER_Y = 11.01
+
+
+def draw_curv(layout):
+    curv = CoreDrawing(layout, "volpin_curv")
+
+    def gate_pad(centre, bottom, top):
+        """Poly pad with one licon, a narrow li, mcon and a via1 to met2; returns its centre height."""
+        middle = (bottom + top) / 2
+        curv.box("poly", centre - 0.25, bottom, centre + 0.25, top)
+        curv.box("licon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
+        curv.box("npc", centre - 0.185, middle - 0.185, centre + 0.185, middle + 0.185)
+        curv.box("li", centre - 0.085, middle - 0.165, centre + 0.085, middle + 0.165)
+        curv.box("mcon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
+        curv.via(centre, middle)
+        return middle
+
+    # WELL
+    # The well is the net WELL, tied by an n-tap ring open at the top, where XJ sits.
+    curv.box("nwell", 0, 0, WELL_WIDTH, WELL_HEIGHT)
+    inner_left = WELL_TAP + TAP_WIDTH
+    inner_right = WELL_WIDTH - WELL_TAP - TAP_WIDTH
+    tap_top = WELL_HEIGHT - WELL_TAP
+    well_bottom = curv.tap(WELL_TAP, WELL_TAP, WELL_WIDTH - WELL_TAP, inner_left, implant="nsdm")
+    well_left = curv.tap(WELL_TAP, inner_left, inner_left, tap_top, implant="nsdm")
+    well_right = curv.tap(inner_right, inner_left, WELL_WIDTH - WELL_TAP, tap_top, implant="nsdm")
+    for side in (well_left, well_right):
+        curv.box("li", side[0], well_bottom[1], side[2], side[3])
+
+    # JUNCTION COMB
+    # Fingers, spine and XJ's drain side are one p+ shape. Magic measures only one side of a
+    # device whose source and drain share a net and gives the other all of the net's p+. As
+    # drawn it measures the small side above XJ's gate, so the comb is counted once. Turned
+    # by 180 or 270 degrees or mirrored top to bottom, the cell extracts with the comb twice.
+    spine_top = COMB_Y + COMB_HEIGHT
+    gate_bottom = spine_top + SOURCE_DRAIN
+    gate_top = gate_bottom + SWITCH_LENGTH
+    leaker_top = gate_top + SOURCE_DRAIN
+    comb_right = COMB_X + (COMB_FINGERS - 1) * COMB_PITCH + COMB_WIDTH
+    comb = [(COMB_X, spine_top - SPINE, comb_right, spine_top),
+            (COMB_X, spine_top, COMB_X + COMB_WIDTH, leaker_top)]
+    for finger in range(COMB_FINGERS):
+        x = COMB_X + finger * COMB_PITCH
+        comb.append((x, COMB_Y, x + COMB_WIDTH, spine_top))
+    curv.polygon("diff", comb)
+    curv.box("psdm", COMB_X - 0.125, COMB_Y - 0.125, comb_right + 0.125, leaker_top + 0.125)
+
+    # XJ, with source, gate and drain on VREF
+    pad_right = COMB_X + COMB_WIDTH + 1.1
+    cut_left = COMB_X + (COMB_WIDTH - 0.17) / 2
+    cut_bottom = gate_bottom + (SWITCH_LENGTH - 0.17) / 2
+    curv.box("poly", COMB_X - ENDCAP, gate_bottom, pad_right, gate_top)
+    curv.box("licon", pad_right - 0.25, cut_bottom, pad_right - 0.08, cut_bottom + 0.17)
+    curv.box("npc", pad_right - 0.35, cut_bottom - 0.1, pad_right + 0.02, cut_bottom + 0.27)
+    for y in (gate_bottom - 0.23, gate_top + 0.06):
+        curv.box("licon", cut_left, y, cut_left + 0.17, y + 0.17)
+    curv.box("li", cut_left, gate_bottom - 0.31, cut_left + 0.17, leaker_top + 0.02)
+    curv.box("li", cut_left, cut_bottom, pad_right, cut_bottom + 0.17)
+    leaker_metal = curv.strap(COMB_X + 0.65, cut_bottom, COMB_X + 0.92, cut_bottom + 0.17)
+
+    # DEVICE ROW
+    # XC and XS at the left, the six recentring fingers between dummies, then XSM, every
+    # device with its source on the left. The VSS tap runs under the row, the VX bar and
+    # the SRC li bus over it.
+    small_y = ROW_Y + FINGER_WIDTH - SWITCH_WIDTH
+    bar_bottom, bar_top = ROW_Y + FINGER_WIDTH + 0.3, ROW_Y + FINGER_WIDTH + 0.6
+    pad_bottom, pad_top = bar_bottom + 0.065, bar_top - 0.065
+    src_bus = (ROW_X + FINGER_PITCH + 0.06, bar_top + 0.3, GROUND_X + 1.02, bar_top + 0.6)
+    row_tap = curv.tap(0.5, ROW_Y - 0.71, LEAKER_X + 6.0, ROW_Y - 0.3)
+    vref_bus = (CLEAR_X, WELL_HEIGHT + 0.55, LEAKER_X + 4.55, WELL_HEIGHT + 0.95)
+    row_right = ROW_X + (RECENTRE_SLOTS - 1) * FINGER_PITCH + 0.8
+    curv.box("nsdm", CLEAR_X - 0.125, ROW_Y - 0.125, GROUND_X + 1.205, ROW_Y + FINGER_WIDTH + 0.125)
+    curv.box("met1", *vref_bus)
+    curv.box("met1", leaker_metal[0], leaker_metal[1], leaker_metal[2], vref_bus[3])
+    curv.box("li", *src_bus)
+
+    # XC, VREF on the left and WELL on the right
+    clear_vref, clear_well = curv.mosfet(CLEAR_X, small_y, SWITCH_WIDTH, SWITCH_LENGTH)
+    metal = curv.strap(*clear_vref)
+    curv.box("met1", metal[0], vref_bus[1], metal[2], metal[3])
+    clear_gate = CLEAR_X + SOURCE_DRAIN + SWITCH_LENGTH / 2
+    curv.box("poly", clear_gate - 0.25, ROW_Y + FINGER_WIDTH, clear_gate + 0.25, bar_bottom)
+    gate_pad(clear_gate, bar_bottom, bar_top)
+    curv.box("met2", clear_gate - 0.16, bar_bottom, clear_gate + 0.16, PIN_TOP)
+
+    # XS, WELL on the left and VX on the right, gate contacted below
+    charge_well, charge_vx = curv.mosfet(CHARGE_X, small_y, SWITCH_WIDTH, SWITCH_LENGTH)
+    charge_gate = CHARGE_X + SOURCE_DRAIN + SWITCH_LENGTH / 2
+    curv.box("poly", charge_gate - 0.25, small_y - 0.2, charge_gate + 0.25, small_y)
+    charge_y = gate_pad(charge_gate, small_y - 0.5, small_y - 0.2)
+    curv.box("li", charge_vx[0], charge_vx[1], charge_vx[2], pad_top)
+    curv.box("mcon", charge_vx[0], pad_bottom, charge_vx[2], pad_top)
+
+    # WELL between the switches, down to the well's left n-tap strip in met2
+    well_x = (clear_well[2] + charge_well[0]) / 2
+    well_y = (charge_well[1] + charge_well[3]) / 2
+    curv.box("li", clear_well[0], well_y - 0.085, charge_well[2], well_y + 0.085)
+    curv.box("mcon", well_x - 0.085, well_y - 0.085, well_x + 0.085, well_y + 0.085)
+    curv.via(well_x, well_y)
+    tap_x = (well_left[0] + well_left[2]) / 2
+    tap_y = tap_top - 0.5
+    curv.box("mcon", tap_x - 0.085, tap_y - 0.085, tap_x + 0.085, tap_y + 0.085)
+    curv.via(tap_x, tap_y)
+    curv.box("met2", tap_x - 0.16, tap_y - 0.16, well_x + 0.16, tap_y + 0.16)
+    curv.box("met2", well_x - 0.16, tap_y - 0.16, well_x + 0.16, well_y)
+
+    # RECENTRING FINGERS
+    # Six fingers between two dummies, all in one orientation. The active gates rise to
+    # one poly bar under VX, and the sources meet on the SRC li bus above it.
+    bar = (ROW_X + FINGER_PITCH + SOURCE_DRAIN, bar_bottom,
+           ROW_X + (RECENTRE_SLOTS - 2) * FINGER_PITCH + SOURCE_DRAIN + FINGER_LENGTH, bar_top)
+    vx_bus = (charge_vx[0] - 0.06, bar_bottom, row_right + 0.15, bar_top)
+    curv.box("poly", *bar)
+    curv.box("npc", ROW_X - 0.05, bar_bottom - 0.035, row_right + 0.05, bar_top + 0.035)
+    curv.box("met1", *vx_bus)
+    for slot in range(RECENTRE_SLOTS):
+        x = ROW_X + slot * FINGER_PITCH
+        gate_left = x + SOURCE_DRAIN
+        gate_right = gate_left + FINGER_LENGTH
+        source, drain = curv.mosfet(x, ROW_Y, FINGER_WIDTH, FINGER_LENGTH)
+        curv.box("poly", gate_left, ROW_Y + FINGER_WIDTH, gate_right, bar_top)
+        if slot in (0, RECENTRE_SLOTS - 1):
+            # dummy gate pad, tied with source and drain to the tap below
+            curv.box("poly", gate_left - 0.025, bar_bottom - 0.02, gate_right + 0.025, bar_top + 0.02)
+            curv.cuts("licon", gate_left + 0.025, pad_bottom, gate_right - 0.025, pad_top)
+            curv.box("li", source[0], pad_bottom, drain[2], pad_top)
+            curv.box("li", drain[0], drain[1], drain[2], pad_top)
+            curv.box("li", source[0], row_tap[1], source[2], pad_top)
+            continue
+        curv.box("li", source[0], source[1], source[2], src_bus[3])
+        metal = curv.strap(*drain)
+        curv.box("met1", metal[0], vref_bus[1], metal[2], metal[3])
+        if slot % 2 == 1:
+            # bar contact between this finger and the next
+            pad = (x + 0.9, pad_bottom, x + 1.25, pad_top)
+            curv.cuts("licon", *pad)
+            curv.box("li", *pad)
+            curv.cuts("mcon", *pad)
+
+    # XSM, VSS on the left and SRC on the right
+    ground, src = curv.mosfet(GROUND_X, ROW_Y, GROUND_WIDTH, SWITCH_LENGTH)
+    curv.box("li", ground[0], row_tap[1], ground[2], ground[3])
+    curv.box("li", src[0], src[1], src[2], src_bus[3])
+    ground_gate = GROUND_X + SOURCE_DRAIN + SWITCH_LENGTH / 2
+    curv.box("poly", ground_gate - 0.25, ROW_Y + FINGER_WIDTH, ground_gate + 0.25, bar_bottom)
+    gate_pad(ground_gate, bar_bottom, bar_top)
+
+    # CURV in met2 from XS up and along to XSM
+    curv_y = PIN_TOP - 0.3
+    curv.box("met2", charge_gate - 0.16, charge_y, charge_gate + 0.16, PIN_TOP)
+    curv.box("met2", charge_gate - 0.16, curv_y - 0.32, ground_gate + 0.16, curv_y)
+    curv.box("met2", ground_gate - 0.16, bar_bottom, ground_gate + 0.16, curv_y)
+
+    # NATIVE LEAKER
+    # A copy of M3A with the core's native layers and a VSS tap ring inside HVI. WELL
+    # leaves on the left to the well's right n-tap strip, VREF on the right up to the bus.
+    x0, y0 = LEAKER_X, LEAKER_Y
+    native_right = x0 + 2 * SOURCE_DRAIN + NATIVE_LENGTH
+    native_top = y0 + NATIVE_WIDTH
+    ring = (x0 - 1.0, y0 - 1.0, native_right + 1.0, native_top + 1.2)
+    outer = (ring[0] - 0.41, ring[1] - 0.41, ring[2] + 0.41, ring[3] + 0.41)
+    curv.box("hvi", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+    curv.box("nsdm", x0 - 0.125, y0 - 0.125, native_right + 0.125, native_top + 0.125)
+    curv.box("lvtn", x0 - 0.18, y0 - 0.18, native_right + 0.18, native_top + 0.18)
+    ring_sides = [
+        curv.tap(outer[0], outer[1], outer[2], ring[1]),
+        curv.tap(outer[0], ring[3], outer[2], outer[3]),
+        curv.tap(outer[0], ring[1], ring[0], ring[3]),
+        curv.tap(ring[2], ring[1], outer[2], ring[3]),
+    ]
+    curv.box("li", ring[0] - 0.29, ring_sides[0][1], ring[0] - 0.12, ring_sides[1][3])
+    curv.box("li", ring[2] + 0.12, ring_sides[0][1], ring[2] + 0.29, ring_sides[1][3])
+
+    native_well, native_vref = curv.mosfet(x0, y0, NATIVE_WIDTH, NATIVE_LENGTH)
+    gate = curv.gate_contacts(x0 + SOURCE_DRAIN, native_right - SOURCE_DRAIN, native_top)
+    curv.box("li", x0 + 2.0, gate[1], x0 + 2.5, ring_sides[1][3])
+    metal = curv.strap(*native_well)
+    link_y = y0 + NATIVE_WIDTH / 2
+    curv.cuts("mcon", well_right[0], link_y - 0.2, well_right[2], link_y + 0.2)
+    curv.box("met1", well_right[0] - 0.06, link_y - 0.25, metal[2], link_y + 0.25)
+    metal = curv.strap(*native_vref)
+    curv.box("met1", metal[0], metal[1], metal[2], vref_bus[3])
+
+    # VSS from the ring's top corner up to the row tap
+    link_x = outer[2] - 0.6
+    curv.cuts("mcon", link_x, ring_sides[1][1], link_x + 0.4, ring_sides[1][3])
+    curv.cuts("mcon", link_x, row_tap[1], link_x + 0.4, row_tap[3])
+    curv.box("met1", link_x - 0.1, ring_sides[1][1] - 0.06, link_x + 0.5, row_tap[3] + 0.06)
+
+    # PORTS
+    # VDD reaches no device of the branch and is drawn only as its pin, over nothing.
+    vdd_x = outer[2] - 2.0
+    curv.box("met2", vdd_x - 0.16, PIN_TOP - 0.6, vdd_x + 0.16, PIN_TOP)
+    curv.label("met2", "VDD", vdd_x, PIN_TOP - 0.15)
+    curv.label("met1", "VSS", link_x + 0.2, WELL_HEIGHT)
+    curv.label("met1", "VX", (ROW_X + row_right) / 2, (bar_bottom + bar_top) / 2)
+    curv.label("met1", "VREF", (vref_bus[0] + vref_bus[2]) / 2, (vref_bus[1] + vref_bus[3]) / 2)
+    curv.label("met2", "CURV", charge_gate, PIN_TOP - 0.15)
+    curv.label("met2", "CURV_N", clear_gate, PIN_TOP - 0.15)
+
+
+CELLS = {"volpin_core": draw_core, "volpin_trim": draw_trim, "volpin_filter": draw_filter,
+         "volpin_curv": draw_curv}
 
 
 def main(out, names):
