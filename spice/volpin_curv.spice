@@ -19,9 +19,9 @@ XJ VREF VREF VREF WELL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=243.6 as=0.1218 p
 XN WELL VSS VREF VSS sky130_fd_pr__nfet_05v0_nvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
 
 * WELL TO SUBSTRATE
-* The kit has no n-well to substrate card, so its n-well to p-well card stands in, sized for a
-* 21.8 x 23.1 um well. It leaks under 1% of the branch at 70 C.
-XW VSS WELL sky130_fd_pr__model__parasitic__diode_pd2nw area=504.5 perim=89.88
+* The well's junction to the substrate is left out, because the extraction has no device for
+* it. On the schematic the kit's n-well to p-well card, sized for the 21.84 x 23.10 um well,
+* carried 0.07% of the branch current at ff, 70 C.
 
 * RECENTRING FINGERS
 * Six more M1 fingers in the core's size, switched in at their common source with the branch.
