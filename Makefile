@@ -197,14 +197,11 @@ cards-skewed: gds model $(SKEW_CONFIG)
 	$(SIGNOFF) sim $(SKEW_CONFIG) model --corner $(SKEWED) --samples 0 -j $(JOBS) --out build/cards/model-skewed
 
 # CURVATURE BRANCH
-# spice/volpin_curv.spice on the core at the three corners: each mode's best code and residual cap,
-# the branch's share of I_core, and the share that the sizing script asks for.
+# the branch on the core, trim array and filter at the three corners: each mode's best code and
+# residual cap, the branch's share of I_core, and the share that the sizing script asks for
 .PHONY: curvature-branch
-CURVATURE_CONFIG := build/curvature/volpin-curvature.toml
 curvature-branch: gds model
-	mkdir -p build/curvature
-	{ sed -e 's/^name = "volpin"/name = "volpin-curvature"/' $(CONFIG); cat benches/curvature.toml; } > $(CURVATURE_CONFIG)
-	$(SIGNOFF) sim $(CURVATURE_CONFIG) curvature --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/curvature/run
+	$(SIGNOFF) sim $(CONFIG) curvature --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/curvature/run
 
 # PLACEMENT OF A DIE AMONG THE CARDS
 # The card choice's mismatch shift, sigmas and bound are fitted on this draw, a seed of its own for

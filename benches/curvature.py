@@ -66,10 +66,12 @@ def main():
     for celsius in (0.0, 27.0, 70.0):
         print(f"ratio_{celsius:g}c_pct = {float(np.interp(celsius, temps, ratio)) * 100:.4g}")
 
-    # The n2 that the simple model needs to give the run's own VREF shift at 70 C at that code
+    # The n2 that the simple model needs to give the run's own VREF shift at that code. The shift
+    # also holds the switched M1 fingers' PTAT step, so both are fitted over the sweep.
     vref_off = curves[0, best[1][0]][1]
-    shift = vref_on[-1] - vref_off[-1]
-    n2 = shift / (sizing.thermal_voltage(temps[-1]) * -np.log1p(-ratio[-1]))
+    branch_term = sizing.thermal_voltage(temps) * -np.log1p(-ratio)
+    fingers_term = temps + sizing.ZERO_CELSIUS
+    (n2, _), *_ = np.linalg.lstsq(np.column_stack([branch_term, fingers_term]), vref_on - vref_off, rcond=None)
     normal_temps, normal_vref = curves[0, best[0][0]][:2]
     target = sizing.curvature_target(normal_temps, normal_vref, ratio / ratio[-1], n2)
     print(f"n2_effective = {n2:.4g}")
