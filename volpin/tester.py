@@ -332,6 +332,78 @@ def trim(readings, cards, placement=None):
     return pick, choice
 
 
+# CURVATURE MODE
+# The readings with CURV_EN low choose the card as in the normal mode. The step of VREF between
+# the readings with CURV_EN low and high at 27 and 70 C is the die's own mode step, which the card
+# splits into the switched M1 fingers' step, close to PTAT, and the branch's term, which rises
+# steeply. Both are scaled to fit the die's two steps and added to the blended normal tables.
+STRENGTH_RANGE = (0.25, 4.0)  # the die's finger step and branch term over the card's
+
+
+def mode_strengths(low_readings, high_readings, temperatures, normal, fingers, full, normal_offset, curv_offset):
+    """Scales of the card's finger step and branch term that give the die's mode step at both readings.
+
+    normal, fingers and full are the card's VREF tables with CURV_EN low, with the fingers
+    switched in alone, and with the whole curvature mode; the offsets are the card's buffer
+    offset in each mode.
+    """
+    low_readings = _checked_readings(low_readings)
+    high_readings = _checked_readings(high_readings)
+    temperatures, normal, normal_offset, _ = _tables(temperatures, normal, normal_offset, CODES)
+    _, fingers, curv_offset, _ = _tables(temperatures, fingers, curv_offset, CODES)
+    _, full, _, _ = _tables(temperatures, full, curv_offset, CODES)
+    mid = list(CODES).index(MID_CODE)
+
+    def at(table, celsius):
+        return float(np.interp(celsius, temperatures, table))
+
+    step = [high_readings[c] - at(curv_offset, c) - low_readings[c] + at(normal_offset, c) for c in READ_TEMPERATURES]
+    terms = np.array([[at(fingers[:, mid] - normal[:, mid], c), at(full[:, mid] - fingers[:, mid], c)]
+                      for c in READ_TEMPERATURES])
+    if abs(np.linalg.det(terms)) < 1e-12:
+        raise ProcedureError("the card's finger step and branch term do not differ in shape")
+    finger_scale, branch_scale = np.linalg.solve(terms, step)
+    for name, value in (("finger step", finger_scale), ("branch term", branch_scale)):
+        if not STRENGTH_RANGE[0] <= value <= STRENGTH_RANGE[1]:
+            raise ProcedureError(f"the die's {name} is {value:.3g} times the card's, outside "
+                                 f"{STRENGTH_RANGE[0]:g} to {STRENGTH_RANGE[1]:g}")
+    return float(finger_scale), float(branch_scale)
+
+
+def curvature_tables(normal, fingers, full, finger_scale, branch_scale):
+    """The card's curvature-mode VREF table with its finger step and branch term scaled to the die."""
+    normal, fingers, full = (np.asarray(table, dtype=float) for table in (normal, fingers, full))
+    return normal + finger_scale * (fingers - normal) + branch_scale * (full - fingers)
+
+
+def trim_curvature(low_readings, high_readings, cards, placement=None):
+    """The tester's curvature-mode code for a die.
+
+    cards maps a card's name to a dict of (temperatures, VREF, offset) triples under the
+    keys normal, fingers and full. The low readings choose the card's blend, the mode step
+    scales its finger step and branch term, and the high readings pick the code on the result.
+    """
+    if not isinstance(cards, dict) or not cards:
+        raise ProcedureError("no cards to choose from")
+    for name, card in cards.items():
+        if not isinstance(card, dict) or set(card) != {"normal", "fingers", "full"}:
+            raise ProcedureError(f"card {name} does not hold normal, fingers and full tables")
+    choice = choose_card(low_readings, {name: card["normal"] for name, card in cards.items()}, placement)
+    share = choice["share"]
+
+    def blend(key, index):
+        return sum(share[name] * np.asarray(cards[name][key][index], dtype=float) for name in share)
+
+    grid = choice["temperatures"]
+    fingers, full, curv_offset = blend("fingers", 1), blend("full", 1), blend("full", 2)
+    finger_scale, branch_scale = mode_strengths(low_readings, high_readings, grid, choice["vref"], fingers,
+                                                full, choice["offset"], curv_offset)
+    vref = curvature_tables(choice["vref"], fingers, full, finger_scale, branch_scale)
+    pick = pick_code(high_readings, grid, vref, curv_offset)
+    choice.update(finger_scale=finger_scale, branch_scale=branch_scale, curv_vref=vref, curv_offset=curv_offset)
+    return pick, choice
+
+
 # CODE PICK
 # The procedure takes the plain pick, the least TC at the measured slope. The
 # expected-TC pick, the least TC averaged over a normal error of SLOPE_SIGMA
