@@ -39,9 +39,9 @@ signoff: gds model
 sizing: gds model
 	$(SIGNOFF) sim $(CONFIG) sizing --corner $(TYPICAL) -j 1 --out build/signoff/sizing
 
-# trim search on 30 fixed-seed samples at each corner
+# trim search on 30 fixed-seed samples at each corner, in both modes
 trim-mismatch: gds model
-	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/trim-mismatch
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNERS) --samples 30 --at curv=0,1 -j $(JOBS) --out build/trim-mismatch
 
 # gmin of 1e-15 against 1e-16 at the slow corner
 gmin: gds model
@@ -154,9 +154,13 @@ TESTER_SAMPLES ?= 30
 # drift sigma from the current factor of the buffer's pair and mirror, which the kit does not draw: the
 # largest of the three corners from make atest-drift-beta
 CURRENT_FACTOR_SIGMA := 7.86
-TESTER_PRODUCTION := build/tester-production
+TESTER_PRODUCTION = build/tester-production$(if $(filter 1,$(CURV)),-curv)
+# CURV=1 trims in the curvature mode, into a folder of its own
+CURV ?= 0
+MODE_AT := $(if $(filter 1,$(CURV)),--at curv=1)
+MODE_TAG := $(if $(filter 1,$(CURV)),--tag curv_1.0)
 SCORE = $(SIGNOFF) sim $(1) tester --corner $(2) --samples $(TESTER_SAMPLES) --seed $(3) -j $(JOBS) \
-	--out $(TESTER_PRODUCTION)/$(2) || status=1;
+	$(MODE_AT) --out $(TESTER_PRODUCTION)/$(2) || status=1;
 
 .PHONY: tester-production
 tester-production: gds model $(SKEW_CONFIG)
@@ -170,7 +174,7 @@ tester-production: gds model $(SKEW_CONFIG)
 	$(call SCORE,$(CONFIG),$(FAST),$(SCORE_SEED_FF)) \
 	$(call SCORE,$(SKEW_CONFIG),sf_27C_1v80,$(SCORE_SEED_SF)) \
 	$(call SCORE,$(SKEW_CONFIG),fs_27C_1v80,$(SCORE_SEED_FS)) \
-	python3 -m volpin.production $(TESTER_PRODUCTION) --samples $(TESTER_SAMPLES) \
+	python3 -m volpin.production $(TESTER_PRODUCTION) --samples $(TESTER_SAMPLES) $(MODE_TAG) \
 	  --current-factor-sigma $(CURRENT_FACTOR_SIGMA) \
 	  > $(TESTER_PRODUCTION)/summary.txt || status=1; \
 	cat $(TESTER_PRODUCTION)/summary.txt; \

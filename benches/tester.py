@@ -9,11 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from volpin import cards, model  # noqa: E402
 from volpin.measure import MeasureError, best_code, box_tc_ppm, box_tilt, read_echoed, read_wrdata  # noqa: E402
-from volpin.spice import (CODES, ROOT, SimulationError, corner_supply, read_code_sweep,  # noqa: E402
+from volpin.spice import (CODES, ROOT, SimulationError, chip_mode, corner_supply, read_code_sweep,  # noqa: E402
                           run_ngspice, signoff_environment, trim_search_deck)
 from volpin.tester import (MID_CODE, READ_SEPARATION, READ_TEMPERATURES, READ_WINDOW, SLOPE_SIGMA,  # noqa: E402
                            TC_EXCESS, TESTER_VDD, ProcedureError, die_error, ibias_wait, model_best_code, noise_rms,
-                           offset_change, pick_code, reading, trim)
+                           offset_change, pick_code, reading, trim, trim_curvature)
 
 EVENT = 1e-3
 SAMPLE = 50e-6
@@ -24,21 +24,26 @@ NOISE_RANGE = (1 / READ_SEPARATION, 100e3)  # Hz
 
 # DECKS
 
-def tester_lines(header, netlist, celsius):
+def tester_lines(header, netlist, celsius, curv):
     return [
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'macro.spice'}",
+        f".param curv = {curv}",
         "* The header sets the corner's temperature, and the last .temp wins.",
         f".temp {celsius:g}",
     ]
 
 
-def reading_deck(header, netlist, run, vdd, celsius):
+def reading_name(celsius, curv):
+    return f"tester_{celsius:g}c" + ("_curv" if curv else "")
+
+
+def reading_deck(header, netlist, run, vdd, celsius, curv):
     stop = EVENT + ibias_wait(celsius) + READ_WINDOW + 1e-3
     return "\n".join([
-        f"Volpin tester reading at code {MID_CODE} and {celsius:g} C",
-        *tester_lines(header, netlist, celsius),
+        f"Volpin tester reading at code {MID_CODE} and {celsius:g} C" + (", curvature mode" if curv else ""),
+        *tester_lines(header, netlist, celsius, curv),
         f"Vsupply vdd_src 0 {vdd}",
         "Rsupply vdd_src vdd 1",
         "",
@@ -56,18 +61,18 @@ def reading_deck(header, netlist, run, vdd, celsius):
         f"tran {SAMPLE:.9g} {stop:.9g} 0 200u",
         "* evenly spaced samples, as the tester's digitiser takes them",
         "linearize v(atest) v(vref)",
-        f"wrdata {run / f'tester_{celsius:g}c.txt'} v(atest) v(vref)",
+        f"wrdata {run / f'{reading_name(celsius, curv)}.txt'} v(atest) v(vref)",
         ".endc",
         ".end",
         "",
     ])
 
 
-def noise_deck(header, netlist, run, vdd, celsius):
+def noise_deck(header, netlist, run, vdd, celsius, curv):
     """ATEST noise at the reading's operating point: code 16, test mode."""
     return "\n".join([
-        f"Volpin tester reading noise at code {MID_CODE} and {celsius:g} C",
-        *tester_lines(header, netlist, celsius),
+        f"Volpin tester reading noise at code {MID_CODE} and {celsius:g} C" + (", curvature mode" if curv else ""),
+        *tester_lines(header, netlist, celsius, curv),
         f"Vsupply vdd_src 0 DC {vdd} AC 1",
         "Rsupply vdd_src vdd 1",
         "",
@@ -84,7 +89,7 @@ def noise_deck(header, netlist, run, vdd, celsius):
         "option sparse",
         f"noise v(atest) Vsupply dec 20 {NOISE_RANGE[0]:g} {NOISE_RANGE[1]:g}",
         "setplot noise1",
-        f"wrdata {run / f'tester_noise_{celsius:g}c.txt'} onoise_spectrum",
+        f"wrdata {run / f'{reading_name(celsius, curv)}_noise.txt'} onoise_spectrum",
         "setplot noise2",
         "let noise_total_uv = onoise_total*1e6",
         'echo "noise_total_uv = $&noise_total_uv"',
@@ -96,17 +101,18 @@ def noise_deck(header, netlist, run, vdd, celsius):
 
 # READINGS
 
-def take_reading(run, celsius):
-    times, (atest, vref) = read_wrdata(run / f"tester_{celsius:g}c.txt", 2)
+def take_reading(run, celsius, curv):
+    times, (atest, vref) = read_wrdata(run / f"{reading_name(celsius, curv)}.txt", 2)
     wait = ibias_wait(celsius)
     window = {"window": READ_WINDOW}
     return reading(times, atest, EVENT, wait, **window), reading(times, vref, EVENT, wait, **window), float(vref[0])
 
 
-def reading_noise(header, netlist, run, vdd, celsius):
+def reading_noise(header, netlist, run, vdd, celsius, curv):
     """rms of the window mean of ATEST from .noise, checked against ngspice's own total."""
-    log = run_ngspice(noise_deck(header, netlist, run, vdd, celsius), run, f"tester_noise_{celsius:g}c")
-    frequencies, (density,) = read_wrdata(run / f"tester_noise_{celsius:g}c.txt", 1)
+    name = f"{reading_name(celsius, curv)}_noise"
+    log = run_ngspice(noise_deck(header, netlist, run, vdd, celsius, curv), run, name)
+    frequencies, (density,) = read_wrdata(run / f"{name}.txt", 1)
     total = read_echoed(log, "noise_total_uv")
     wide = noise_rms(frequencies, density, frequencies[0], frequencies[-1]) * 1e6
     if abs(wide - total) > 0.02 * total:
@@ -121,7 +127,7 @@ def corner_name():
     return corner
 
 
-def noise_draw(sigma, celsius, corner):
+def noise_draw(sigma, celsius, corner, curv):
     """One seeded draw of the reading noise, so that a run repeats."""
     # signoff sets an empty seed for the nominal die, which draws as seed 0
     text = os.environ.get("SIGNOFF_SEED")
@@ -134,7 +140,8 @@ def noise_draw(sigma, celsius, corner):
     if seed < 0:
         raise SimulationError(f"SIGNOFF_SEED is {seed}, below 0")
     # The fixed seeds repeat at every corner, so the corner's name goes into the draw too.
-    generator = np.random.default_rng([seed, zlib.crc32(corner.encode()), round(celsius)])
+    # The readings with CURV_EN high take a stream of their own.
+    generator = np.random.default_rng([seed, zlib.crc32(corner.encode()), round(celsius)] + ([1] if curv else []))
     return float(sigma * generator.standard_normal())
 
 
@@ -147,14 +154,54 @@ def curvature_gap(temperatures, vref):
 
 # PRODUCT CARDS
 
-def card_tables(run):
-    """Every product card tabled at the tester's supply, at which every die is read."""
+def card_tables(run, curv):
+    """Every product card tabled at the tester's supply, at which every die is read.
+
+    In the curvature mode each card holds its normal tables, its tables with the
+    switched fingers alone, and its tables of the whole mode.
+    """
     tables = {}
     for corner, params in cards.product_cards().items():
         vref, offset = model.model_tables(params, run, TESTER_VDD, MODEL_TEMPERATURES, list(CODES),
                                           f"card_{corner}")
-        tables[corner] = (MODEL_TEMPERATURES, vref, offset)
+        normal = (MODEL_TEMPERATURES, vref, offset)
+        if not curv:
+            tables[corner] = normal
+            continue
+        fingers_alone = dict(params, i_comb=0.0, i_native=0.0)
+        tables[corner] = {"normal": normal}
+        for key, card in (("fingers", fingers_alone), ("full", params)):
+            vref, offset = model.model_tables(card, run, TESTER_VDD, MODEL_TEMPERATURES, list(CODES),
+                                              f"card_{corner}_{key}", curv=1)
+            tables[corner][key] = (MODEL_TEMPERATURES, vref, offset)
     return tables
+
+
+def trim_die(readings, high_readings, tables):
+    """The procedure in the chip's mode: high_readings is None in the normal mode."""
+    if high_readings is None:
+        return trim(readings, tables)
+    return trim_curvature(readings, high_readings, tables)
+
+
+def read_die(header, netlist, run, corner, curv):
+    """ATEST at code 16 at both temperatures with its noise draw, the die's VREF then, and the buffer offset."""
+    suffix = "_curv" if curv else ""
+    readings, vref_reading, settled_vref, offset_die = {}, {}, {}, {}
+    for celsius in READ_TEMPERATURES:
+        run_ngspice(reading_deck(header, netlist, run, TESTER_VDD, celsius, curv), run, reading_name(celsius, curv))
+        atest, vref_reading[celsius], settled_vref[celsius] = take_reading(run, celsius, curv)
+        offset_die[celsius] = atest - vref_reading[celsius]
+        sigma = reading_noise(header, netlist, run, TESTER_VDD, celsius, curv)
+        draw = noise_draw(sigma, celsius, corner, curv)
+        readings[celsius] = atest + draw
+        print(f"atest_{celsius:g}c{suffix}_mv = {readings[celsius] * 1e3:.6g}")
+        print(f"atest_minus_vref_{celsius:g}c{suffix}_mv = {offset_die[celsius] * 1e3:.4g}")
+        print(f"noise_{celsius:g}c{suffix}_uv = {sigma * 1e6:.4g}")
+        print(f"noise_draw_{celsius:g}c{suffix}_uv = {draw * 1e6:.4g}")
+    low, high = READ_TEMPERATURES
+    print(f"offset_change{suffix}_uv = {(offset_die[high] - offset_die[low]) * 1e6:.4g}")
+    return readings, vref_reading, settled_vref
 
 
 def print_choice(choice):
@@ -165,6 +212,9 @@ def print_choice(choice):
     print(f"atest_slope_uv_per_k = {choice['slope'] * 1e6:.4g}")
     print(f"atest_level_mv = {choice['level'] * 1e3:.6g}")
     print(f"card_distance_sigmas = {choice['distance']:.4g}")
+    if "branch_scale" in choice:
+        print(f"finger_scale = {choice['finger_scale']:.4g}")
+        print(f"branch_scale = {choice['branch_scale']:.4g}")
     for corner in choice["card_slope"]:
         name = corner.split("_")[0]
         print(f"card_atest_slope_{name}_uv_per_k = {choice['card_slope'][corner] * 1e6:.4g}")
@@ -177,28 +227,17 @@ def main():
     vdd = corner_supply()
 
     # READINGS
-    # at the tester's one supply, while the die's own search below runs at the corner's
-    readings = {}
-    vref_reading = {}
-    normal_vref = {}
-    offset_die = {}
-    for celsius in READ_TEMPERATURES:
-        run_ngspice(reading_deck(header, netlist, run, TESTER_VDD, celsius), run, f"tester_{celsius:g}c")
-        atest, vref_reading[celsius], normal_vref[celsius] = take_reading(run, celsius)
-        offset_die[celsius] = atest - vref_reading[celsius]
-        sigma = reading_noise(header, netlist, run, TESTER_VDD, celsius)
-        draw = noise_draw(sigma, celsius, corner)
-        readings[celsius] = atest + draw
-        print(f"atest_{celsius:g}c_mv = {readings[celsius] * 1e3:.6g}")
-        print(f"atest_minus_vref_{celsius:g}c_mv = {offset_die[celsius] * 1e3:.4g}")
-        print(f"noise_{celsius:g}c_uv = {sigma * 1e6:.4g}")
-        print(f"noise_draw_{celsius:g}c_uv = {draw * 1e6:.4g}")
-    low, high = READ_TEMPERATURES
-    print(f"offset_change_uv = {(offset_die[high] - offset_die[low]) * 1e6:.4g}")
+    # at the tester's one supply, while the die's own search below runs at the corner's. In the
+    # curvature mode the die is read with CURV_EN low, which chooses the card, and then high.
+    curv = chip_mode()
+    readings, vref_reading, settled_vref = read_die(header, netlist, run, corner, 0)
+    high_readings = None
+    if curv:
+        high_readings, vref_reading, settled_vref = read_die(header, netlist, run, corner, 1)
 
     # DIE'S OWN TRIM SEARCH
     deck = trim_search_deck(header, netlist, run, vdd, "tester_trim",
-                            "Volpin trim search of the die over 0 to 70 C")
+                            "Volpin trim search of the die over 0 to 70 C", curv)
     run_ngspice(deck, run, "tester_trim")
     tc = {}
     slope = {}
@@ -210,9 +249,9 @@ def main():
             die_temperatures, die_vref = temps, vref
             # the readings and the search must see the same mismatch draws
             sweep_vref = float(np.interp(READ_TEMPERATURES[0], temps, vref))
-            if abs(sweep_vref - normal_vref[READ_TEMPERATURES[0]]) > SAME_DIE:
+            if abs(sweep_vref - settled_vref[READ_TEMPERATURES[0]]) > SAME_DIE:
                 raise SimulationError(f"VREF at code {MID_CODE} is {sweep_vref * 1e3:.4f} mV in the trim search "
-                                      f"and {normal_vref[READ_TEMPERATURES[0]] * 1e3:.4f} mV before the reading")
+                                      f"and {settled_vref[READ_TEMPERATURES[0]] * 1e3:.4f} mV before the reading")
     code, tc_best = best_code(tc)
     neighbours = [other for other in (code - 1, code + 1) if other in slope]
     step = np.mean([abs(slope[other] - slope[code]) for other in neighbours])
@@ -224,9 +263,9 @@ def main():
     print(f"die_gap_uv_per_k = {die_gap * 1e6:.4g}")
 
     # CARD CHOICE AND PICK
-    tables = card_tables(run)
+    tables = card_tables(run, curv)
     try:
-        pick, choice = trim(readings, tables)
+        pick, choice = trim_die(readings, high_readings, tables)
     except ProcedureError as error:
         # a refused die leaves the rows on the pick without a figure
         print("refused = 1")
@@ -235,6 +274,9 @@ def main():
         print("refused = 0")
         print_choice(choice)
         grid, card_vref, card_offset = choice["temperatures"], choice["vref"], choice["offset"]
+        if curv:
+            card_vref, card_offset = choice["curv_vref"], choice["curv_offset"]
+        die_readings = high_readings if curv else readings
         print(f"card_offset_change_uv = {offset_change(grid, card_offset) * 1e6:.4g}")
         print(f"slope_uv_per_k = {pick['slope'] * 1e6:.4g}")
         print(f"model_slope_uv_per_k = {pick['model_slope'] * 1e6:.4g}")
@@ -250,7 +292,7 @@ def main():
 
         # both picks on the same card, for the choice between them on the fitting draw
         for name, sigma in (("plain", 0.0), ("expected", SLOPE_SIGMA)):
-            other = pick_code(readings, grid, card_vref, card_offset, slope_sigma=sigma)["code"]
+            other = pick_code(die_readings, grid, card_vref, card_offset, slope_sigma=sigma)["code"]
             print(f"pick_{name}_code = {other}")
             print(f"tc_excess_{name}_ppm = {tc[other] - tc_best:.4g}")
 
@@ -270,13 +312,13 @@ def main():
     if corner in tables:
         others = {name: table for name, table in tables.items() if name != corner}
         try:
-            pick, choice = trim(readings, others)
+            pick, choice = trim_die(readings, high_readings, others)
         except ProcedureError as error:
             print("loo_refused = 1")
             print(f"loo_refusal: {error}")
         else:
             mid = list(CODES).index(MID_CODE)
-            gap = curvature_gap(choice["temperatures"], choice["vref"][:, mid])
+            gap = curvature_gap(choice["temperatures"], choice["curv_vref" if curv else "vref"][:, mid])
             print("loo_refused = 0")
             print(f"loo_pick_code = {pick['code']}")
             print(f"loo_pick_minus_best_codes = {pick['code'] - code}")

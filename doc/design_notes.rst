@@ -823,8 +823,8 @@ time:
   1.37 and 1.22 ppm/C at tt, ss and ff and best codes of 11, 5 and 19.
 
 The third form is ``spice/volpin_curv.spice``. Its mean slope moves every
-best code down by 6 to 8 codes, so the mode must be recentred, for example
-by switching some base M2 units out. We first took 6 base units out of a copy of the extracted core by tying
+best code down by 6 to 8 codes, so the mode must be recentred. Two ways were
+tried. We first took 6 base units out of a copy of the extracted core by tying
 them off as dummies, which put the best comb near 26 fingers. That was wrong:
 a dummy also drops its junctions on VREF and VX, and VREF came out 31 uV
 higher at 70 C than with the same units present and switched off. A group of
@@ -832,10 +832,11 @@ higher at 70 C than with the same units present and switched off. A group of
 behaves as the core with all 18 base units at a code 6 lower. With that group
 the 26-finger comb leaves 1.96, 2.43 and 1.58 ppm/C at tt, ss and ff, and the
 29-finger comb (1184 um) the figures below. The rows with the base units as
-built come from ``make curvature-branch``, which runs the branch on the core,
-trim array and filter under ``signoff sim`` at the three corners, and the rows
-with the switched group from the scratch bench (switch 0.42/1, off with CURV
-high).
+built come from the first ``make curvature-branch`` (the branch without the
+fingers, on the core, trim array and filter under ``signoff sim``), and the
+rows with the switched group from the scratch bench (switch 0.42/1, off with
+CURV high).
+
 
 .. list-table:: Curvature branch, comb of 29 fingers, CURV high
    :header-rows: 1
@@ -886,26 +887,72 @@ high).
      - 0.0011
      - 0.3 (at tt)
 
-A second way to recentre leaves the drawn core alone: extra M1 fingers
-(1/0.22, as in the core) whose common source is switched to VSS by CURV
-raise S1 in the curvature mode. On the scratch bench, 6 such fingers put the
-best codes at 18, 10 and 27 at tt, ss and ff with a TC there of 2.62, 4.74
-and 5.06 ppm/C and a residual cap of 1.37, 1.30 and 1.29 ppm/C, for 0.079 nW
-more supply power at tt. Those fingers would sit outside the core's M1 row
-and its centroid, so their mismatch moves the curvature mode's best code.
-On the same 30 mismatch samples at tt (seeds 92000001 to 92000030) both forms
-put every best code of the curvature mode at 12 to 16, but the code's move
-from the normal mode spreads with a sigma of 0.70 codes with the M1 fingers
-against 0.40 with the M2 group, while the residual cap spreads alike (2.04
-to 4.74 ppm/C with the fingers, 3 samples past 4 ppm/C). That spread is to be
-weighed against redrawing the core's base units.
+The other way leaves the drawn core alone: six extra M1 fingers (1/0.22, as
+in the core) whose common source is switched to VSS by CURV raise S1 in the
+curvature mode. Those fingers sit outside the core's M1 row and its
+centroid, so their mismatch moves the curvature mode's best code. On the same
+30 mismatch samples at tt (seeds 92000001 to 92000030) both forms put every
+best code of the curvature mode at 12 to 16, but the code's move from the
+normal mode spreads with a sigma of 0.70 codes with the M1 fingers against
+0.40 with the M2 group, while the residual cap spreads alike (2.04 to
+4.74 ppm/C with the fingers, 3 samples past 4 ppm/C).
 
-The targets take the n2 that gives the run's own VREF shift at 70 C, 0.94 at
-every corner. With the n2 of 1.2 from the device fits they come out a fifth
-lower, since VX does not stay quite put. The branch is fed from VX alone, and with
-CURV low its well sits at VREF. Left in place but off, it moves the normal
-mode's best-code TC from 19.7 to 20.1 ppm/C at tt and by under 0.2 ppm/C at ss
-and ff, with the 6 switched units on. The cause is not yet traced.
+We chose the fingers, inside ``volpin_curv``. The core and its centroid stay
+as drawn and signed off, the nominal TC at the best code is lower (2.4 to
+5.3 ppm/C against 5.4 to 7.7), and the tester sees the fingers' own mismatch
+in the step between its readings in the two modes, so their wider code
+spread is trimmed out on every die. They cost 0.079 nW at tt. ``make
+curvature-branch`` with the fingers in the cell gives:
+
+.. list-table:: Curvature branch with the six switched M1 fingers (make curvature-branch, schematic branch, core, trim array and filter extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Budget
+   * - best code, CURV high
+     - 18
+     - 10
+     - 28
+     - 2 to 29
+   * - TC at the best code, CURV high (ppm/C)
+     - 2.40
+     - 4.94
+     - 5.25
+     - 15
+   * - residual cap, CURV high (ppm/C)
+     - 1.40
+     - 1.31
+     - 1.37
+     - 4
+   * - TC at the best code, CURV low (ppm/C)
+     - 20.73
+     - 27.87
+     - 14.34
+     - 150
+   * - x at 70 C against its target (%)
+     - 5.59, 5.85
+     - 6.55, 6.59
+     - 4.99, 5.35
+     -
+   * - branch current with CURV low, share at 70 C (%)
+     - 0.016
+     - 0.026
+     - 0.009
+     - 3
+   * - added supply power at 27 C (nW)
+     - 0.079
+     - 0.038
+     - 0.162
+     - 0.3 (at tt)
+
+The bench fits the fingers' PTAT step beside n2, which comes out at 0.92 to
+0.95, so the targets use the n2 that gives the run's own shift. The branch is
+fed from VX alone, and with CURV low its well sits at VREF. Left in place but
+off, the branch moves the normal mode's best-code TC from 19.7 to 20.7 ppm/C
+at tt and by under 0.6 ppm/C at ss and ff. The cause is not yet traced.
 
 On 30 mismatch samples at tt (scratch bench, seeds 92000001 to 92000030, the
 switched group in place), the curvature mode puts every best code at 12 to
@@ -925,6 +972,36 @@ on how it is modelled: as the pfet's drain it rises 4,700 times from 0 to
 more steeply and leaves 22 ppm/C. The comb is therefore drawn as that pfet's
 drain, and its leakage should be measured on silicon. The native's 41 um2 of
 gate keeps its share within about 4% (sigma).
+
+Mode edges
+----------
+
+- **Turning the branch on kicked VREF 2.4 mV the wrong way.** With CURV
+  rising, the well steps from VREF to VX, and the comb's junction capacitance
+  (about 0.36 pF between the well and VREF) lifts VREF by 2.4, 2.8 and
+  1.7 mV at tt, ss and ff before the loop takes it 3.4 to 3.8 mV down to the
+  curvature mode's value (mode toggle bench, schematic branch). Three fixes
+  were tried on scratch copies of the branch:
+
+  * A capacitor from VREF to CURV_N, which falls at that edge. 10 fF left
+    0.21 and 0.96 mV at tt and ss and put 0.47 mV past the new value on the
+    falling edge at ff, since the charge scales with VDD and not with
+    VX - VREF. It would also couple VDD into VREF in the normal mode.
+  * A capacitor whose free plate moves from VX to VREF at the edge. It did
+    not help, because shorting a capacitor's plates moves no charge into
+    VREF, and the falling edge at ff got 0.33 mV worse.
+  * A capacitor whose free plate moves from VREF to VSS at the edge and is
+    shorted to VREF again when the branch turns off. This was kept. A MIM
+    unit of 10 x 10 um (about 0.2 pF) leaves at most 19 uV past either value
+    at the three corners. Over-cancelling only moves VREF further toward its
+    new value, so the unit is sized for the slow corner with margin.
+
+- **VREF takes up to 20 ms to settle within 2 uV after CURV_EN rises.** On
+  the mode toggle bench run at 27 and 70 C, VREF stays within 0.5 mV of its
+  new value 0.04 to 0.84 ms after either edge, within 10 uV after 0.6 to
+  13.9 ms and within 2 uV after 1.0 to 20.2 ms on the rising edge (ss at
+  27 C the slowest). The tester therefore waits 30 ms at 27 C and 10 ms at
+  70 C after raising CURV_EN before its reading window.
 
 Layout and extraction
 ---------------------

@@ -78,23 +78,29 @@ def figures(path):
     return found
 
 
-def _sample_number(folder, corner):
-    return int(folder.name.removeprefix(f"{corner}_sample_"))
+def _run_name(corner, tag):
+    """signoff's folder name of a corner's run, with the tag that a parameter set by --at adds."""
+    return f"{corner}_{tag}" if tag else corner
 
 
-def corner_runs(run_folder, corner, samples=SAMPLES):
+def _sample_number(folder, name):
+    return int(folder.name.removeprefix(f"{name}_sample_"))
+
+
+def corner_runs(run_folder, corner, samples=SAMPLES, tag=""):
     """The sample runs of one corner by sample number; signoff numbers them from the draw's seed."""
     bench = Path(run_folder) / "spec" / BENCH
-    folders = [folder for folder in bench.glob(f"{corner}_sample_*")
-               if re.fullmatch(r"\d+", folder.name.removeprefix(f"{corner}_sample_"))]
+    name = _run_name(corner, tag)
+    folders = [folder for folder in bench.glob(f"{name}_sample_*")
+               if re.fullmatch(r"\d+", folder.name.removeprefix(f"{name}_sample_"))]
     if len(folders) != samples:
-        raise SummaryError(f"{bench}: {len(folders)} sample runs at {corner}, expected {samples}")
-    return {_sample_number(folder, corner): figures(folder / "command.log")
-            for folder in sorted(folders, key=lambda folder: _sample_number(folder, corner))}
+        raise SummaryError(f"{bench}: {len(folders)} sample runs at {name}, expected {samples}")
+    return {_sample_number(folder, name): figures(folder / "command.log")
+            for folder in sorted(folders, key=lambda folder: _sample_number(folder, name))}
 
 
-def nominal_run(run_folder, corner):
-    return figures(Path(run_folder) / "spec" / BENCH / corner / "command.log")
+def nominal_run(run_folder, corner, tag=""):
+    return figures(Path(run_folder) / "spec" / BENCH / _run_name(corner, tag) / "command.log")
 
 
 # SUMMARY
@@ -222,7 +228,7 @@ def summary(corner, runs, nominal, current_factor_sigma=0.0):
     return lines, counts, missed
 
 
-def report(run_folder, corners=CORNERS, samples=SAMPLES, current_factor_sigma=0.0, out=None):
+def report(run_folder, corners=CORNERS, samples=SAMPLES, current_factor_sigma=0.0, out=None, tag=""):
     """Print the summary of every corner that could be read, then raise for what could not or missed."""
     out = sys.stdout if out is None else out
     errors = []
@@ -231,8 +237,8 @@ def report(run_folder, corners=CORNERS, samples=SAMPLES, current_factor_sigma=0.
     for corner in corners:
         folder = Path(run_folder) / corner
         try:
-            lines, counts, corner_missed = summary(corner, corner_runs(folder, corner, samples),
-                                                   nominal_run(folder, corner), current_factor_sigma)
+            lines, counts, corner_missed = summary(corner, corner_runs(folder, corner, samples, tag),
+                                                   nominal_run(folder, corner, tag), current_factor_sigma)
         except SummaryError as error:
             errors.append(str(error))
             print(f"{corner}: not summarised: {error}", file=out)
@@ -270,11 +276,14 @@ def main(argv):
     parser.add_argument("--current-factor-sigma", type=float, default=0.0, metavar="UV",
                         help="sigma of the buffer offset change from current-factor mismatch, which the kit's "
                              "mismatch draw leaves out; added to the measured spread")
+    parser.add_argument("--tag", default="", help="what signoff adds to a run's folder for a parameter set "
+                                                  "with --at, such as curv_1.0")
     arguments = parser.parse_args(argv[1:])
     if arguments.samples < 2 or arguments.current_factor_sigma < 0:
         parser.error("--samples must be at least 2 and --current-factor-sigma at least 0")
     try:
-        report(arguments.run, arguments.corners.split(","), arguments.samples, arguments.current_factor_sigma)
+        report(arguments.run, arguments.corners.split(","), arguments.samples, arguments.current_factor_sigma,
+               tag=arguments.tag)
     except SummaryError as error:
         sys.stdout.flush()
         raise SystemExit(f"tester production summary failed: {error}")
