@@ -580,6 +580,17 @@ VIA3_MARGIN = 1.0     # capm beyond the via3 grid
 STRAP_WIDTH = 3.0     # VSS strap west of the plate
 
 
+def draw_mim(drawing, x, y, side):
+    """Square capm with its via3 grid; the met3 and met4 plates are the caller's."""
+    drawing.box("capm", x, y, x + side, y + side)
+    steps = int((side - 2 * VIA3_MARGIN - VIA3) / VIA3_PITCH) + 1
+    for i in range(steps):
+        for j in range(steps):
+            vx = x + VIA3_MARGIN + i * VIA3_PITCH
+            vy = y + VIA3_MARGIN + j * VIA3_PITCH
+            drawing.box("via3", vx, vy, vx + VIA3, vy + VIA3)
+
+
 def draw_filter(layout):
     drawing = Drawing(layout, "volpin_filter")
     pitch = MIM_SIDE + MIM_GAP
@@ -587,13 +598,7 @@ def draw_filter(layout):
 
     # MIM UNITS
     for x, y in units:
-        drawing.box("capm", x, y, x + MIM_SIDE, y + MIM_SIDE)
-        steps = int((MIM_SIDE - 2 * VIA3_MARGIN - VIA3) / VIA3_PITCH) + 1
-        for i in range(steps):
-            for j in range(steps):
-                vx = x + VIA3_MARGIN + i * VIA3_PITCH
-                vy = y + VIA3_MARGIN + j * VIA3_PITCH
-                drawing.box("via3", vx, vy, vx + VIA3, vy + VIA3)
+        draw_mim(drawing, x, y, MIM_SIDE)
 
     # TOP PLATE, VREF
     # One met4 sheet joins the four top plates; over the gaps it only adds capacitance to VSS.
@@ -624,7 +629,7 @@ def draw_filter(layout):
 
 # VOLPIN_CURV
 
-# leaker well, drawn at the size that XW stands for
+# leaker well
 WELL_WIDTH = 21.84
 WELL_HEIGHT = 23.10
 WELL_TAP = 0.18  # n-tap ring in from the well edge
@@ -653,6 +658,12 @@ GROUND_X = 17.0     # XSM
 GROUND_WIDTH = 1.0
 PIN_TOP = ROW_Y + 3.1
 
+# kick cancellation, XDB then XDA in the row after XSM and XK over the leaker
+DROP_X = 20.42      # XDB
+DUMP_GAP = 0.6      # XDB to XDA, where DUMP rises
+KICK_SIDE = 10.0    # um, XK's w and l
+KICK_MARGIN = 0.2   # met3 bottom plate beyond capm
+
 # native leaker
 LEAKER_X = 25.41
 LEAKER_Y = 11.01
@@ -671,6 +682,12 @@ def draw_curv(layout):
         curv.box("mcon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
         curv.via(centre, middle)
         return middle
+
+    def stack(x, y):
+        """Via1 and via2 on one point, with the met2 pad that via2 needs."""
+        curv.via(x, y)
+        curv.box("met2", x - 0.16, y - 0.21, x + 0.16, y + 0.21)
+        curv.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
     # WELL
     # The well is the net WELL, tied by an n-tap ring open at the top, where XJ sits.
@@ -726,7 +743,8 @@ def draw_curv(layout):
     row_tap = curv.tap(0.5, ROW_Y - 0.71, LEAKER_X + 6.0, ROW_Y - 0.3)
     vref_bus = (CLEAR_X, WELL_HEIGHT + 0.55, LEAKER_X + 4.55, WELL_HEIGHT + 0.95)
     row_right = ROW_X + (RECENTRE_SLOTS - 1) * FINGER_PITCH + 0.8
-    curv.box("nsdm", CLEAR_X - 0.125, ROW_Y - 0.125, GROUND_X + 1.205, ROW_Y + FINGER_WIDTH + 0.125)
+    short_x = DROP_X + 2 * SOURCE_DRAIN + SWITCH_LENGTH + DUMP_GAP
+    curv.box("nsdm", CLEAR_X - 0.125, ROW_Y - 0.125, short_x + 1.205, ROW_Y + FINGER_WIDTH + 0.125)
     curv.box("met1", *vref_bus)
     curv.box("met1", leaker_metal[0], leaker_metal[1], leaker_metal[2], vref_bus[3])
     curv.box("li", *src_bus)
@@ -802,11 +820,41 @@ def draw_curv(layout):
     curv.box("poly", ground_gate - 0.25, ROW_Y + FINGER_WIDTH, ground_gate + 0.25, bar_bottom)
     gate_pad(ground_gate, bar_bottom, bar_top)
 
-    # CURV in met2 from XS up and along to XSM
+    # XDB, VSS on the left and DUMP on the right, and XDA, DUMP on the left and VREF on the right
+    drop_vss, drop_dump = curv.mosfet(DROP_X, small_y, SWITCH_WIDTH, SWITCH_LENGTH)
+    short_dump, short_vref = curv.mosfet(short_x, small_y, SWITCH_WIDTH, SWITCH_LENGTH)
+    curv.box("li", drop_vss[0], row_tap[1], drop_vss[2], drop_vss[3])
+    metal = curv.strap(*short_vref)
+    curv.box("met1", metal[0], vref_bus[1], metal[2], metal[3])
+    drop_gate = DROP_X + SOURCE_DRAIN + SWITCH_LENGTH / 2
+    short_gate = short_x + SOURCE_DRAIN + SWITCH_LENGTH / 2
+    for gate in (drop_gate, short_gate):
+        curv.box("poly", gate - 0.25, ROW_Y + FINGER_WIDTH, gate + 0.25, bar_bottom)
+        gate_pad(gate, bar_bottom, bar_top)
+
+    # DUMP between the two, taken up to a met3 island for the MIM's top plate. Magic wants
+    # 1.34 um from capm to any other met3, so the island stays in the row.
+    dump_x = (drop_dump[2] + short_dump[0]) / 2
+    dump_y = small_y + SWITCH_WIDTH / 2
+    curv.box("li", drop_dump[0], dump_y - 0.085, short_dump[2], dump_y + 0.085)
+    curv.box("mcon", dump_x - 0.085, dump_y - 0.085, dump_x + 0.085, dump_y + 0.085)
+    stack(dump_x, dump_y)
+    curv.box("met3", dump_x - 0.3, dump_y - 0.3, dump_x + 0.3, dump_y + 0.3)
+    curv.box("via3", dump_x - 0.1, dump_y - 0.1, dump_x + 0.1, dump_y + 0.1)
+
+    # CURV in met2 from XS up and along to XSM and XDB
     curv_y = PIN_TOP - 0.3
     curv.box("met2", charge_gate - 0.16, charge_y, charge_gate + 0.16, PIN_TOP)
-    curv.box("met2", charge_gate - 0.16, curv_y - 0.32, ground_gate + 0.16, curv_y)
-    curv.box("met2", ground_gate - 0.16, bar_bottom, ground_gate + 0.16, curv_y)
+    curv.box("met2", charge_gate - 0.16, curv_y - 0.32, drop_gate + 0.16, curv_y)
+    for gate in (ground_gate, drop_gate):
+        curv.box("met2", gate - 0.16, bar_bottom, gate + 0.16, curv_y)
+
+    # CURV_N from XC's gate to XDA's on a met3 track over the CURV line
+    track_y = curv_y - 0.16
+    curv.box("met2", short_gate - 0.16, bar_bottom, short_gate + 0.16, curv_y + 0.04)
+    for gate in (clear_gate, short_gate):
+        curv.box("via2", gate - 0.1, track_y - 0.1, gate + 0.1, track_y + 0.1)
+    curv.box("met3", clear_gate - 0.25, track_y - 0.2, short_gate + 0.25, track_y + 0.2)
 
     # NATIVE LEAKER
     # A copy of M3A with the core's native layers and a VSS tap ring inside HVI. WELL
@@ -843,6 +891,34 @@ def draw_curv(layout):
     curv.cuts("mcon", link_x, ring_sides[1][1], link_x + 0.4, ring_sides[1][3])
     curv.cuts("mcon", link_x, row_tap[1], link_x + 0.4, row_tap[3])
     curv.box("met1", link_x - 0.1, ring_sides[1][1] - 0.06, link_x + 0.5, row_tap[3] + 0.06)
+
+    # KICK MIM
+    # XK lies over the leaker with its top edge just under the VREF bus. The kit allows no via2
+    # under capm, so the bottom plate reaches up over the bus and takes VREF there.
+    kick_right = outer[2] + 0.18 - KICK_MARGIN
+    kick_left = kick_right - KICK_SIDE
+    kick_top = vref_bus[1] - 0.15
+    kick_bottom = kick_top - KICK_SIDE
+    draw_mim(curv, kick_left, kick_bottom, KICK_SIDE)
+    curv.box("met3", kick_left - KICK_MARGIN, kick_bottom - KICK_MARGIN, kick_right + KICK_MARGIN, vref_bus[3] + 0.05)
+    curv.box("met4", kick_left, kick_bottom, kick_right, kick_top)
+    curv.box("met4", dump_x - 0.3, kick_top, dump_x + 0.3, dump_y + 0.3)
+    vref_y = (vref_bus[1] + vref_bus[3]) / 2
+    x = kick_left + 0.6
+    while x < vref_bus[2] - 0.3:
+        stack(x, vref_y)
+        x += 1.5
+
+    # SHIELD
+    # A met5 sheet on VSS covers XK, as over the filter. Here the bottom plate is VREF, so the
+    # sheet takes VSS from its own stack on the ring's link at the row tap.
+    shield_x, shield_y = link_x + 0.2, row_tap[3] + 0.02
+    stack(shield_x, shield_y)
+    curv.box("met3", shield_x - 0.25, shield_y - 0.2, shield_x + 0.25, shield_y + 0.3)
+    curv.box("via3", shield_x - 0.1, shield_y - 0.1, shield_x + 0.1, shield_y + 0.1)
+    curv.box("met4", shield_x - 0.79, shield_y - 0.19, shield_x + 0.39, shield_y + 0.99)
+    curv.box("via4", shield_x - 0.6, shield_y, shield_x + 0.2, shield_y + 0.8)
+    curv.box("met5", kick_left - KICK_MARGIN, kick_bottom - KICK_MARGIN, kick_right + KICK_MARGIN, shield_y + 1.11)
 
     # PORTS
     # VDD reaches no device of the branch and is drawn only as its pin, over nothing.
