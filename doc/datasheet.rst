@@ -38,6 +38,9 @@ Pins
    * - TEST_EN
      - input
      - high connects the test buffer to ATEST
+   * - CURV_EN
+     - input
+     - high selects the curvature mode; static, from the same fuse word as TRIM
    * - IBIAS
      - input
      - 1 uA from the tester powers the test buffer; leave open in normal use
@@ -702,9 +705,9 @@ Control logic
 
 The macro simulates the hand netlist of low-leakage kit inverters, which the
 logic bench proves equivalent to the netlist that the kit's stock OpenROAD flow
-synthesises from the RTL. The bench's self-checking testbench drives all 64
-input vectors and a power-up test on the RTL, the hand netlist and the
-synthesised netlist, and found no failure. The flow bench routes the logic on
+synthesises from the RTL. The bench's self-checking testbench drives all 128
+input vectors (TRIM, TEST_EN and CURV_EN) and a power-up test on the RTL, the
+hand netlist and the synthesised netlist, and found no failure. The flow bench routes the logic on
 sky130hd with no DRC or antenna violation, and its worst slack with a 5% derate
 is 4.076 ns against the kit's ss Liberty (-40 C, 1.60 V) and 4.034 ns against
 its ff Liberty (-40 C, 1.95 V), both hold, with a virtual clock of 10 ns and
@@ -713,7 +716,7 @@ its ff Liberty (-40 C, 1.95 V), both hold, with a virtual clock of 10 ns and
 Drawn blocks
 ------------
 
-``make gds`` draws the three blocks; each has its own configuration of kind
+``make gds`` draws the four blocks; each has its own configuration of kind
 analog, whose ``signoff run`` checks DRC (zero errors), LVS (match) and
 capacitance extraction, and holds one row on the extracted block alone at the
 three corners.
@@ -753,6 +756,14 @@ three corners.
      - 6.14
      - 5.28 to 8.96
      - ``signoff run signoff/volpin_filter.toml``
+   * - volpin_curv
+     - 31.58 x 28.60
+     - branch current with CURV low over its value with CURV high (%)
+     - 0.0035
+     - 0.0130
+     - 0.0104
+     - 3
+     - ``signoff run signoff/volpin_curv.toml``
 
 The extracted core holds 32 M1 fingers of W = 1, L = 0.22 and 18 M2 units of
 W = 7, L = 3, each its own device, with a dummy at each end of both rows; the
@@ -761,6 +772,14 @@ extraction merges none of them. Inside the drawn blocks the extracted coupling
 from VDD onto VREF is 0 fF; with the top level's estimates it is about 0.8 fF,
 against 40 fF in the plan. No VDD metal runs over the filter, VREF or VX, and
 the filter's top plate lies under a met5 VSS sheet.
+
+The extracted branch holds its six M1 fingers of W = 1, L = 0.22, each its own
+device with a dummy at each end of the row, the native leaker, the four
+switches and the 10 x 10 um MIM of the kick cancellation. Its comb extracts as
+the pfet's drain with 245.9 um2 and 1186 um of edge against the schematic's
+243.6 um2 and 1184 um. The cell must be placed as drawn or mirrored left to
+right, because the extraction counts the comb on the wrong side of its
+device at the other orientations.
 
 .. image:: layout.png
 

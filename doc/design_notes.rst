@@ -1043,6 +1043,36 @@ buffer, gate and control logic still as schematics.
   VDD, 0.3 fF from EN4) the total is about 0.8 fF against the plan's 40 fF. No
   VDD metal is drawn over the filter, VREF or VX; the filter has a met5 VSS
   sheet over its top plate.
+- **The branch's comb was counted twice.** When a device's source and drain
+  share a net, the extraction measures one side and gives the other every
+  p+ area of the net. With the comb above XJ's gate it gave ad = 245.76 and
+  as = 245.88 um2, and the extracted branch current at ff came out 956 pA
+  against 882 pA on the schematic. The comb now lies below the gate, so the
+  measured side is the small one, and the extraction gives the comb
+  245.88 um2 and 1186 um against the schematic's 243.6 um2 and 1184 um. At a
+  rotation of 180 or 270 degrees or mirrored top to bottom the comb is counted
+  twice again (all eight orientations extracted), so the cell is placed as
+  drawn or mirrored left to right.
+- **Extracted branch against the schematic.** ``signoff run
+  signoff/volpin_curv.toml`` extracts the four switches, XSM, XDA, XDB and
+  the six M1 fingers with the schematic's sizes and diffusion, the native as
+  10.3/4 with ad = 2.987 um2, the MIM as 10 x 10 um with its top plate on
+  DUMP, and two row dummies with every terminal on VSS, which LVS drops. LVS
+  also drops XJ as a shorted device, since its drain, gate and source are all
+  on VREF, so its size above was read from the extracted netlist.
+- **The branch well's taps met only through the well.** Two n-tap strips,
+  each wired to its own devices, left the devices on WELL joined only through
+  the well, which LVS refused. They are one U-shaped ring with continuous li.
+- **The well's junction to the substrate has no extracted device.** The
+  schematic first carried the kit's n-well to p-well card for it, which LVS
+  could never match. On the schematic it carried 0.07% of the branch current
+  at ff, 70 C, and it was taken out of the schematic.
+- **The cancellation capacitor's extraction counts its plates twice.** The
+  extraction adds the met4 to met3 overlap where capm lies between them, about
+  8.4 of the 9.5 fF of wiring from DUMP to VREF, so extracted runs overstate
+  XK by about 4%, and the filter's VREF by about 263 fF. With the drawn
+  branch, the kick on the rising mode edge at tt grows from 0.001 to 0.037 mV
+  (mode toggle bench, a scratch configuration with the branch extracted).
 - **The trim groups' ratio is exact only on the nominal device.** The
   group ratio bench holds every group to 1% of its ideal weight (worst
   0.061% at ff, extracted). Under 30 mismatch samples the error is 2.7 to
