@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from volpin import sizing  # noqa: E402
 from volpin.measure import best_code, box_tc_ppm, box_tilt, read_wrdata  # noqa: E402
-from volpin.spice import (CODES, ROOT, SWEEP_POINTS, TEMPERATURE_SWEEP, corner_supply, enable_sources,  # noqa: E402
-                          reference_blocks, run_ngspice, signoff_environment)
+from volpin.spice import (CODES, ROOT, SWEEP_POINTS, TEMPERATURE_SWEEP, corner_supply,  # noqa: E402
+                          curvature_branch, enable_sources, reference_blocks, run_ngspice, signoff_environment)
 
 BRANCH = ROOT / "spice" / "volpin_curv.spice"
 MODES = (0, 1)
@@ -24,11 +24,7 @@ def deck(header, netlist, run, vdd):
         f"Vsupply vdd 0 {vdd}",
     ] + enable_sources() + reference_blocks() + [
         "Ccomparator vref 0 200f",
-        "Vbranch vx vx_branch 0",
-        "Xcurv vdd 0 vx_branch vref curv curv_n volpin_curv",
-        "Ecurv curv 0 vdd 0 {curv}",
-        "Ecurv_n curv_n 0 vdd 0 {1 - curv}",
-    ]
+    ] + curvature_branch()
     lines += [".control", "set num_threads=1"]
     for mode in MODES:
         for code in CODES:

@@ -10,19 +10,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from volpin import cards, model  # noqa: E402
 from volpin.measure import MeasureError  # noqa: E402
 from volpin.sizing import SizingError  # noqa: E402
-from volpin.spice import ROOT, SimulationError, corner_supply, run_ngspice, signoff_environment  # noqa: E402
+from volpin.spice import ROOT, SimulationError, chip_mode, corner_supply, run_ngspice, signoff_environment  # noqa: E402
 from volpin.tester import offset_change  # noqa: E402
 
 CHECK_TEMPERATURES = (0.0, 27.0, 70.0)
 
 
-def macro_deck(header, netlist, run, vdd):
-    """The whole macro on transistors: VREF at every code and check temperature, its PSR, and test mode."""
+def macro_deck(header, netlist, run, vdd, curv):
+    """The whole macro on transistors in one mode: VREF at every code and check temperature, its PSR, and test mode."""
     lines = [
-        "Volpin model check, whole macro at every code",
+        f"Volpin model check, whole macro at every code in the {model.MODE_NAMES[curv]} mode",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'benches' / 'macro.spice'}",
+        f".param curv = {curv}",
         f".include {ROOT / 'benches' / 'tester.spice'}",
         ".param ibias_on=0 test_on=0 atest_hold=0",
         f"Vsupply vdd_src 0 DC {vdd} AC 1",
@@ -59,6 +60,7 @@ def slope_errors(temperatures, transistor, fitted):
 def main():
     header, netlist, run = signoff_environment()
     vdd = corner_supply()
+    curv = chip_mode()
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise SimulationError("SIGNOFF_CORNER is not set; run this through signoff")
@@ -70,7 +72,7 @@ def main():
     # TRANSISTORS
     for path in run.glob("check_*.txt"):
         path.unlink()
-    run_ngspice(macro_deck(header, netlist, run, vdd), run, "model_check")
+    run_ngspice(macro_deck(header, netlist, run, vdd, curv), run, "model_check")
     transistor = np.empty((len(CHECK_TEMPERATURES), len(model.CODES)))
     for code in model.CODES:
         (transistor[:, code],) = model.read_temperature_rows(run / f"check_code{code}.txt", CHECK_TEMPERATURES, 1)
@@ -79,11 +81,11 @@ def main():
     offset_transistor = atest - vref_test
 
     # MODEL
-    fitted, offset = model.model_tables(params, run, vdd, CHECK_TEMPERATURES, model.CODES)
-    psr_model = model.model_psr_db(params, run, vdd, model.header_temperature(header))
+    fitted, offset = model.model_tables(params, run, vdd, CHECK_TEMPERATURES, model.CODES, curv=curv)
+    psr_model = model.model_psr_db(params, run, vdd, model.header_temperature(header), curv=curv)
 
     # PRODUCT CARD OF THIS CORNER
-    card_vref, card_offset = model.model_tables(card, run, vdd, CHECK_TEMPERATURES, model.CODES, "card")
+    card_vref, card_offset = model.model_tables(card, run, vdd, CHECK_TEMPERATURES, model.CODES, "card", curv)
 
     error = fitted - transistor
     slope = slope_errors(CHECK_TEMPERATURES, transistor, fitted)
@@ -94,6 +96,7 @@ def main():
             rows.append(f"{code},{celsius:g},{transistor[index, code] * 1e3:.5f},{fitted[index, code] * 1e3:.5f}")
     (run / "model_codes.csv").write_text("\n".join(rows) + "\n")
 
+    print(f"mode: {model.MODE_NAMES[curv]}")
     print(f"max_error_mv = {np.max(np.abs(error)) * 1e3:.4g}")
     print(f"worst_code = {model.CODES[worst[1]]}")
     print(f"worst_temperature_c = {CHECK_TEMPERATURES[worst[0]]:g}")

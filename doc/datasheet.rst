@@ -606,15 +606,36 @@ with a capacitance from VDD. The test buffer is a follower whose offset is a
 parabola in temperature, behind the switch to ATEST. Start-up and noise are not
 modelled.
 
+With CURV_EN high, S1 grows by the W/L of the six switched M1 fingers, I_core
+steps by a fitted ratio, and M2 carries (1 - x) I_core, so VREF rises by
+phi_t ln(1/(1 - x))/B'. The branch current x I_core is the sum of two Arrhenius
+laws, the p+ comb's and the native leaker's, and the native's falls as
+exp(-VREF/phi_t) because its source sits on VREF. The buffer offset is the
+normal mode's in both modes.
+
+.. list-table:: Curvature branch parameters of the model card
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - s1_curv
+     - W/L that the switched M1 fingers add to S1, read from the branch's netlist
+   * - i_core_curv
+     - I_core in the curvature mode over I_core in the normal mode
+   * - i_comb, e_comb
+     - comb leakage at 27 C (A) and its activation energy (eV)
+   * - i_native, e_native
+     - native leaker's current at 27 C with its source on VSS (A) and its activation energy (eV)
+
 The model bench fits the card at each corner from block runs: the core with the
-trim array and filter at codes 0, 8, 16, 24 and 31 over 0 to 70 C, two
-supplies, the buffer and switch at 0, 27 and 70 C, and an .ac run of VREF. It
-then compares the model with a separate run of the whole macro at all 32 codes
-at 0, 27 and 70 C. The capacitance from VDD is fitted to the block run's PSR at
-100 Hz. Since the buffer's pair sits in a well of its own, VREF keeps the
-core's own PSR of -84 to -92 dB, and at ss the model's PSR lies 12 dB below
-that of the whole macro's run. The cause has not been traced, so the model is
-optimistic there by that much. The PSR rows are judged on the transistors.
+trim array, filter and curvature branch at codes 0, 8, 16, 24 and 31 over 0 to
+70 C in both modes, two supplies, the buffer and switch at 0, 27 and 70 C, and
+an .ac run of VREF. The branch's laws are fitted to its own current, which
+they follow within 1.4% at every fit point of the five corners (``make cards``). The bench then
+compares the model with a separate run of the whole macro at all 32 codes at 0,
+27 and 70 C, in the mode that the run sets. The capacitance from VDD is fitted
+to the block run's PSR at 100 Hz in the normal mode. The PSR rows are judged
+on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -624,29 +645,54 @@ optimistic there by that much. The PSR rows are judged on the transistors.
      - ss
      - ff
      - Limit
-   * - worst \|model - transistors\| of VREF, 32 codes at 0, 27 and 70 C (mV)
-     - 0.024
-     - 0.034
+   * - worst \|model - transistors\| of VREF, 32 codes at 0, 27 and 70 C, normal mode (mV)
+     - 0.025
+     - 0.036
      - 0.021
      - 1
-   * - worst slope error over 0 to 70 C, any code (uV/K)
-     - 0.15
-     - 0.24
-     - 0.31
+   * - the same, curvature mode (mV)
+     - 0.051
+     - 0.056
+     - 0.050
+     - 1
+   * - worst slope error over 0 to 70 C, any code, normal mode (uV/K)
+     - 0.13
+     - 0.27
+     - 0.30
      -
-   * - PSR at 100 Hz, model minus transistors (dB)
-     - -1.3
-     - -12.2
+   * - the same, curvature mode (uV/K)
+     - 0.38
+     - 0.27
+     - 0.48
+     -
+   * - PSR at 100 Hz, model minus transistors, normal mode (dB)
+     - -1.8
+     - -3.1
      - -0.1
      -
-   * - buffer offset, model minus transistors, worst of 0, 27 and 70 C (uV)
+   * - the same, curvature mode (dB)
+     - +2.1
+     - +4.8
+     - +0.6
+     -
+   * - buffer offset, model minus transistors, worst of 0, 27 and 70 C, normal mode (uV)
      - 0.02
      - 0.03
-     - 0.28
+     - 0.01
+     -
+   * - the same, curvature mode (uV)
+     - 0.39
+     - 0.44
+     - 0.36
      -
 
-All four come from the model bench at the three corners (``make plots``), the
-model against the macro with core, trim array and filter extracted.
+These come from ``signoff sim signoff/volpin.toml model`` at the three corners,
+without and with ``--at curv=1``, the model against the macro with core, trim
+array and filter extracted. In the curvature mode most of the error is a level
+of 28 to 45 uV at 0 C at every code, left by the step of the switched fingers.
+On scratch runs of the blocks with both leakers taken out of the branch, at tt
+and fs, the equation's S1 term missed the transistors' step of about -4.2 mV at
+0 C by 1%, less when hot.
 
 The product card set ``model/volpin_cards.spice`` holds the fit of each of the
 five corners tt, ss, ff, sf and fs as a card named after it
@@ -659,6 +705,7 @@ to 1 mV against the transistors (card_match), the model_match limit, and its
 buffer offset change from 27 to 70 C to 10 uV of the fit's (card_offset_change).
 10 uV is 0.23 uV/K on the tester's slope, an eighth of the least slope step near
 the best codes, and costs at most three points of the exact-pick rate (see Production trim).
+Every card carries both modes.
 
 .. list-table::
    :header-rows: 1
@@ -668,10 +715,10 @@ the best codes, and costs at most three points of the exact-pick rate (see Produ
      - ss
      - ff
      - Limit
-   * - worst \|card - transistors\| of VREF, 32 codes at 0, 27 and 70 C (mV)
-     - 0.024
-     - 0.034
-     - 0.021
+   * - worst \|card - transistors\| of VREF, 32 codes at 0, 27 and 70 C, normal and curvature mode (mV)
+     - 0.025, 0.051
+     - 0.036, 0.056
+     - 0.021, 0.050
      - 1
    * - worst \|card - own fit\| of VREF, the same points (mV)
      - 0
@@ -681,20 +728,21 @@ the best codes, and costs at most three points of the exact-pick rate (see Produ
    * - buffer offset change from 27 to 70 C, card (uV)
      - -0.86
      - -2.43
-     - -0.21
+     - +0.07
      -
-   * - \|card - own fit\| of that change (uV)
+   * - \|card - own fit\| of that change, both modes (uV)
      - 0
      - 0
      - 0
      - 10
 
-These come from the model bench at the three corners (``make plots``), after
-``make cards`` on the sources of this version, model against extracted. The
-configuration has no sf or fs corner, so ``make cards-skewed`` holds those two
-cards to the transistors the same way, outside CI: the worst \|card -
-transistors\| is 0.025 mV at sf and 0.060 mV at fs, and the card's buffer
-offset change is +0.58 and -4.54 uV against the transistors' +0.58 and
+These come from the same runs, after ``make cards`` on the sources of this
+version, model against extracted. The configuration has no sf or fs corner, so
+``make cards-skewed`` holds those two cards to the transistors the same way,
+outside CI: the worst \|card - transistors\| is 0.025 mV at sf and 0.063 mV at
+fs in the normal mode, and 0.049 and 0.077 mV in the curvature mode (the model
+bench on ``build/skew/volpin-skew.toml`` with ``--at curv=1``). The card's buffer
+offset change is +0.58 and -4.53 uV against the transistors' +0.58 and
 -4.53 uV.
 
 Control logic

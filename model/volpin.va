@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module volpin(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TEST_EN, IBIAS, VREF, ATEST);
-inout VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TEST_EN, IBIAS, VREF, ATEST;
-electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TEST_EN, IBIAS, VREF, ATEST;
+module volpin(VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TEST_EN, CURV_EN, IBIAS, VREF, ATEST);
+inout VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TEST_EN, CURV_EN, IBIAS, VREF, ATEST;
+electrical VDD, VSS, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TEST_EN, CURV_EN, IBIAS, VREF, ATEST;
 electrical BUFOUT;
 
 // REFERENCE CORE
@@ -27,6 +27,14 @@ parameter real i_core_tc2 = 0.0;                   // 1/K^2
 parameter real line = 0.0;                         // V/V, VREF against VDD
 parameter real vdd_ref = 1.8 from (0:inf);         // V, supply of the fit
 
+// CURVATURE BRANCH
+parameter real s1_curv = 0.0 from [0:inf);         // W/L of the M1 fingers switched in with CURV_EN
+parameter real i_core_curv = 1.0 from (0:inf);     // I_core in the curvature mode over I_core in normal mode
+parameter real i_comb = 0.0 from [0:inf);          // A, p+ comb leakage at tref
+parameter real e_comb = 1.0;                       // eV, activation energy of the comb leakage
+parameter real i_native = 0.0 from [0:inf);        // A, native leaker at tref with its source on VSS
+parameter real e_native = 0.3;                     // eV, activation energy of the native leaker
+
 // OUTPUT
 parameter real n_out = 1.0 from (0:inf);           // r_out = n_out phi_t / I_core
 parameter real c_vref = 6e-12 from [0:inf);        // F, VREF to VSS
@@ -47,6 +55,8 @@ parameter real r_on = 1e4 from (0:inf);            // ohm, switch to ATEST
 parameter real g_off = 1e-15 from (0:inf);         // S, open switch and idle output
 
 real phit, delta, supply, s2, vt_difference, current, b_eff, vref_dc, bias, offset_t, closed;
+real curv, s1_mode, core, arrhenius, share;
+integer pass;
 
 analog function real logic;
     input pin, half, width;
@@ -67,15 +77,30 @@ analog begin
          + 8 * logic(V(TRIM3, VSS), supply / 2, v_edge)
          + 16 * logic(V(TRIM4, VSS), supply / 2, v_edge));
 
+    // MODE
+    curv = logic(V(CURV_EN, VSS), supply / 2, v_edge);
+    s1_mode = s1 + curv * s1_curv;
+
     // VREF, EQ. (3.31) WITH n1 != n2
     vt_difference = dvt - dalpha * delta + curvature * delta * delta;
-    current = i_core * exp(i_core_tc * delta + i_core_tc2 * delta * delta);
+    current = i_core * exp(i_core_tc * delta + i_core_tc2 * delta * delta) * (1 + curv * (i_core_curv - 1));
     b_eff = 1 + n1 / n2 * (b + b_tc * delta - 1);
-    vref_dc = (vt_difference / n2
-               + phit * ln(s2 * isq2 / (s1 * isq1))
-               + (n1 - n2) / n2 * phit * ln(current / (2 * `M_E * s1 * isq1))
-               - n1 / n2 * a * phit) / b_eff
-              + line * (supply - vdd_ref);
+    core = vt_difference / n2
+           + phit * ln(s2 * isq2 / (s1_mode * isq1))
+           + (n1 - n2) / n2 * phit * ln(current / (2 * `M_E * s1_mode * isq1))
+           - n1 / n2 * a * phit;
+    vref_dc = core / b_eff + line * (supply - vdd_ref);
+
+    // CURVATURE BRANCH
+    // I_c = x I_core leaves M2 for the comb and the native leaker, so M2 carries (1 - x) I_core.
+    // The native's source is VREF, so x is found by substitution from VREF without the branch,
+    // four passes as in volpin/model.py.
+    arrhenius = 1 / $vt(tref + `P_CELSIUS0) - 1 / phit;
+    for (pass = 0; pass < 4; pass = pass + 1) begin
+        share = curv * (i_comb * exp(e_comb * arrhenius)
+                        + i_native * exp(e_native * arrhenius - vref_dc / phit)) / current;
+        vref_dc = (core - phit * ln(1 - share)) / b_eff + line * (supply - vdd_ref);
+    end
 
     // VREF POLE
     I(VREF, VSS) <+ current / (n_out * phit) * (V(VREF, VSS) - vref_dc);

@@ -1,10 +1,11 @@
 import json
 
+import numpy as np
 import pytest
 
-from volpin import cards
+from volpin import cards, model
 from volpin.cards import CardError
-from volpin.model import PARAMETERS
+from volpin.model import BRANCH, PARAMETERS
 
 from tests.test_model import KNOWN
 
@@ -40,6 +41,23 @@ def test_the_committed_card_set_holds_every_corner():
     committed = cards.product_cards()
     for corner in cards.CORNERS:
         assert set(committed[corner]) == set(PARAMETERS)
+
+
+def test_every_committed_card_carries_the_curvature_branch():
+    temps = np.array([0.0, 27.0, 70.0])
+    for corner, params in cards.product_cards().items():
+        assert params["s1_curv"] == pytest.approx(6 / 0.22), corner
+        share = model.branch_share(params, temps, 16, 1.8)
+        assert np.all(np.diff(share) > 0) and 0.01 < share[0] and share[-1] < 0.2, corner
+        assert model.mode_step(params, temps, 16, 1.8) == pytest.approx(-3.7e-3, abs=1e-3), corner
+
+
+@pytest.mark.parametrize("name", BRANCH)
+def test_a_card_without_a_branch_parameter_fails(tmp_path, name):
+    lines = cards.card_text(card_set()).splitlines()
+    dropped = [line for line in lines if not line.startswith(f"+ {name}=")]
+    with pytest.raises(CardError, match=f"lacks {name}"):
+        cards.read_cards(write(tmp_path, "\n".join(dropped)))
 
 
 def test_a_missing_file_fails(tmp_path):

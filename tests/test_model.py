@@ -14,6 +14,8 @@ KNOWN = {
     "n1": 1.32, "n2": 1.18, "a": -0.028, "b": 1.062, "b_tc": -7.8e-5,
     "isq1": 6.3e-8, "isq2": 1.07e-7, "s1": 145.45, "unit_aspect": 7 / 3, "base_units": 18.0,
     "i_core": 1.38e-9, "i_core_tc": 0.0497, "i_core_tc2": -1.67e-4, "line": 4.4e-7, "vdd_ref": 1.8,
+    "s1_curv": 6 / 0.22, "i_core_curv": 1.031, "i_comb": 1.4e-12, "e_comb": 0.85, "i_native": 1.36e-8,
+    "e_native": 0.326,
     "n_out": 1.0, "c_vref": 9.1e-12, "c_supply": 7.5e-14,
     "offset": -3.2e-5, "offset_tc": -8.5e-6, "offset_tc2": -3.0e-8, "r_buffer": 1.04e5,
     "ibias_nominal": 1e-6, "ibias_sat": 1.28e-14, "n_bias": 1.32, "r_on": 1.13e3,
@@ -45,6 +47,140 @@ def test_equation_rejects_a_code_outside_the_trim_range():
     for code in (-1, 32, 1.5, True):
         with pytest.raises(ModelError):
             model.vref_equation(KNOWN, 27.0, code, 1.8)
+
+
+# CURVATURE MODE
+
+def b_effective(params, celsius):
+    return 1 + params["n1"] / params["n2"] * (params["b"] + params["b_tc"] * (np.asarray(celsius) - 27.0) - 1)
+
+
+def test_branch_share_is_of_the_order_that_the_branch_was_sized_for():
+    share = model.branch_share(KNOWN, np.array([0.0, 27.0, 70.0]), 16, 1.8)
+    assert share == pytest.approx([0.022, 0.031, 0.058], abs=0.003)
+
+
+def test_curvature_mode_adds_phi_t_ln_of_one_over_one_minus_x_over_b():
+    temps = np.array([0.0, 27.0, 70.0])
+    plain = dict(KNOWN, s1_curv=0.0, i_core_curv=1.0)
+    share = model.branch_share(plain, temps, 16, 1.8)
+    step = model.mode_step(plain, temps, 16, 1.8)
+    expected = -model.sizing.thermal_voltage(temps) * np.log1p(-share) / b_effective(plain, temps)
+    assert step == pytest.approx(expected, rel=1e-9)
+    assert model.branch_term(plain, temps, 16, 1.8) == pytest.approx(expected, rel=1e-9)
+
+    # x is that of the leakers at the VREF that it gives, the native's source being VREF
+    vref = model.vref_equation(plain, temps, 16, 1.8, curv=1)
+    found = model.branch_current(plain, temps, vref) / model.core_current(plain, temps, curv=1)
+    assert found == pytest.approx(share, rel=1e-4)
+
+
+def test_switched_fingers_step_vref_down_as_a_larger_s1():
+    temps = np.array([0.0, 27.0, 70.0])
+    fingers = dict(KNOWN, i_comb=0.0, i_native=0.0, i_core_curv=1.0)
+    wider = dict(fingers, s1=KNOWN["s1"] + KNOWN["s1_curv"])
+    for code in (0, 16, 31):
+        assert model.vref_equation(fingers, temps, code, 1.8, curv=1) == pytest.approx(
+            model.vref_equation(wider, temps, code, 1.8), abs=1e-12)
+    ratio = (KNOWN["s1"] + KNOWN["s1_curv"]) / KNOWN["s1"]
+    expected = -KNOWN["n1"] / KNOWN["n2"] * model.sizing.thermal_voltage(temps) * math.log(ratio) / b_effective(
+        KNOWN, temps)
+    assert model.mode_step(fingers, temps, 16, 1.8) == pytest.approx(expected, rel=1e-9)
+
+
+def test_core_current_steps_into_the_curvature_mode():
+    temps = np.array([0.0, 70.0])
+    assert model.core_current(KNOWN, temps, curv=1) == pytest.approx(1.031 * model.core_current(KNOWN, temps))
+
+
+def test_leakers_follow_their_laws():
+    phit = model.sizing.thermal_voltage
+    comb = dict(KNOWN, i_native=0.0)
+    cooling = 1 / phit(27.0) - 1 / phit(70.0)
+    assert model.branch_current(comb, 70.0, 0.15) == pytest.approx(1.4e-12 * math.exp(0.85 * cooling))
+    assert model.branch_current(comb, 27.0, 0.10) == pytest.approx(model.branch_current(comb, 27.0, 0.20))
+    native = dict(KNOWN, i_comb=0.0)
+    assert model.branch_current(native, 27.0, 0.0) == pytest.approx(1.36e-8)
+    lower = model.branch_current(native, 27.0, 0.15 + phit(27.0) * math.log(2))
+    assert lower == pytest.approx(model.branch_current(native, 27.0, 0.15) / 2)
+
+
+def test_normal_mode_needs_no_branch_parameters():
+    core = {key: KNOWN[key] for key in model.CORE}
+    assert model.vref_equation(core, 27.0, 16, 1.8) == model.vref_equation(KNOWN, 27.0, 16, 1.8)
+    with pytest.raises(ModelError, match="s1_curv"):
+        model.vref_equation(core, 27.0, 16, 1.8, curv=1)
+
+
+def test_mode_is_zero_or_one():
+    for curv in (2, -1, 0.5, True, "1"):
+        with pytest.raises(ModelError):
+            model.vref_equation(KNOWN, 27.0, 16, 1.8, curv=curv)
+    with pytest.raises(ModelError):
+        model.macro_lines(KNOWN, curv=2)
+
+
+def test_a_branch_that_takes_all_of_the_core_current_fails():
+    with pytest.raises(ModelError, match="all of I_core"):
+        model.vref_equation(dict(KNOWN, i_comb=1e-6), 70.0, 16, 1.8, curv=1)
+
+
+def test_term_slopes_are_the_chord_and_the_mean_slope():
+    for term in (model.branch_term, model.mode_step):
+        cold, warm, hot = term(KNOWN, np.array([0.0, 27.0, 70.0]), 16, 1.8)
+        slopes = model.term_slopes(term, KNOWN, 16, 1.8)
+        assert slopes["chord_27_70"] == pytest.approx((hot - warm) / 43)
+        assert slopes["mean_0_70"] == pytest.approx((hot - cold) / 70)
+    # the branch term rises over temperature, and steeper when hot
+    slopes = model.term_slopes(model.branch_term, KNOWN, 16, 1.8)
+    assert slopes["chord_27_70"] > slopes["mean_0_70"] > 0
+    with pytest.raises(ModelError):
+        model.term_slopes(model.vref_equation, KNOWN, 16, 1.8)
+
+
+def test_switched_fingers_are_read_from_the_branch():
+    text = (ROOT / "spice" / "volpin_curv.spice").read_text()
+    assert model.sizing.curvature_fingers(text) == pytest.approx(6 / 0.22)
+    without = re.sub(r"^XM1_\d .*$", "", text, flags=re.MULTILINE)
+    with pytest.raises(model.sizing.SizingError):
+        model.sizing.curvature_fingers(without)
+
+
+# BRANCH FIT
+
+def branch_points(params, codes=model.FIT_CODES, temps=model.FIT_TEMPERATURES):
+    """The curvature mode's VREF, I_c and I_core, and the normal mode's I_core, at every fit point."""
+    celsius = np.tile(np.array(temps), len(codes))
+    vref = np.concatenate([model.vref_equation(params, np.array(temps), code, 1.8, curv=1) for code in codes])
+    branch = model.branch_current(params, celsius, vref)
+    return celsius, vref, branch, model.core_current(params, celsius, curv=1), model.core_current(params, celsius)
+
+
+def test_branch_fit_recovers_known_laws():
+    found = model.fit_branch(*branch_points(KNOWN))
+    for key in ("i_core_curv", "i_comb", "e_comb", "i_native", "e_native"):
+        assert found[key] == pytest.approx(KNOWN[key], rel=1e-5), key
+
+
+def test_branch_fit_rejects_bad_input():
+    celsius, vref, branch, on, off = branch_points(KNOWN)
+    with pytest.raises(ModelError):
+        model.fit_branch(celsius, vref, -branch, on, off)
+    with pytest.raises(ModelError):
+        model.fit_branch(celsius, vref, branch[:-1], on, off)
+    with pytest.raises(ModelError):
+        model.fit_branch(np.full_like(celsius, 27.0), vref, branch, on, off)
+    bad = branch.copy()
+    bad[3] = math.nan
+    with pytest.raises(ModelError):
+        model.fit_branch(celsius, vref, bad, on, off)
+
+
+def test_branch_fit_fails_where_the_laws_cannot_follow_the_current():
+    celsius, vref, branch, on, off = branch_points(KNOWN)
+    bent = branch * (1 + 0.2 * np.sin(celsius / 7))
+    with pytest.raises(ModelError, match="miss the branch current"):
+        model.fit_branch(celsius, vref, bent, on, off)
 
 
 # CORE FIT
@@ -233,14 +369,51 @@ def test_rows_reader_rejects_garbled_and_short_files(tmp_path):
 
 # MODEL IN NGSPICE
 
-def test_compiled_model_follows_its_equation(tmp_path):
+@pytest.mark.parametrize("curv", model.MODES)
+def test_compiled_model_follows_its_equation(tmp_path, curv):
     temps = (0.0, 27.0, 70.0)
     codes = (0, 5, 16, 31)
-    vref, offset = model.model_tables(KNOWN, tmp_path, 1.8, temps, codes)
+    vref, offset = model.model_tables(KNOWN, tmp_path, 1.8, temps, codes, curv=curv)
     assert vref.shape == (3, 4) and offset.shape == (3,)
     for column, code in enumerate(codes):
-        expected = model.vref_equation(KNOWN, np.array(temps), code, 1.8)
+        expected = model.vref_equation(KNOWN, np.array(temps), code, 1.8, curv)
         assert vref[:, column] == pytest.approx(expected, abs=2e-6)
     delta = np.array(temps) - 27.0
     expected = KNOWN["offset"] + KNOWN["offset_tc"] * delta + KNOWN["offset_tc2"] * delta ** 2
     assert offset == pytest.approx(expected, abs=2e-6)
+
+
+def test_curv_en_switches_the_mode_at_half_the_supply(tmp_path):
+    lines = ["Volpin model, CURV_EN about its threshold", ".param vdd = 1.8", "Vsupply vdd 0 {vdd}"]
+    lines += model.macro_lines(KNOWN) + [".control", f"pre_osdi {model.OSDI}", "set num_threads=1"]
+    levels = (0.0, 0.45, 0.55, 1.0)
+    for index, level in enumerate(levels):
+        lines += [f"alterparam curv = {level}", "reset", "op", f"echo level{index} $&v(vref)"]
+    lines += [".endc", ".end", ""]
+    log = model.run_ngspice("\n".join(lines), tmp_path, "curv_en").read_text()
+    found = [float(re.search(rf"^level{index} (\S+)", log, re.MULTILINE).group(1)) for index in range(len(levels))]
+    normal = float(model.vref_equation(KNOWN, 27.0, 16, 1.8))
+    curvature = float(model.vref_equation(KNOWN, 27.0, 16, 1.8, curv=1))
+    assert found == pytest.approx([normal, normal, curvature, curvature], abs=2e-6)
+    assert abs(curvature - normal) > 1e-3
+
+
+def test_macro_lines_carry_the_curv_en_pin_after_test_en():
+    lines = model.macro_lines(KNOWN, curv=1)
+    pins = next(line for line in lines if line.startswith("Ndut")).split()[1:-1]
+    assert pins[7:9] == ["test_en", "curv_en"] and len(pins) == 12
+    assert ".param curv = 1" in lines
+    source = (ROOT / "model" / "volpin.va").read_text()
+    ports = re.search(r"module volpin\(([^)]*)\)", source).group(1).replace(" ", "").split(",")
+    assert ports[7:9] == ["TEST_EN", "CURV_EN"] and len(ports) == 12
+
+
+def test_block_decks_hold_the_branch_and_fit_both_modes(tmp_path):
+    deck = model.core_deck("header.spice", "cells.spice", tmp_path, 1.8)
+    assert "Xcurv vdd 0 vx_branch vref curv curv_n volpin_curv" in deck
+    for code in model.FIT_CODES:
+        assert f"model_core_code{code}.txt" in deck and f"model_curv_code{code}.txt" in deck
+    assert deck.count("alterparam curv = 1") == len(model.FIT_CODES)
+    for other in (model.line_deck("h", "n", tmp_path), model.buffer_deck("h", "n", tmp_path, 1.8),
+                  model.output_deck("h", "n", tmp_path, 1.8)):
+        assert "volpin_curv" in other and "curv = 0" in other and "alterparam curv" not in other

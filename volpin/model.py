@@ -3,10 +3,12 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from volpin import sizing
 from volpin.measure import MeasureError, read_wrdata
-from volpin.spice import CODES, MID_CODE, ROOT, SimulationError, enable_sources, reference_blocks, run_ngspice
+from volpin.spice import (CODES, MID_CODE, ROOT, SimulationError, curvature_branch, enable_sources,
+                          reference_blocks, run_ngspice)
 
 OSDI = ROOT / "build" / "model" / "volpin.osdi"
 MODULE = "volpin"
@@ -20,12 +22,15 @@ LINE_SUPPLIES = (1.6, 2.0)  # V, ends of the supply range
 IBIAS_NOMINAL = 1e-6        # A, from the tester
 LOAD_STEP = 10e-9           # A into ATEST for the output resistance
 PSR_FREQUENCY = 100.0       # Hz
+CHORD_TEMPERATURES = (0.0, 27.0, 70.0)
+BRANCH_FIT_TOLERANCE = 0.03  # largest |ln| miss of the leakers' laws on the branch current
 
 # Every parameter that the fit sets, in the order of the card.
 PARAMETERS = (
     "tref", "dvt", "dalpha", "curvature", "n1", "n2", "a", "b", "b_tc",
     "isq1", "isq2", "s1", "unit_aspect", "base_units",
     "i_core", "i_core_tc", "i_core_tc2", "line", "vdd_ref",
+    "s1_curv", "i_core_curv", "i_comb", "e_comb", "i_native", "e_native",
     "n_out", "c_vref", "c_supply",
     "offset", "offset_tc", "offset_tc2", "r_buffer", "ibias_nominal", "ibias_sat", "n_bias", "r_on",
 )
@@ -85,30 +90,97 @@ def _params(params, names=PARAMETERS):
 
 CORE = ("tref", "dvt", "dalpha", "curvature", "n1", "n2", "a", "b", "b_tc", "isq1", "isq2", "s1",
         "unit_aspect", "base_units", "i_core", "i_core_tc", "i_core_tc2", "line", "vdd_ref")
+BRANCH = ("s1_curv", "i_core_curv", "i_comb", "e_comb", "i_native", "e_native")
+MODES = (0, 1)
+MODE_NAMES = ("normal", "curvature")
+# The native leaker's source is VREF, so x is found by substitution from VREF without the branch.
+# Each pass shrinks the error by about x_native/B', under a tenth, so four leave well under 1 uV.
+BRANCH_PASSES = 4
 
 
-def core_current(params, celsius):
-    p = _params(params, ("tref", "i_core", "i_core_tc", "i_core_tc2"))
+def _mode(curv):
+    if isinstance(curv, bool) or curv not in MODES:
+        raise ModelError(f"mode {curv!r} is neither 0 (normal) nor 1 (curvature)")
+    return int(curv)
+
+
+def core_current(params, celsius, curv=0):
+    p = _params(params, ("tref", "i_core", "i_core_tc", "i_core_tc2") + (("i_core_curv",) if _mode(curv) else ()))
     delta = np.asarray(celsius, dtype=float) - p["tref"]
-    return p["i_core"] * np.exp(p["i_core_tc"] * delta + p["i_core_tc2"] * delta ** 2)
+    current = p["i_core"] * np.exp(p["i_core_tc"] * delta + p["i_core_tc2"] * delta ** 2)
+    return current * p["i_core_curv"] if curv else current
 
 
-def vref_equation(params, celsius, code, vdd):
-    """DC VREF of the model at one code, against temperature."""
-    p = _params(params, CORE)
+def branch_current(params, celsius, vref):
+    """I_c of the curvature branch: the comb's leakage and the native leaker's, whose source sits at VREF."""
+    p = _params(params, ("tref", "i_comb", "e_comb", "i_native", "e_native"))
+    phit = sizing.thermal_voltage(np.asarray(celsius, dtype=float))
+    arrhenius = 1 / sizing.thermal_voltage(p["tref"]) - 1 / phit
+    return (p["i_comb"] * np.exp(p["e_comb"] * arrhenius)
+            + p["i_native"] * np.exp(p["e_native"] * arrhenius - np.asarray(vref, dtype=float) / phit))
+
+
+def _solve(params, celsius, code, vdd, curv):
+    """DC VREF, and in the curvature mode the share x of I_core that the branch takes."""
+    p = _params(params, CORE + (BRANCH if _mode(curv) else ()))
     celsius = np.asarray(celsius, dtype=float)
     phit = sizing.thermal_voltage(celsius)
     delta = celsius - p["tref"]
+    s1 = p["s1"] + curv * p.get("s1_curv", 0.0)
     s2 = p["unit_aspect"] * (p["base_units"] + _code(code))
     vt_difference = p["dvt"] - p["dalpha"] * delta + p["curvature"] * delta ** 2
-    current = core_current(p, celsius)
+    current = core_current(p, celsius, curv)
     ratio = p["n1"] / p["n2"]
     b_eff = 1 + ratio * (p["b"] + p["b_tc"] * delta - 1)
-    return ((vt_difference / p["n2"]
-             + phit * np.log(s2 * p["isq2"] / (p["s1"] * p["isq1"]))
-             + (ratio - 1) * phit * np.log(current / (2 * math.e * p["s1"] * p["isq1"]))
-             - ratio * p["a"] * phit) / b_eff
-            + p["line"] * (vdd - p["vdd_ref"]))
+    core = (vt_difference / p["n2"]
+            + phit * np.log(s2 * p["isq2"] / (s1 * p["isq1"]))
+            + (ratio - 1) * phit * np.log(current / (2 * math.e * s1 * p["isq1"]))
+            - ratio * p["a"] * phit)
+    line = p["line"] * (vdd - p["vdd_ref"])
+    vref, share = core / b_eff + line, np.zeros_like(phit)
+    if curv:
+        for _ in range(BRANCH_PASSES):
+            share = branch_current(p, celsius, vref) / current
+            if np.any(share >= 1):
+                raise ModelError("the curvature branch takes all of I_core")
+            vref = (core - phit * np.log1p(-share)) / b_eff + line
+    return vref, share
+
+
+def vref_equation(params, celsius, code, vdd, curv=0):
+    """DC VREF of the model at one code, against temperature, in the normal (0) or curvature (1) mode."""
+    return _solve(params, celsius, code, vdd, curv)[0]
+
+
+def branch_share(params, celsius, code, vdd):
+    """x = I_c/I_core in the curvature mode."""
+    return _solve(params, celsius, code, vdd, 1)[1]
+
+
+def branch_term(params, celsius, code, vdd):
+    """VREF that the branch current adds in the curvature mode, phi_t ln(1/(1 - x))/B'."""
+    p = _params(params, CORE)
+    celsius = np.asarray(celsius, dtype=float)
+    delta = celsius - p["tref"]
+    b_eff = 1 + p["n1"] / p["n2"] * (p["b"] + p["b_tc"] * delta - 1)
+    return -sizing.thermal_voltage(celsius) * np.log1p(-branch_share(p, celsius, code, vdd)) / b_eff
+
+
+def mode_step(params, celsius, code, vdd):
+    """VREF in the curvature mode less VREF in the normal mode: the branch term with the S1 and I_core steps."""
+    return vref_equation(params, celsius, code, vdd, 1) - vref_equation(params, celsius, code, vdd, 0)
+
+
+def term_slopes(term, params, code, vdd):
+    """A term's chord slope from 27 to 70 C and its mean slope over 0 to 70 C, in V/K.
+
+    term is branch_term or mode_step.
+    """
+    if term not in (branch_term, mode_step):
+        raise ModelError("term_slopes takes branch_term or mode_step")
+    cold, warm, hot = (float(value) for value in term(params, np.array(CHORD_TEMPERATURES), code, vdd))
+    return {"chord_27_70": (hot - warm) / (CHORD_TEMPERATURES[2] - CHORD_TEMPERATURES[1]),
+            "mean_0_70": (hot - cold) / (CHORD_TEMPERATURES[2] - CHORD_TEMPERATURES[0])}
 
 
 # FITS
@@ -163,6 +235,51 @@ def fit_core(celsius, codes, vref, fixed):
     return {"dvt": float(p["n2"] * order0), "dalpha": float(-p["n2"] * order1),
             "curvature": float(p["n2"] * order2), "b": float(1 + (b_eff - 1) / ratio),
             "b_tc": float(b_eff_tc / ratio)}
+
+
+def fit_branch(celsius, vref, branch, current_on, current_off, reference=REFERENCE_CELSIUS):
+    """I_core's step into the curvature mode and the laws of the branch's two leakers.
+
+    All arrays run over the same points, each a temperature and code of the curvature mode, with the
+    normal mode's I_core at the same point. Each leaker follows an Arrhenius law, and the native's
+    current falls as exp(-VREF/phi_t) with its source on VREF. The fit is least squares in ln(I_c)
+    from activation energies of 1 and 0.3 eV, with the two currents at those energies as the start.
+    """
+    temps = _array(celsius, "temperatures", minimum=4).ravel()
+    arrays = [_array(values, name, minimum=4).ravel() for values, name in (
+        (vref, "VREF"), (branch, "branch currents"), (current_on, "core currents"), (current_off, "core currents"))]
+    if any(array.size != temps.size for array in arrays):
+        raise ModelError("the branch fit's arrays differ in length")
+    vref, branch, current_on, current_off = arrays
+    if np.any(branch <= 0) or np.any(current_on <= 0) or np.any(current_off <= 0):
+        raise ModelError("branch and core currents must be positive")
+    _distinct(temps, "the branch fit", 4)
+
+    phit = sizing.thermal_voltage(temps)
+    arrhenius = 1 / sizing.thermal_voltage(reference) - 1 / phit
+    start_energies = np.array([1.0, 0.3])
+
+    def leakers(energies):
+        return np.column_stack([np.exp(energies[0] * arrhenius),
+                                np.exp(energies[1] * arrhenius - vref / phit)])
+
+    # Amplitudes at the starting energies, each point weighted by its own current. A leaker that
+    # this leaves at zero starts at a thousandth of the branch current instead, since ln needs it positive.
+    basis = leakers(start_energies)
+    amplitudes, _ = optimize.nnls(basis / branch[:, None], np.ones_like(branch))
+    floor = 1e-3 * np.median(branch) / np.median(basis, axis=0)
+    amplitudes = np.maximum(amplitudes, floor)
+
+    def residual(values):
+        return np.log(leakers(values[2:]) @ np.exp(values[:2]) / branch)
+
+    found = optimize.least_squares(residual, np.concatenate([np.log(amplitudes), start_energies]))
+    worst = float(np.max(np.abs(residual(found.x))))
+    if not found.success or worst > BRANCH_FIT_TOLERANCE:
+        raise ModelError(f"the leakers' laws miss the branch current by {worst:.1%}")
+    return {"i_core_curv": float(np.exp(np.mean(np.log(current_on / current_off)))),
+            "i_comb": float(np.exp(found.x[0])), "e_comb": float(found.x[2]),
+            "i_native": float(np.exp(found.x[1])), "e_native": float(found.x[3])}
 
 
 def fit_line(supplies, vrefs):
@@ -252,14 +369,20 @@ def _result(run, name):
 
 
 def core_deck(header, netlist, run, vdd):
-    lines = _title_and_includes("Volpin model fit, reference block over temperature", header, netlist)
-    lines += [".param code = 0", f"Vsupply vdd 0 {vdd}"] + enable_sources() + reference_blocks()
-    lines += [".control", "set num_threads=1", "save v(vref) i(Vsupply)"]
+    """The reference blocks and the branch over temperature at the fit codes, in both modes."""
+    lines = _title_and_includes("Volpin model fit, reference blocks and curvature branch over temperature",
+                                header, netlist)
+    lines += [".param code = 0 curv = 0", f"Vsupply vdd 0 {vdd}"]
+    lines += enable_sources() + reference_blocks() + curvature_branch()
+    lines += [".control", "set num_threads=1", "save v(vref) i(Vsupply) i(Vbranch)"]
+    sweep = f"dc temp {FIT_TEMPERATURES[0]} {FIT_TEMPERATURES[-1]} {FIT_TEMPERATURES[1] - FIT_TEMPERATURES[0]}"
     for code in FIT_CODES:
-        lines += [f"alterparam code = {code}", "reset",
-                  f"dc temp {FIT_TEMPERATURES[0]} {FIT_TEMPERATURES[-1]} {FIT_TEMPERATURES[1] - FIT_TEMPERATURES[0]}",
+        lines += [f"alterparam code = {code}", "alterparam curv = 0", "reset", sweep,
                   "let current = -i(Vsupply)",
-                  f"wrdata {_result(run, f'core_code{code}')} v(vref) current"]
+                  f"wrdata {_result(run, f'core_code{code}')} v(vref) current",
+                  "alterparam curv = 1", "reset", sweep,
+                  "let current = -i(Vsupply)",
+                  f"wrdata {_result(run, f'curv_code{code}')} v(vref) current i(Vbranch)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -267,8 +390,9 @@ def core_deck(header, netlist, run, vdd):
 def line_deck(header, netlist, run):
     """Operating points at the supply ends, each from a reset, since a sweep hides steps under reltol."""
     lines = _title_and_includes("Volpin model fit, VREF against supply", header, netlist)
-    lines += [f".param code = {MID_CODE}", ".param supply = 1.8", "Vsupply vdd 0 {supply}"]
-    lines += enable_sources() + reference_blocks() + [".control", "set num_threads=1", "save v(vref)"]
+    lines += [f".param code = {MID_CODE}", ".param supply = 1.8 curv = 0", "Vsupply vdd 0 {supply}"]
+    lines += enable_sources() + reference_blocks() + curvature_branch()
+    lines += [".control", "set num_threads=1", "save v(vref)"]
     for index, supply in enumerate(LINE_SUPPLIES):
         lines += [f"alterparam supply = {supply}", "reset", "op",
                   f"wrdata {_result(run, f'line{index}')} v(vref)"]
@@ -279,8 +403,8 @@ def line_deck(header, netlist, run):
 def buffer_deck(header, netlist, run, vdd):
     """Test mode at mid code: offset at each temperature, then a load step into ATEST."""
     lines = _title_and_includes("Volpin model fit, test buffer and switch", header, netlist)
-    lines += [f".param code = {MID_CODE}", ".param load = 0", f"Vsupply vdd 0 {vdd}"]
-    lines += enable_sources() + reference_blocks() + _test_path(True)
+    lines += [f".param code = {MID_CODE}", ".param load = 0 curv = 0", f"Vsupply vdd 0 {vdd}"]
+    lines += enable_sources() + reference_blocks() + curvature_branch() + _test_path(True)
     lines += [f"Ibias 0 ibias {IBIAS_NOMINAL}", "Rbias_out ibias 0 100Meg", "Iload atest 0 {load}",
               ".control", "set num_threads=1", "save v(vref) v(atest) v(bufout) v(ibias)"]
     for index, celsius in enumerate(BUFFER_TEMPERATURES):
@@ -298,8 +422,8 @@ def buffer_deck(header, netlist, run, vdd):
 def output_deck(header, netlist, run, vdd):
     """VREF's admittance and PSR in normal mode at mid code, at the corner's temperature."""
     lines = _title_and_includes("Volpin model fit, VREF pole and supply coupling", header, netlist)
-    lines += [f".param code = {MID_CODE}", f"Vsupply vsupply 0 DC {vdd} AC 1", "Rsupply vsupply vdd 1"]
-    lines += enable_sources() + reference_blocks() + _test_path(False)
+    lines += [f".param code = {MID_CODE} curv = 0", f"Vsupply vsupply 0 DC {vdd} AC 1", "Rsupply vsupply vdd 1"]
+    lines += enable_sources() + reference_blocks() + curvature_branch() + _test_path(False)
     lines += ["Rbias_out ibias 0 100Meg", "Iprobe 0 vref DC 0 AC 0",
               ".control", "set num_threads=1", "save v(vref)",
               "ac dec 10 10 1k",
@@ -388,6 +512,19 @@ def fit_model(header, netlist, run, vdd):
     params.update(fit_current(np.tile(temps, len(FIT_CODES)), np.concatenate(currents)))
     params.update(fit_core(temps, FIT_CODES, np.array(grid), params))
 
+    # curvature branch at the same codes and temperatures
+    params["s1_curv"] = sizing.curvature_fingers(Path(netlist).read_text())
+    curv_vref, curv_current, curv_branch = [], [], []
+    for code in FIT_CODES:
+        scale, (vref, current, branch) = read_wrdata(_result(run, f"curv_code{code}"), 3)
+        if not np.array_equal(scale, temps):
+            raise ModelError(f"code {code} was swept over other temperatures in the curvature mode")
+        curv_vref.append(vref)
+        curv_current.append(current)
+        curv_branch.append(branch)
+    params.update(fit_branch(np.tile(temps, len(FIT_CODES)), np.concatenate(curv_vref),
+                             np.concatenate(curv_branch), np.concatenate(curv_current), np.concatenate(currents)))
+
     # line
     run_ngspice(line_deck(header, netlist, run), run, "model_line")
     line_vref = [_single(_result(run, f"line{index}"), 1)[0] for index in range(len(LINE_SUPPLIES))]
@@ -437,14 +574,15 @@ def model_card(params, name="volpin_model"):
     return "\n".join(lines) + "\n"
 
 
-def macro_lines(params, name="volpin_model"):
+def macro_lines(params, name="volpin_model", curv=0):
     """The model in place of the macro, with the pins, loads and tester channels of benches/macro.spice."""
     lines = [model_card(params, name).rstrip("\n"),
-             f"Ndut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en ibias vref atest {name}",
+             f"Ndut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en curv_en ibias vref atest {name}",
              ".param code = 16"]
     for bit in range(BITS):
         lines += [f"Etrim{bit} trim{bit}_drv 0 vdd 0 {{floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)})}}",
                   f"Rtrim{bit} trim{bit}_drv trim{bit} 2k"]
+    lines += [f".param curv = {_mode(curv)}", "Ecurv curv_en_drv 0 vdd 0 {curv}", "Rcurv curv_en_drv curv_en 2k"]
     lines += ["Ccomparator vref 0 200f", "Ctester atest 0 10p",
               ".param ibias_on = 0 test_on = 0",
               "Ibias 0 ibias {1u * ibias_on}", "Rbias_out ibias 0 100Meg",
@@ -453,10 +591,10 @@ def macro_lines(params, name="volpin_model"):
     return lines
 
 
-def table_deck(params, run, vdd, temperatures, codes, prefix="table"):
-    lines = ["Volpin model, VREF at each code and temperature and the buffer offset",
+def table_deck(params, run, vdd, temperatures, codes, prefix="table", curv=0):
+    lines = [f"Volpin model, VREF at each code and temperature and the buffer offset, {MODE_NAMES[_mode(curv)]} mode",
              f".param vdd = {vdd}", "Vsupply vsupply 0 {vdd}", "Rsupply vsupply vdd 1"]
-    lines += macro_lines(params)
+    lines += macro_lines(params, curv=curv)
     lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "set appendwrite",
               "save v(vref) v(atest)"]
     for code in codes:
@@ -487,10 +625,11 @@ def read_temperature_rows(path, temperatures, columns):
     return vectors
 
 
-def model_tables(params, run, vdd, temperatures, codes, prefix="table"):
+def model_tables(params, run, vdd, temperatures, codes, prefix="table", curv=0):
     """VREF[temperature, code] and the buffer offset[temperature], in V, simulated in ngspice.
 
-    The prefix names the run's files, so that several cards can be tabled in one folder.
+    The prefix names the run's files, so that several cards can be tabled in one folder. curv is the
+    level of CURV_EN: 0 for the normal mode, 1 for the curvature mode.
     """
     run = Path(run)
     temps, codes = _check_grid(temperatures, codes)
@@ -500,7 +639,7 @@ def model_tables(params, run, vdd, temperatures, codes, prefix="table"):
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI} does not exist; run make model")
     _clear(run, f"model_{prefix}_")
-    run_ngspice(table_deck(params, run, vdd, temps, codes, prefix), run, f"model_{prefix}")
+    run_ngspice(table_deck(params, run, vdd, temps, codes, prefix, curv), run, f"model_{prefix}")
     vref = np.empty((temps.size, len(codes)))
     for column, code in enumerate(codes):
         (vref[:, column],) = read_temperature_rows(_result(run, f"{prefix}_code{code}"), temps, 1)
@@ -508,22 +647,22 @@ def model_tables(params, run, vdd, temperatures, codes, prefix="table"):
     return vref, atest - vref_test
 
 
-def model_psr_deck(params, run, vdd, celsius):
-    lines = ["Volpin model, supply rejection in normal mode", f".temp {celsius}",
+def model_psr_deck(params, run, vdd, celsius, curv=0):
+    lines = [f"Volpin model, supply rejection in {MODE_NAMES[_mode(curv)]} mode", f".temp {celsius}",
              f".param vdd = {vdd}", "Vsupply vsupply 0 DC {vdd} AC 1", "Rsupply vsupply vdd 1"]
-    lines += macro_lines(params)
+    lines += macro_lines(params, curv=curv)
     lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "save v(vref)",
               "ac dec 10 10 1k", "let real_part = real(v(vref))", "let imaginary_part = imag(v(vref))",
               f"wrdata {_result(run, 'psr_model')} real_part imaginary_part", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def model_psr_db(params, run, vdd, celsius, frequency=PSR_FREQUENCY):
-    """The model's VREF over VDD at one frequency and temperature, in dB, at mid code."""
+def model_psr_db(params, run, vdd, celsius, frequency=PSR_FREQUENCY, curv=0):
+    """The model's VREF over VDD at one frequency and temperature, in dB, at mid code in the given mode."""
     run = Path(run)
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI} does not exist; run make model")
     _clear(run, "model_psr_model")
-    deck = model_psr_deck(params, run, _number(vdd, "vdd", positive=True), _number(celsius, "temperature"))
+    deck = model_psr_deck(params, run, _number(vdd, "vdd", positive=True), _number(celsius, "temperature"), curv)
     run_ngspice(deck, run, "model_psr")
     return 20 * math.log10(abs(complex_at(_result(run, "psr_model"), frequency)))

@@ -361,6 +361,26 @@ def core_geometry(text):
                     base_units=len(base), trim_units=len(units))
 
 
+def curvature_fingers(text):
+    """W/L that volpin_curv adds to S1: its M1 fingers, the nfets with their gate on VX."""
+    total = 0.0
+    for line in _subcircuit(text, "volpin_curv"):
+        match = _INSTANCE.match(line)
+        if not match:
+            continue
+        fields = match.group(2).split()
+        if len(fields) < 5 or fields[4].lower() != M1_MODEL or fields[1].upper() != "VX":
+            continue
+        values = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", match.group(2)))
+        try:
+            total += float(values["w"]) / float(values["l"])
+        except KeyError:
+            raise SizingError(f"no w or l on {match.group(1)}") from None
+    if total <= 0:
+        raise SizingError("volpin_curv holds no M1 fingers on VX")
+    return total
+
+
 def code_for_ratio(ratio, geometry):
     return ratio * geometry.s1 / geometry.unit_aspect - geometry.base_units
 

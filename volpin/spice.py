@@ -82,6 +82,16 @@ def reference_blocks():
     return ["Xcore vdd 0 vx vref volpin_core",
             "Xtrim vx vref 0 en0 en1 en2 en3 en4 volpin_trim",
             "Xfilter vref 0 volpin_filter"]
+
+
+def curvature_branch():
+    """volpin_curv from vx into vref through a 0 V meter, Vbranch, switched by the curv parameter."""
+    return ["Vbranch vx vx_branch 0",
+            "Xcurv vdd 0 vx_branch vref curv curv_n volpin_curv",
+            "Ecurv curv 0 vdd 0 {curv}",
+            "Ecurv_n curv_n 0 vdd 0 {1 - curv}"]
+
+
 TEMPERATURE_SWEEP = "dc temp 0 70 5"
 SWEEP_POINTS = 15
 

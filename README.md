@@ -130,8 +130,8 @@ three drawn blocks' configurations each end SIGNOFF PASS.
 | core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
 | trim_ratio (volpin_trim alone) | at most 1% | 0.056% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
-| model_match | at most 1 mV | 0.034 mV | ss | model against extracted, model bench |
-| card_match, product card against the transistors (own row) | at most 1 mV | 0.034 mV | ss | product card and extracted, model bench |
+| model_match | at most 1 mV | 0.036 mV | ss | model against extracted, model bench |
+| card_match, product card against the transistors (own row) | at most 1 mV | 0.036 mV | ss | product card and extracted, model bench |
 | card_offset_change, product card against its corner's fit (own row) | at most 10 uV | 0 uV | every corner | model bench |
 | tester_pick, recorded (nominal dies) | none | -3, -3 and 0 codes | tt, ss, ff | product cards and extracted, tester bench |
 | tester_pick_die, pick minus the die's own best code, 30 samples (own row) | -1 to 1 codes | -1 to 1 codes | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
@@ -180,14 +180,23 @@ term. VREF drives its DC value through I_core/(n_out phi_t) with C_VREF and a
 capacitance from VDD, which are fitted at 100 Hz. The test buffer is a follower
 whose offset is a parabola in temperature, with an output conductance that
 scales with the current into IBIAS, behind a switch of fixed on-resistance
-closed by TEST_EN. The trim and TEST_EN pins switch at VDD/2. Power-up and noise
-are not modelled.
+closed by TEST_EN. The trim, TEST_EN and CURV_EN pins switch at VDD/2. Power-up
+and noise are not modelled.
+
+With CURV_EN high the model adds the curvature branch. The six switched M1
+fingers raise S1 by their W/L (`s1_curv`), I_core steps by `i_core_curv`, and
+M2 carries (1 - x) I_core, so VREF rises by phi_t ln(1/(1 - x))/B'. The branch
+current x I_core is the comb's leakage, i_comb exp(e_comb (1/phi_t(tref) -
+1/phi_t)), plus the native leaker's, i_native exp(e_native (1/phi_t(tref) -
+1/phi_t) - VREF/phi_t), whose source sits on VREF. The model solves x and VREF
+together by four passes of substitution.
 
 `make model` compiles it with OpenVAF into `build/model/volpin.osdi`. The model
-bench fits the card at each corner from block runs (reference at codes 0, 8, 16,
-24 and 31 over 0 to 70 C, two supplies, buffer and switch at 0, 27 and 70 C, and
-an .ac run) and writes it to its run folder as `volpin_model.spice`, beside
-`model_codes.csv`. The production tester uses the product card set
+bench fits the card at each corner from block runs (reference and curvature
+branch at codes 0, 8, 16, 24 and 31 over 0 to 70 C in both modes, two supplies,
+buffer and switch at 0, 27 and 70 C, and an .ac run) and writes it to its run
+folder as `volpin_model.spice`, beside `model_codes.csv`. The branch's laws are
+fitted to its own current, and `s1_curv` is read from the branch's netlist. The production tester uses the product card set
 `model/volpin_cards.spice` instead, one card for each of tt, ss, ff, sf and fs, which `make cards`
 writes from the same fit and the model bench holds each corner's fit against
 (rows card_match and card_offset_change). In ngspice, load the library and swap
@@ -195,7 +204,7 @@ the macro's X line for an N line with the same pins:
 
 ```
 .include volpin_model.spice
-Nvolpin vdd vss trim0 trim1 trim2 trim3 trim4 test_en ibias vref atest volpin_model
+Nvolpin vdd vss trim0 trim1 trim2 trim3 trim4 test_en curv_en ibias vref atest volpin_model
 .control
 pre_osdi build/model/volpin.osdi
 .endc
@@ -203,19 +212,23 @@ pre_osdi build/model/volpin.osdi
 
 An `osdi build/model/volpin.osdi` line in `.spiceinit` does the same as
 `pre_osdi`. The bench then runs the whole macro on transistors at all 32 codes at
-0, 27 and 70 C, which no fit point comes from.
+0, 27 and 70 C, which no fit point comes from, in the mode that the run sets
+(`--at curv=1` for the curvature mode).
 
-| corner | max error | worst slope error, 0 to 70 C | PSR at 100 Hz, model minus transistors |
-|---|---|---|---|
-| tt_27C_1v80 | 0.024 mV | 0.15 uV/K | -1.3 dB |
-| ss_0C_1v60 | 0.034 mV | 0.24 uV/K | -12.2 dB |
-| ff_70C_2v00 | 0.021 mV | 0.31 uV/K | -0.1 dB |
+| corner | mode | max error | worst slope error, 0 to 70 C | PSR at 100 Hz, model minus transistors |
+|---|---|---|---|---|
+| tt_27C_1v80 | normal | 0.025 mV | 0.13 uV/K | -1.8 dB |
+| ss_0C_1v60 | normal | 0.036 mV | 0.27 uV/K | -3.1 dB |
+| ff_70C_2v00 | normal | 0.021 mV | 0.30 uV/K | -0.1 dB |
+| tt_27C_1v80 | curvature | 0.051 mV | 0.38 uV/K | +2.1 dB |
+| ss_0C_1v60 | curvature | 0.056 mV | 0.27 uV/K | +4.8 dB |
+| ff_70C_2v00 | curvature | 0.050 mV | 0.48 uV/K | +0.6 dB |
 
-These come from `signoff sim signoff/volpin.toml model` at the three corners
-(model against extracted). At ss the model's PSR lies 12 dB below the macro's,
-a cause not yet traced, so the model is optimistic there; the PSR rows are
-judged on the transistors. The buffer offset of the model is within 0.3 uV of
-the macro's at 0, 27 and 70 C.
+These come from `signoff sim signoff/volpin.toml model` at the three corners,
+without and with `--at curv=1` (model against extracted). The PSR rows are
+judged on the transistors. The buffer offset of the model is within 0.03 uV of
+the macro's at 0, 27 and 70 C in the normal mode and within 0.5 uV in the
+curvature mode, where the model keeps the normal mode's offset.
 
 ## Production trim
 
