@@ -127,7 +127,7 @@ def corner_name():
     return corner
 
 
-def noise_draw(sigma, celsius, corner, curv):
+def noise_draw(sigma, celsius, corner, curv=0):
     """One seeded draw of the reading noise, so that a run repeats."""
     # signoff sets an empty seed for the nominal die, which draws as seed 0
     text = os.environ.get("SIGNOFF_SEED")

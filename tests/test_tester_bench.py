@@ -27,6 +27,14 @@ def test_each_corner_draws_its_own_reading_noise(monkeypatch):
     assert bench.noise_draw(1.0, 27.0, "tt_27C_1v80") != tt
 
 
+def test_the_readings_with_curv_en_high_draw_apart_from_the_low_ones(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "71010003")
+    low = bench.noise_draw(1.0, 27.0, "tt_27C_1v80")
+    assert bench.noise_draw(1.0, 27.0, "tt_27C_1v80", curv=0) == low
+    assert bench.noise_draw(1.0, 27.0, "tt_27C_1v80", curv=1) != low
+    assert bench.noise_draw(1.0, 27.0, "tt_27C_1v80", curv=1) == bench.noise_draw(1.0, 27.0, "tt_27C_1v80", curv=1)
+
+
 def test_the_draws_over_many_dies_have_the_noise_sigma(monkeypatch):
     draws = []
     for seed in range(1, 2001):
