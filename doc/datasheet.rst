@@ -135,6 +135,163 @@ code 16 in test mode, since ngspice's devices are silent in a transient.
      - off
      - high impedance through the closed gate
 
+Curvature mode
+--------------
+
+With CURV_EN low the macro runs in its normal mode, which this datasheet
+recommends and in which every other section's figures are taken. With CURV_EN
+high a branch draws a small current from VX into VREF past the M2 units. Its
+share of the core current rises steeply with temperature (2.0% at 0 C, 3.0%
+at 27 C and 5.6% at 70 C at tt), so it lifts the hot end of VREF and flattens
+the cap that the linear trim leaves. The branch is a p+ drain comb in a well
+switched to VX, beside a native copy of the core's upper device, and six more
+M1 fingers switch in with it so that the best codes stay near those of the
+normal mode. The comb's leakage is modelled by the kit without a process
+corner or mismatch, so the mode's TC rests on that model until the comb is
+measured on silicon.
+
+CURV_EN must come from the same fuse word as TRIM, because the tester picks
+the code in the mode that the chip will run, and the two modes' best codes
+differ by up to two codes on the nominal die, while one code from the best
+costs about 13 ppm/C in the curvature mode at tt (tester bench). A change of
+CURV_EN moves VREF by about 3.8 mV at a held code without passing either
+value by more than 0.04 mV, and VREF is within 0.5 mV of its new value after
+at most 3.5 ms (mode_toggle bench, ss at 0 C the slowest).
+
+Figures at the nominal die, branch and core, trim array and filter extracted
+(``signoff sim`` of the named bench at the three corners with ``--at curv=1``
+for the curvature mode):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mode
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Bench
+   * - best code
+     - normal
+     - 18
+     - 12
+     - 27
+     - 2 to 29
+     - curvature
+   * -
+     - curvature
+     - 18
+     - 10
+     - 27
+     - 2 to 29
+     - trim
+   * - TC at the best code (ppm/C)
+     - normal
+     - 20.73
+     - 27.87
+     - 14.33
+     - 150
+     - curvature
+   * -
+     - curvature
+     - 2.42
+     - 4.92
+     - 5.25
+     - 15
+     - trim
+   * - residual cap, slope trimmed continuously (ppm/C)
+     - curvature
+     - 1.40
+     - 1.31
+     - 1.31
+     - 4
+     - trim
+   * - VREF at code 16 (mV)
+     - curvature
+     - 148.85
+     - 153.05
+     - 143.23
+     - 60 to 250
+     - function
+   * - supply power (nW)
+     - curvature
+     - 2.58
+     - 0.26
+     - 30.8
+     - 4 (at tt)
+     - power
+   * - added supply power, CURV high less low (nW)
+     - 
+     - 0.079
+     - 0.038
+     - 0.162
+     - 0.3 (at tt)
+     - curvature
+   * - branch current with CURV low, share of its on value at 70 C (%)
+     - 
+     - 0.016
+     - 0.026
+     - 0.009
+     - 3
+     - curvature
+   * - PSR at 100 Hz (dB)
+     - curvature
+     - -91.8
+     - -81.7
+     - -88.5
+     - -55
+     - psr
+   * - ripple deviation (mV)
+     - curvature
+     - 0.035
+     - 0.031
+     - 0.042
+     - 1
+     - ripple
+   * - start-up settling to 1% (ms)
+     - curvature
+     - 2.38
+     - 21.1
+     - 0.24
+     - 50
+     - startup
+   * - worst abs(ATEST - VREF) over 32 codes (mV)
+     - curvature
+     - 0.082
+     - 0.085
+     - 0.079
+     - 4
+     - atest
+   * - VREF kick at a TEST_EN edge (mV)
+     - curvature
+     - 0.095
+     - 0.090
+     - 0.126
+     - 0.5
+     - toggle
+   * - VREF past either value at a CURV_EN edge (mV)
+     - 
+     - 0.037
+     - 0.003
+     - 0.022
+     - 0.5
+     - mode_toggle
+   * - settling within 0.5 mV after a CURV_EN edge (ms)
+     - 
+     - 0.42
+     - 3.47
+     - 0.04
+     - recorded
+     - mode_toggle
+
+The curvature bench runs the core, trim array, filter and branch without the
+buffer and logic, and gives the normal mode's figures with the branch in
+place and off. Every normal-mode figure in the later sections was taken before
+the branch joined the macro; left off, it moves the best-code TC from 19.7 to
+20.7 ppm/C at tt and by under 0.6 ppm/C at ss and ff, and the sign-off holds
+every row in both modes on this version.
+
 Production trim
 ---------------
 
