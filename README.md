@@ -5,7 +5,9 @@ motion-wake comparator of an image-sensor chip. It gives a trimmed VREF of about
 150 mV from a few nanowatts on the 1.6 to 2.0 V rail that the sensor's digital
 readout also switches, over 0 to 70 C. The production tester reads VREF through
 a test buffer on ATEST and picks a 5-bit trim code, which host fuses then drive
-on TRIM[4:0]. The pins, operation and every figure are in `doc/datasheet.rst`.
+on TRIM[4:0]. A curvature-compensation mode, selected by CURV_EN from the same
+fuses, flattens the trimmed TC from 14 to 28 ppm/C to 2.4 to 5.3 ppm/C at the
+nominal dies. The pins, operation and every figure are in `doc/datasheet.rst`.
 
 The core is the leakage-biased three-transistor self-cascode reference in its
 PSR-enhanced form, after "Temperature-Compensated Subthreshold CMOS Voltage
@@ -23,7 +25,8 @@ M2 units sets its slope against temperature.
               |
               VX <------------------ EN[4:0] ----+
               |   (gates of M1 and M2)           |
-       M2  ===|=== volpin_trim (31 units)   volpin_ctrl <-- TRIM[4:0], TEST_EN
+       M2  ===|=== volpin_trim (31 units)   volpin_ctrl <-- TRIM[4:0], TEST_EN,
+              |=== volpin_curv <-- CURV, CURV_N -+          CURV_EN
               |                                  | ON, ON_N
              VREF --+-- volpin_filter            v
               |     +--------> volpin_buf ---> volpin_tgate ---> ATEST
@@ -41,14 +44,15 @@ M2 units sets its slope against temperature.
 | volpin_filter | spice/volpin_filter.spice | cap_mim_m3_1 array on VREF; drawn |
 | volpin_buf | spice/volpin_buf.spice | two-stage PMOS-input follower biased from IBIAS, behind a native pseudo-resistor and 7 pF, its input pair in a well of its own |
 | volpin_tgate | spice/volpin_tgate.spice | transmission gate to ATEST |
-| volpin_ctrl | spice/volpin_ctrl.spice, rtl/volpin_ctrl.sv | trim and gate drivers in sky130_fd_sc_hd cells |
-| volpin_curv | spice/volpin_curv.spice | curvature branch from VX into VREF: a p+ drain comb in a well switched to VX and a native leaker; sized, not yet placed in the macro (see signoff/pending) |
+| volpin_ctrl | spice/volpin_ctrl.spice, rtl/volpin_ctrl.sv | trim, gate and mode drivers in sky130_fd_sc_hd cells |
+| volpin_curv | spice/volpin_curv.spice | curvature branch from VX into VREF (a p+ drain comb in a well switched to VX and a native leaker), six M1 fingers switched in with it, and the switched MIM that cancels its kick; drawn |
 | volpin | spice/volpin.spice | top level with the estimated wire loads between blocks |
 
-`layout/volpin_layout.py` draws the three drawn blocks with klayout.db into
-`build/gds/` (`make gds`); no GDS is committed. `doc/layout.png` shows them.
-Each drawn block has its own configuration of kind analog
-(`signoff/volpin_core.toml`, `volpin_trim.toml`, `volpin_filter.toml`) with
+`layout/volpin_layout.py` draws the four drawn blocks with klayout.db into
+`build/gds/` (`make gds`); no GDS is committed. `doc/layout.png` shows the
+core, trim array and filter. Each drawn block has its own configuration of
+kind analog (`signoff/volpin_core.toml`, `volpin_trim.toml`,
+`volpin_filter.toml`, `volpin_curv.toml`) with
 DRC, LVS, extraction and one row on that block alone, and the macro's benches
 simulate their extracted netlists.
 
