@@ -233,9 +233,9 @@ tester-fit: gds model $(SKEW_CONFIG)
 	  --run $(FAST) $(FIT_SEED_FF) $(TESTER_FIT)/ff --run sf_27C_1v80 $(FIT_SEED_SF) $(TESTER_FIT)/sf \
 	  --run fs_27C_1v80 $(FIT_SEED_FS) $(TESTER_FIT)/fs --work $(TESTER_FIT)/cards
 
-# datasheet curves from the trim, startup, psr and model benches at the three corners
+# datasheet curves from the trim, startup, psr and model benches at the three corners, in both modes
 plots: gds model
-	$(SIGNOFF) sim $(CONFIG) trim startup psr model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/plots
+	$(SIGNOFF) sim $(CONFIG) trim startup psr model --corner $(CORNERS) --samples 0 --at curv=0,1 -j $(JOBS) --out build/plots
 	python3 doc/plots.py build/plots
 
 # picture of the drawn blocks
