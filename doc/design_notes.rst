@@ -1116,6 +1116,23 @@ Tester
   (T in kelvin) through the same two points gave 29, 29 and 28 (scratch
   replay). The procedure now takes the error as a + b/T.
 
+In the curvature mode a die's best code depends on its own branch strength,
+which two readings in that mode cannot tell from its slope: they see the
+branch's chord from 27 to 70 C, while the best code follows its mean slope
+over 0 to 70 C. The tester therefore reads ATEST at both temperatures with
+CURV_EN low and then high. The low readings choose and blend the cards as in
+the normal mode. Each card is tabled three ways (normal, the switched fingers
+alone, the whole mode), which splits its mode step at code 16 into the
+fingers' step, close to PTAT, and the branch's term, which rises steeply.
+The die's two steps between its low and high readings fix one scale for each
+part, and the scaled step is added to the blended normal tables before the
+high readings pick the code as in the normal mode. A single scale on the
+whole step was not used, because the fingers' step and the branch's term
+largely cancel in the chord (the tt card's whole step rises 5.5 uV/K from 27
+to 70 C at code 16 and 1.8 V, its branch term alone 21.0 uV/K), and a die's
+finger mismatch would then be read as branch strength. A die whose finger step or branch term comes out below a
+quarter or above four times the card's is refused.
+
 Control logic
 -------------
 
@@ -1168,3 +1185,29 @@ whole macro with core, trim array and filter extracted (model bench).
   SENSE and the pseudo-resistor) sets the PSR. The core, trim array and
   filter alone, with EN held by its own source, give -134 dB at tt (scratch
   run).
+- **A share that rose exponentially missed the branch by 9%.** The native
+  leaker's source sits on VREF, so its current falls as exp(-VREF/phi_t) and
+  its share moves with the code, 9.5% at code 0 against 4.5% at code 31 (tt,
+  70 C). Each leaker now has an Arrhenius law, the native's with that factor,
+  and the branch current and VREF are solved together in four substitution
+  passes (under 0.2 uV left). Fitted on the branch's own current in the
+  block runs, the laws hold within 1.4% at every fit point of the five
+  corners.
+- **The fingers' W/L alone left the curvature mode 30 to 90 uV low.** The
+  six fingers pull VX down, and I_core rises by 3.1%. The step of I_core is
+  fitted from the block runs (``i_core_curv``), while the fingers' W/L is read
+  from the branch's netlist.
+- **The normal mode's fit without the branch.** With the branch in the
+  macro and off, a fit on block runs without it left 0.038 mV at tt and a PSR
+  error of -21 dB at ss. The block runs now hold the branch, switched off in
+  the normal mode, which gives 0.025 mV and -3.1 dB.
+- **A linear start gave the comb a negative current at sf,** where the
+  native carries most of the branch. The fit starts from non-negative least
+  squares with a floor. The comb's activation energy then comes out at 0.54
+  to 0.98 eV over the corners, against about 0.97 eV for the comb alone,
+  because the fit trades the comb against the native where the native
+  dominates.
+- **The S1 term misses the fingers' step by about 1% at 0 C.** This leaves
+  the curvature mode's level error of 28 to 45 uV (scratch runs at tt and fs
+  with both leakers taken out). It is within the model_match limit and is
+  not fixed.
