@@ -198,7 +198,7 @@ cards: gds model $(SKEW_CONFIG)
 # the sf and fs cards against the transistors, as the model bench's card rows hold tt, ss and ff in CI
 .PHONY: cards-skewed
 cards-skewed: gds model $(SKEW_CONFIG)
-	$(SIGNOFF) sim $(SKEW_CONFIG) model --corner $(SKEWED) --samples 0 -j $(JOBS) --out build/cards/model-skewed
+	$(SIGNOFF) sim $(SKEW_CONFIG) model --corner $(SKEWED) --samples 0 --at curv=0,1 -j $(JOBS) --out build/cards/model-skewed
 
 # CURVATURE BRANCH
 # the branch on the core, trim array and filter at the three corners: each mode's best code and

@@ -806,34 +806,34 @@ on the transistors.
      - ff
      - Limit
    * - worst \|model - transistors\| of VREF, 32 codes at 0, 27 and 70 C, normal mode (mV)
-     - 0.025
-     - 0.036
+     - 0.024
+     - 0.035
      - 0.021
      - 1
    * - the same, curvature mode (mV)
-     - 0.051
+     - 0.050
      - 0.056
      - 0.050
      - 1
    * - worst slope error over 0 to 70 C, any code, normal mode (uV/K)
      - 0.13
-     - 0.27
+     - 0.26
      - 0.30
      -
    * - the same, curvature mode (uV/K)
-     - 0.38
-     - 0.27
+     - 0.39
+     - 0.29
      - 0.48
      -
    * - PSR at 100 Hz, model minus transistors, normal mode (dB)
-     - -1.8
-     - -3.1
+     - -1.3
+     - -1.6
      - -0.1
      -
    * - the same, curvature mode (dB)
-     - +2.1
-     - +4.8
-     - +0.6
+     - +6.2
+     - +10.6
+     - +0.8
      -
    * - buffer offset, model minus transistors, worst of 0, 27 and 70 C, normal mode (uV)
      - 0.02
@@ -846,9 +846,10 @@ on the transistors.
      - 0.36
      -
 
-These come from ``signoff sim signoff/volpin.toml model`` at the three corners,
-without and with ``--at curv=1``, the model against the macro with core, trim
-array and filter extracted. In the curvature mode most of the error is a level
+These come from ``signoff sim signoff/volpin.toml model`` at the three corners
+with ``--at curv=0,1``, the model against the macro with core, trim array,
+filter and branch extracted. The model's curvature-mode PSR keeps the normal
+mode's pole and supply coupling. In the curvature mode most of the error is a level
 of 28 to 45 uV at 0 C at every code, left by the step of the switched fingers.
 On scratch runs of the blocks with both leakers taken out of the branch, at tt
 and fs, the equation's S1 term missed the transistors' step of about -4.2 mV at
@@ -876,8 +877,8 @@ Every card carries both modes.
      - ff
      - Limit
    * - worst \|card - transistors\| of VREF, 32 codes at 0, 27 and 70 C, normal and curvature mode (mV)
-     - 0.025, 0.051
-     - 0.036, 0.056
+     - 0.024, 0.050
+     - 0.035, 0.056
      - 0.021, 0.050
      - 1
    * - worst \|card - own fit\| of VREF, the same points (mV)
@@ -899,9 +900,9 @@ Every card carries both modes.
 These come from the same runs, after ``make cards`` on the sources of this
 version, model against extracted. The configuration has no sf or fs corner, so
 ``make cards-skewed`` holds those two cards to the transistors the same way,
-outside CI: the worst \|card - transistors\| is 0.025 mV at sf and 0.063 mV at
-fs in the normal mode, and 0.049 and 0.077 mV in the curvature mode (the model
-bench on ``build/skew/volpin-skew.toml`` with ``--at curv=1``). The card's buffer
+outside CI, in both modes (``--at curv=0,1``): the worst \|card - transistors\|
+is 0.025 mV at sf and 0.062 mV at fs in the normal mode, and 0.049 and
+0.077 mV in the curvature mode. The card's buffer
 offset change is +0.58 and -4.53 uV against the transistors' +0.58 and
 -4.53 uV.
 

@@ -146,6 +146,37 @@ three drawn blocks' configurations each end SIGNOFF PASS.
 | flow_violations | 0 | 0 | no corners | routed control logic, flow bench |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 4.076 ns, 4.034 ns (hold) | ss, ff Liberty | routed control logic, flow bench |
 
+The curvature mode (CURV_EN high) holds every row above in its own rows, run
+with `--at curv=1`, and has rows of its own. From `signoff sim` of each bench
+at the three corners with the core, trim array, filter and branch extracted:
+
+| row (curvature mode) | limit | figure | where | source |
+|---|---|---|---|---|
+| curv_residual_cap, box TC with the slope trimmed continuously | at most 4 ppm/C | 1.40 ppm/C | tt | extracted, trim bench |
+| curv_tc_best, box method at the best code | at most 15 ppm/C | 5.25 ppm/C | ff | extracted, trim bench |
+| curv_added_power, CURV high less low | at most 0.3 nW | 0.079 nW | tt | extracted, curvature bench |
+| curv_off_share, branch current with CURV low at 70 C | at most 3% | 0.026% | ss | extracted, curvature bench |
+| mode_kick, VREF past either value at a CURV_EN edge | at most 0.5 mV | 0.037 mV | tt | extracted, mode_toggle bench |
+| mode_settle, within 0.5 mV after a CURV_EN edge, recorded | none | 3.47 ms | ss | extracted, mode_toggle bench |
+| function_curv | 60 to 250 mV | 143.2 to 153.1 mV | ff, ss | extracted, function bench |
+| core_power_curv | at most 4 nW | 2.58 nW | tt | extracted, power bench |
+| psr_100hz_curv | at most -55 dB | -81.7 dB | ss | extracted, psr bench |
+| ripple_curv | at most 1 mV | 0.042 mV | ff | extracted, ripple bench |
+| line_stretch_curv | at most 1 %/V (stretch) | 0.00028 %/V | ff | extracted, dc bench |
+| settle_curv | at most 50 ms | 21.1 ms | ss | extracted, startup bench |
+| atest_error_curv | at most 4 mV | 0.085 mV | ss | extracted, atest bench |
+| toggle_kick_curv | at most 0.5 mV | 0.126 mV | ff | extracted, toggle bench |
+| model_match_curv | at most 1 mV | 0.056 mV | ss | model against extracted, model bench |
+| card_match_curv (own row) | at most 1 mV | 0.056 mV | ss | product card and extracted, model bench |
+| volpin_curv alone, curv_off_share | at most 3% | 0.013% | ss | extracted, `signoff run signoff/volpin_curv.toml` |
+
+The stability bench drives the buffer alone from 0.15 V, which stands for the
+VREF of both modes, so buffer_stability has no second row. The normal-mode
+rows above were measured before the branch joined the macro; the sign-off
+holds them on this version, and the branch, left off, moves the best-code TC
+from 19.7 to 20.7 ppm/C at tt and by under 0.6 ppm/C at ss and ff
+(curvature bench).
+
 Runs outside CI, with the drawn blocks extracted:
 
 - `make trim-mismatch` puts every sample's best code at 8 to 10 (ss), 14 to 16
@@ -221,15 +252,16 @@ An `osdi build/model/volpin.osdi` line in `.spiceinit` does the same as
 
 | corner | mode | max error | worst slope error, 0 to 70 C | PSR at 100 Hz, model minus transistors |
 |---|---|---|---|---|
-| tt_27C_1v80 | normal | 0.025 mV | 0.13 uV/K | -1.8 dB |
-| ss_0C_1v60 | normal | 0.036 mV | 0.27 uV/K | -3.1 dB |
+| tt_27C_1v80 | normal | 0.024 mV | 0.13 uV/K | -1.3 dB |
+| ss_0C_1v60 | normal | 0.035 mV | 0.26 uV/K | -1.6 dB |
 | ff_70C_2v00 | normal | 0.021 mV | 0.30 uV/K | -0.1 dB |
-| tt_27C_1v80 | curvature | 0.051 mV | 0.38 uV/K | +2.1 dB |
-| ss_0C_1v60 | curvature | 0.056 mV | 0.27 uV/K | +4.8 dB |
-| ff_70C_2v00 | curvature | 0.050 mV | 0.48 uV/K | +0.6 dB |
+| tt_27C_1v80 | curvature | 0.050 mV | 0.39 uV/K | +6.2 dB |
+| ss_0C_1v60 | curvature | 0.056 mV | 0.29 uV/K | +10.6 dB |
+| ff_70C_2v00 | curvature | 0.050 mV | 0.48 uV/K | +0.8 dB |
 
-These come from `signoff sim signoff/volpin.toml model` at the three corners,
-without and with `--at curv=1` (model against extracted). The PSR rows are
+These come from `signoff sim signoff/volpin.toml model` at the three corners
+with `--at curv=0,1` (model against the macro with core, trim array, filter
+and branch extracted, and the product cards of this version). The PSR rows are
 judged on the transistors. The buffer offset of the model is within 0.03 uV of
 the macro's at 0, 27 and 70 C in the normal mode and within 0.5 uV in the
 curvature mode, where the model keeps the normal mode's offset.
