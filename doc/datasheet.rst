@@ -996,35 +996,67 @@ Mismatch
 
 Runs outside CI on 30 fixed-seed mismatch samples at each named corner.
 
-``make trim-mismatch`` runs the trim search on every sample:
+``make trim-mismatch`` runs the trim search on every sample in both modes,
+with the drawn blocks and the branch extracted:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Mode
      - Best codes
-     - Trimmed TC (ppm/C)
+     - TC at the best code (ppm/C)
      - TC at code 16 (ppm/C)
      - Largest slope step (uV/K)
+     - Residual cap (ppm/C)
    * - tt_27C_1v80
-     - 14 to 16
-     - 20.9 to 26.7
-     - 20.9 to 44.3
-     - 4.45 to 4.51
+     - normal
+     - 12 to 17
+     - 21.6 to 29.2
+     - 21.6 to 76.8
+     - 4.47 to 4.50
+     - 20.3 to 26.2
+   * -
+     - curvature
+     - 12 to 16
+     - 2.94 to 8.68
+     - 3.17 to 64.1
+     - 3.26 to 3.46
+     - 2.25 to 6.25
    * - ss_0C_1v60
-     - 8 to 10
-     - 27.5 to 35.0
-     - 100.7 to 137.6
-     - 4.42 to 4.47
+     - normal
+     - 6 to 10
+     - 28.8 to 39.2
+     - 96 to 172
+     - 4.43 to 4.46
+     - 27.8 to 34.1
+   * -
+     - curvature
+     - 6 to 9
+     - 2.60 to 11.0
+     - 108 to 171
+     - 3.38 to 3.57
+     - 2.13 to 6.05
    * - ff_70C_2v00
-     - 21 to 25
-     - 16.7 to 22.0
-     - 84.5 to 129.4
-     - 4.49 to 4.55
+     - normal
+     - 19 to 25
+     - 16.7 to 24.0
+     - 48.5 to 130
+     - 4.51 to 4.55
+     - 15.8 to 21.7
+   * -
+     - curvature
+     - 20 to 25
+     - 2.62 to 8.74
+     - 48.6 to 116
+     - 3.12 to 3.34
+     - 2.29 to 6.27
 
-Every best code lies within 2 to 29, against the trim range of 0 to 31. CI
-holds the tt samples in its own rows tc_trimmed_mismatch and
-trim_range_mismatch.
+Every best code lies within 2 to 29 in both modes, against the trim range of
+0 to 31. In the curvature mode 3 of 30 samples at each corner leave a residual
+cap above 4 ppm/C, the budget of the nominal die, because the M1 fingers'
+mismatch changes the bow that the branch meets. CI holds the tt samples of
+both modes in its own rows tc_trimmed_mismatch and trim_range_mismatch.
 
 ``make atest-mismatch`` holds the worst \|ATEST - VREF\| over 32 codes at
 1.67 mV at ss_0C_1v60 and ff_70C_2v00 and 1.68 mV at ss, 70 C, 1.6 V,
@@ -1091,20 +1123,21 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` from the trim, startup, psr and model
-benches of ``make plots`` at the three corners, core, trim and filter
-extracted.
+benches of ``make plots`` at the three corners in both modes, with core, trim
+array, filter and branch extracted.
 
 .. image:: vref_temperature.png
 
-VREF against temperature at the best code of each corner (trim bench).
+VREF against temperature at the best code of each corner in the normal mode
+(solid) and the curvature mode (dashed) (trim bench).
 
 .. image:: trim_slope.png
 
-Slope of VREF against temperature at every code (trim bench).
+Slope of VREF against temperature at every code, normal mode (trim bench).
 
 .. image:: startup.png
 
-VREF at code 16 after a 10 us supply ramp (startup bench).
+VREF at code 16 after a 10 us supply ramp, normal mode (startup bench).
 
 .. image:: psr.png
 
@@ -1113,4 +1146,8 @@ VREF over VDD in normal mode (psr bench).
 .. image:: model_error.png
 
 The Verilog-A model's VREF minus the transistors' at every code, at 0, 27 and
-70 C at each corner's process and supply (model bench).
+70 C at each corner's process and supply, normal mode (model bench).
+
+.. image:: model_error_curvature.png
+
+The same in the curvature mode.

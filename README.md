@@ -179,8 +179,11 @@ from 19.7 to 20.7 ppm/C at tt and by under 0.6 ppm/C at ss and ff
 
 Runs outside CI, with the drawn blocks extracted:
 
-- `make trim-mismatch` puts every sample's best code at 8 to 10 (ss), 14 to 16
-  (tt) and 21 to 25 (ff), with a worst trimmed TC of 35.0 ppm/C (ss).
+- `make trim-mismatch` puts every sample's best code at 6 to 10 (ss), 12 to 17
+  (tt) and 19 to 25 (ff) in the normal mode, with a worst trimmed TC of
+  39.2 ppm/C (ss), and at 6 to 9, 12 to 16 and 20 to 25 in the curvature mode,
+  with a worst trimmed TC of 11.0 ppm/C (ss) and a residual cap above 4 ppm/C
+  on 3 of 30 samples at each corner (worst 6.27 ppm/C, ff).
 - `make atest-mismatch` gives a worst ATEST error of 1.68 mV (ss, 70 C, 1.6 V).
 - `make atest-drift` gives a buffer offset change from 27 to 70 C of -0.9,
   -2.4, +0.1, +0.6 and -4.5 uV at tt, ss, ff, sf and fs, with a sigma of 3.0,
@@ -306,7 +309,7 @@ under `$PDK_ROOT`.
 | `make gds` | the drawn blocks into `build/gds/` with `$PYTHON_EXE` (klayout module) |
 | `make model` | the Verilog-A model into `build/model/volpin.osdi` with OpenVAF |
 | `make sizing` | the sizing script against an S2 sweep at typical |
-| `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner |
+| `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner, in both modes |
 | `make atest-mismatch` | the ATEST error on 30 samples at the slow and fast corners and at ss, 70 C, 1.6 V |
 | `make atest-drift` | the buffer's offset change from 27 to 70 C on 30 samples at the three corners and at sf and fs |
 | `make atest-drift-beta` | the drift's sensitivity to each mirror and pair device's current factor at the three corners, and the drift sigma with threshold and current-factor mismatch |
