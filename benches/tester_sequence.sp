@@ -1,7 +1,9 @@
 Volpin trim code steps in test mode and ATEST noise
 .include spice/volpin.spice
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 test_en curv_en ibias vref atest volpin
-Rcurv curv_en 0 2k
+.param curv=0
+Vcurv curv_en_drv 0 {vdd*curv}
+Rcurv curv_en_drv curv_en 2k
 
 * LOADS
 Ccomparator vref 0 200f

@@ -550,8 +550,15 @@ flicker below 100 Hz, so a longer mean gains little more.
 Electrical characteristics
 --------------------------
 
-Code 16 unless a row names another. Limits are the specification's; a limit
-marked (at tt) is held at typical only, and the other corners are recorded.
+Normal mode, code 16 unless a row names another. Limits are the
+specification's; a limit marked (at tt) is held at typical only, and the
+other corners are recorded. The rows of 30 samples at tt come from
+``signoff sim`` of the dc and atest benches with ``--samples 30``; the draws
+changed when the branch joined the macro, so the other corners' samples are
+not recorded on this version. The tester rows come from the nominal dies of
+``make tester-production`` and the atest_drift sample rows from ``make
+atest-drift`` and ``make atest-drift-beta``, both run before the branch joined
+the macro.
 
 .. list-table::
    :header-rows: 1
@@ -571,13 +578,13 @@ marked (at tt) is held at typical only, and the other corners are recorded.
    * - VREF, codes 0 and 31 (mV)
      - 137.3, 161.5
      - 142.9, 164.9
-     - 128.9, 156.8
+     - 128.9, 156.7
      -
      - dc bench
    * - TC at the best code, box method over 0 to 70 C (ppm/C)
-     - 19.7
-     - 28.4
-     - 14.6
+     - 20.8
+     - 27.9
+     - 14.3
      - 150
      - trim bench, ``make plots``
    * - best code
@@ -587,9 +594,9 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      -
      - trim bench, ``make plots``
    * - TC at code 16, untrimmed (ppm/C)
-     - 38.0
-     - 75.9
-     - 155.7
+     - 39.2
+     - 74.7
+     - 156.8
      -
      - trim bench, ``make plots``
    * - largest slope step between adjacent codes (uV/K)
@@ -599,44 +606,44 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      -
      - trim bench, ``make plots``
    * - untrimmed spread, sigma over mean, 30 samples (%)
-     - 1.36
-     - 1.34
-     - 1.40
+     - 1.19
+     - not run
+     - not run
      - 3 (at tt)
      - dc bench
    * - supply power, TEST_EN low, IBIAS open (nW)
-     - 2.50
+     - 2.51
      - 0.25
      - 29.9
      - 4 (at tt)
      - power bench
    * - PSR at 100 Hz (dB)
-     - -91.8
-     - -83.6
-     - -87.8
+     - -84.0
+     - -69.4
+     - -87.4
      - -35
      - psr bench, ``make plots``
    * - worst PSR, 1 Hz to 100 MHz (dB)
-     - -75.6
-     - -77.4
-     - -73.7
+     - -64.1
+     - -65.0
+     - -63.1
      -
      - psr bench, ``make plots``
    * - VREF deviation under 100 mV, 50 MHz ripple, normal and test mode (mV)
-     - 0.015, 0.015
-     - 0.013, 0.012
-     - 0.024, 0.023
+     - 0.065, 0.066
+     - 0.062, 0.056
+     - 0.070, 0.076
      - 1
      - ripple bench
    * - line sensitivity, 1.6 to 2.0 V (%/V)
-     - 0.00006
-     - 0.00002
+     - 0.00008
+     - 0.00037
      - 0.00013
      - 1 (stretch)
      - dc bench
    * - settling to 1% after a 10 us supply ramp, worst of codes 16 and 31 (ms)
-     - 2.54
-     - 22.38
+     - 2.55
+     - 22.47
      - 0.26
      - 50
      - startup bench, ``make plots``
@@ -647,15 +654,15 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      - 4
      - atest bench
    * - the same, worst of 30 samples (mV)
-     - 1.67
-     - 1.67
-     - 1.67
+     - 1.29
+     - not run
+     - not run
      - 4 (at tt)
      - atest bench
    * - VREF kick, worst event of entering and leaving test mode and of TEST_EN alone (mV)
      - 0.098
      - 0.090
-     - 0.132
+     - 0.131
      - 0.5
      - toggle bench
    * - VREF kick of TEST_EN alone, IBIAS on (mV)
@@ -749,9 +756,16 @@ marked (at tt) is held at typical only, and the other corners are recorded.
      -
      - stability bench
 
-The untrimmed spread is a schematic row of the specification: with every
-block as its schematic (``signoff sim`` of the dc bench with ``--schematic``)
-it is 1.31% at tt, against 1.36% with the drawn blocks extracted.
+The untrimmed spread is a schematic row of the specification. Before the
+branch joined the macro, with every block as its schematic (``signoff sim`` of
+the dc bench with ``--schematic``), it was 1.31% at tt against 1.36% with the
+drawn blocks extracted.
+
+Left off, the branch couples the supply into VREF. In the normal mode CURV_N
+sits at VDD and drives the gate of the on switch that parks the well at VREF,
+whose channel capacitance adds about 2 fF from VDD to VREF. PSR at 100 Hz at ss
+fell from -83.6 to -69.4 dB and the ripple deviation at ff rose from 0.024 to
+0.070 mV, both far inside their limits.
 
 Verilog-A model
 ---------------
@@ -995,6 +1009,9 @@ Mismatch
 --------
 
 Runs outside CI on 30 fixed-seed mismatch samples at each named corner.
+``make trim-mismatch`` ran on this version; ``make atest-mismatch`` and ``make
+atest-drift`` ran before the branch joined the macro, whose devices changed
+the samples' draws.
 
 ``make trim-mismatch`` runs the trim search on every sample in both modes,
 with the drawn blocks and the branch extracted:

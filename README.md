@@ -177,7 +177,9 @@ holds them on this version, and the branch, left off, moves the best-code TC
 from 19.7 to 20.7 ppm/C at tt and by under 0.6 ppm/C at ss and ff
 (curvature bench).
 
-Runs outside CI, with the drawn blocks extracted:
+Runs outside CI, with the drawn blocks extracted. `make trim-mismatch` and
+`make tester-production` ran on this version, the others before the branch
+joined the macro:
 
 - `make trim-mismatch` puts every sample's best code at 6 to 10 (ss), 12 to 17
   (tt) and 19 to 25 (ff) in the normal mode, with a worst trimmed TC of
