@@ -996,6 +996,14 @@ Mode edges
     at the three corners. Over-cancelling only moves VREF further toward its
     new value, so the unit is sized for the slow corner with margin.
 
+- **Left off, the branch couples the supply into VREF.** In the normal mode
+  CURV_N sits at VDD and holds XC on, and the channel of XC (0.42/0.5) lies
+  between that gate and the well, which XC ties to VREF. PSR at 100 Hz in the
+  normal mode fell from -83.6 to -69.4 dB at ss, rising at 20 dB a decade
+  from 1 Hz, and the ripple deviation at ff rose from 0.024 to 0.070 mV (psr
+  bench of ``make plots`` and ripple bench, drawn branch). Both stay far inside
+  their limits (-35 dB and 1 mV), so the switches keep their length, which
+  holds their off current low. A shorter XC would cut the coupling.
 - **VREF takes up to 20 ms to settle within 2 uV after CURV_EN rises.** On
   the mode toggle bench run at 27 and 70 C, VREF stays within 0.5 mV of its
   new value 0.04 to 0.84 ms after either edge, within 10 uV after 0.6 to
