@@ -310,15 +310,15 @@ from 27 to 70 C). The procedure is ``volpin/tester.py``:
   buffer offset (ATEST - VREF in test mode), over 0 to 70 C.
 - The die is placed among the five cards by its ATEST slope from 27 to 70 C
   and its level at 27 C. Mismatch moves a corner's dies by about
-  +7.2 uV/K and -2.2 mV from the corner's nominal die, nearly along the edge
+  +7.0 uV/K and -1.9 mV from the corner's nominal die, nearly along the edge
   from fs to ss, so that mean shift is taken off both readings, and both axes
-  are counted in the mismatch sigmas, 2.10 uV/K and 2.30 mV.
+  are counted in the mismatch sigmas, 2.00 uV/K and 2.12 mV.
 - Inside the hull of the five card points the cards are blended by their
   barycentric weights on a Delaunay triangulation, which joins tt to the four
   outer cards. A die outside the hull takes the nearest point of the hull, in
   sigmas, and is never extrapolated.
-- A die more than 16 sigmas outside the hull is refused, with an error that
-  says why. An open ATEST reads 57 sigmas off and one tied to VDD 696. An
+- A die more than 16.1 sigmas outside the hull is refused, with an error that
+  says why. An open ATEST reads 64 sigmas off and one tied to VDD 770. An
   oven error moves a die along the long axis of the set and reads as another
   process, so only a gross one is refused.
 - The blended tables' buffer offset at each temperature is taken off its
@@ -338,20 +338,20 @@ The card points, as the tester sees them at code 16 and 1.8 V:
      - ATEST slope, 27 to 70 C (uV/K)
      - ATEST at 27 C (mV)
    * - tt_27C_1v80
-     - -9.44
+     - -9.74
      - 152.74
    * - ss_0C_1v60
-     - +5.89
+     - +5.44
      - 157.48
    * - ff_70C_2v00
-     - -26.65
+     - -26.86
      - 147.82
    * - sf_27C_1v80
-     - -8.33
+     - -8.49
      - 136.79
    * - fs_27C_1v80
-     - -17.03
-     - 168.62
+     - -17.75
+     - 168.61
 
 The mean shift, the sigmas and the bound are fitted by ``make tester-fit`` on a draw of their own, 30 mismatch samples at
 each corner on seeds 7101, 7202, 7303, 7404 and 7505 (tt, ss, ff, sf, fs), and
@@ -372,7 +372,7 @@ with the run's mismatch seed, the CRC-32 of the corner's name and the
 temperature, so every run repeats and no two corners share a draw. These
 noise figures are estimates, as the other noise figures in this datasheet are.
 
-.. list-table:: ``make tester-production``, scoring draw, 30 samples a corner
+.. list-table:: ``make tester-production``, normal mode, scoring draw, 30 samples a corner
    :header-rows: 1
 
    * - Figure
@@ -382,11 +382,11 @@ noise figures are estimates, as the other noise figures in this datasheet are.
      - sf
      - fs
    * - picked exactly, of 30
-     - 26
-     - 26
+     - 20
+     - 24
      - 22
-     - 25
-     - 26
+     - 27
+     - 24
    * - picked within one code, of 30
      - 30
      - 30
@@ -400,35 +400,35 @@ noise figures are estimates, as the other noise figures in this datasheet are.
      - 0
      - 0
    * - TC at the pick (ppm/C)
-     - 20.8 to 28.5
-     - 27.6 to 35.4
-     - 15.6 to 26.0
-     - 18.7 to 26.2
-     - 31.6 to 37.6
+     - 22.4 to 29.5
+     - 28.5 to 37.9
+     - 17.0 to 25.6
+     - 18.3 to 26.4
+     - 32.3 to 39.0
    * - TC at the samples' own best codes (ppm/C)
-     - 20.8 to 26.3
-     - 27.6 to 34.0
-     - 15.6 to 22.3
-     - 18.7 to 24.8
-     - 31.6 to 37.6
+     - 21.4 to 28.6
+     - 28.5 to 36.0
+     - 17.0 to 24.3
+     - 18.3 to 24.7
+     - 32.3 to 38.5
    * - worst TC at the pick above the sample's own best (ppm/C)
+     - 8.11
+     - 5.92
      - 7.11
-     - 4.999
-     - 7.51
-     - 5.97
-     - 2.74
+     - 4.74
+     - 2.64
    * - samples more than 5 ppm/C above their own best, of 30
      - 1
+     - 1
+     - 1
      - 0
-     - 1
-     - 1
      - 0
    * - share more than 5 ppm/C above, from the budget (%)
-     - 4.4
-     - 3.9
-     - 2.7
+     - 5.1
+     - 3.7
      - 2.8
-     - 3.6
+     - 2.4
+     - 3.9
    * - most samples past 5 ppm/C that the budget allows, of 30
      - 4
      - 4
@@ -436,41 +436,41 @@ noise figures are estimates, as the other noise figures in this datasheet are.
      - 3
      - 4
    * - exact picks expected from the budget (%)
-     - 79
+     - 78
      - 82
      - 79
-     - 84
-     - 77
+     - 85
+     - 76
    * - samples outside the card hull, of 30, and the farthest (sigmas)
      - 0
-     - 16, 1.36
-     - 20, 1.91
-     - 17, 1.79
-     - 21, 2.11
+     - 21, 2.09
+     - 27, 1.99
+     - 24, 2.88
+     - 24, 2.67
    * - reading noise, rms over the samples at 27 and 70 C, estimate (uV)
-     - 14.2, 13.7
-     - 15.3, 14.1
+     - 14.3, 13.7
+     - 15.4, 14.1
      - 13.4, 13.4
      - 13.1, 13.5
      - 16.8, 14.4
    * - buffer offset-change sigma, threshold and current factor (uV)
-     - 8.33
-     - 8.31
-     - 8.18
-     - 8.41
-     - 8.28
+     - 8.44
+     - 8.22
+     - 8.55
+     - 8.15
+     - 8.24
    * - card residue and spread in the box tilt, over 43 K (uV)
-     - +11.0, 14.3
-     - +17.4, 6.8
-     - -2.8, 8.5
-     - +5.2, 5.7
-     - +13.5, 11.4
+     - +9.0, 18.3
+     - +15.5, 9.5
+     - -1.2, 9.7
+     - +1.1, 4.4
+     - +11.2, 14.1
    * - slope step at the samples' best codes (uV/K)
-     - 2.48
-     - 3.00
-     - 2.02
+     - 2.49
+     - 3.01
+     - 2.01
      - 2.54
-     - 2.35
+     - 2.32
    * - without the sample's own card: within one code, of 30
      - 30
      - 30
@@ -478,20 +478,24 @@ noise figures are estimates, as the other noise figures in this datasheet are.
      - 30
      - 17
    * - the same: worst TC at the pick above the sample's own best (ppm/C)
-     - 9.08
-     - 5.07
-     - 7.54
-     - 11.2
-     - 17.3
+     - 8.59
+     - 4.11
+     - 7.37
+     - 12.5
+     - 17.7
 
 These come from the tester bench with the core, trim array and filter
 extracted and the buffer, switch and control logic as schematics, on the
-sources of this version. Over the 150 samples, 125 are picked exactly, all
+sources of this version. Over the 150 samples, 117 are picked exactly, all
 150 within one code, none is refused, and 3 lie more than 5 ppm/C above their
-own best (one each at tt, ff and sf), against 3.5% that the budget expects.
-Every corner meets the aim of the procedure: every sample within one code,
-none refused, and a budget share past 5 ppm/C of at most 5%, with the
-measured count within what the budget allows. ``make tester-production``
+own best (one each at tt, ss and ff), against 3.6% that the budget expects.
+Every corner but tt meets the aim of the procedure: every sample within one
+code, none refused, and a budget share past 5 ppm/C of at most 5%, with the
+measured count within what the budget allows. At tt the budget's share is
+5.1%, against 4.4% before the branch joined the macro, because the spread of
+the blended card's error over the tt dies grew from 14.3 to 18.3 uV on this
+draw, while 1 of 30 samples lies past 5 ppm/C (4 allowed). This is listed in
+``signoff/pending``. ``make tester-production``
 exits with an error where a corner misses any of these, and lists each
 corner's misses in ``build/tester-production/summary.txt``.
 
@@ -509,24 +513,23 @@ The kit draws MOS mismatch through the threshold alone, so the buffer sigma
 adds 7.86 uV from the current factor, the largest of the three corners from
 ``make atest-drift-beta`` (see Operation), to the samples' own spread. The
 allowance is the most samples past 5 ppm/C that a procedure at the budget's
-share exceeds with under 2% chance. The measured exact rates, 73 to 87%, lie
+share exceeds with under 2% chance. The measured exact rates, 67 to 90%, lie
 within the binomial spread of about seven points on 30 samples about the
-budget's.
+budget's but at tt, where 67% lies 1.4 spreads under the budget's 78%.
 
 The nominal dies carry no mismatch, but the mean shift is taken off them too,
-so they are placed off their own cards: the nominal tt die takes 0.42 of tt,
-0.34 of ff and 0.25 of fs. The a + b/T term carries the rest, and they are
-picked at 18, 11, 27, 18 and 20 at tt, ss, ff, sf and fs against their best
-codes 18, 12, 27, 18 and 20; the ss die at 31.2 against 28.4 ppm/C. The
+so they are placed off their own cards: the nominal tt die takes 0.45 of tt,
+0.33 of ff and 0.23 of fs. The a + b/T term carries the rest, and each is
+picked at its best code, 18, 12, 27, 18 and 21 at tt, ss, ff, sf and fs. The
 specification's recorded row tester_pick, the pick less the best code of the
-blended tables themselves, reads -3, -3 and 0 at tt, ss and ff for that
+blended tables themselves, reads -3, -2 and 0 at tt, ss and ff for that
 reason. Mismatch samples therefore judge the procedure, not nominal dies.
 
 Without the sample's own card, as for a die of a process the set misses by
 one corner, every tt, ss, ff and sf sample is still picked within one code,
 while 13 of 30 fs samples are picked two codes off: the blend of the other
 four cards misses the fs dies' curvature gap (the chord slope from 27 to 70 C
-less that from 0 to 70 C) by 3.0 to 3.6 uV/K. That is why the set holds the
+less that from 0 to 70 C) by 3.2 to 3.7 uV/K. That is why the set holds the
 skewed corners. None of these dies is refused.
 
 Two ways to pick were tried and not kept (see the design notes): the code of

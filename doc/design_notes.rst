@@ -1124,6 +1124,18 @@ Tester
   (T in kelvin) through the same two points gave 29, 29 and 28 (scratch
   replay). The procedure now takes the error as a + b/T.
 
+- **The tt budget passed 5% when the branch joined the macro.** With the
+  cards fitted again on block runs that hold the branch, and the placement
+  fitted again on its own draw (``make tester-fit``), ``make
+  tester-production`` picks 117 of 150 samples exactly against 125 before,
+  all within one code, 3 past 5 ppm/C as before. At tt the spread of the
+  blended card's error in the box tilt grew from 14.3 to 18.3 uV, and the
+  budget's share past 5 ppm/C went from 4.4 to 5.1%, past the procedure's aim
+  of 5%, while 1 of 30 tt samples lies past it. The branch's devices change
+  every sample's mismatch draw, so part of the change is the draw's. First
+  attempt: the cards and the placement refitted on this version. The row
+  stays open in ``signoff/pending``.
+
 In the curvature mode a die's best code depends on its own branch strength,
 which two readings in that mode cannot tell from its slope: they see the
 branch's chord from 27 to 70 C, while the best code follows its mean slope

@@ -510,10 +510,13 @@ make target is named.
        shape, and the branch is a p+ drain comb in a well switched to VX with
        a native copy of M3A beside it, feeding VREF from VX.
      - ``make curvature-branch``
-     - Met on the nominal die. Residual cap 1.33, 1.37 and 1.22 ppm/C at tt,
-       ss and ff with shares of 5.89, 6.80 and 5.27% at 70 C against targets
-       of 5.79, 6.55 and 5.23%. The comb's leakage has no corner or mismatch
-       in the kit, and 21% off its model puts ss past 4 ppm/C.
+     - Met on the nominal die. In the macro, with the drawn branch extracted,
+       the residual cap is 1.40, 1.31 and 1.31 ppm/C at tt, ss and ff (trim
+       bench, own row curv_residual_cap), with shares of 5.60, 6.55 and 5.08%
+       at 70 C against targets of 5.84, 6.59 and 5.38% (curvature bench). On
+       30 mismatch samples 3 at each corner lie above 4 ppm/C (``make
+       trim-mismatch``). The comb's leakage has no corner or mismatch in the
+       kit, and 21% off its model puts ss past 4 ppm/C.
    * - V2-2
      - The branch's own slope moves every best code down, the ss code from
        12 to about 6, and mismatch samples to the range floor.
@@ -521,14 +524,14 @@ make target is named.
      - The mode is recentred. Two forms are measured: 6 base M2 units behind
        a drain switch gated by CURV_N, or 6 extra M1 fingers switched in by
        CURV.
-     - scratch bench; trim bench with 30 samples in the curvature mode once
-       the mode is in the macro
-     - Open. The branch alone puts the best codes at 11, 5 and 19. The M2
-       group brings them to 17, 11 and 25, and the M1 fingers to 18, 10 and
-       27, each with a residual cap within 1.4 ppm/C. On 30 samples at tt
-       (scratch bench) both keep every best code at 12 to 16. The choice and
-       the mode's trim range at every corner in the macro are still to be
-       run.
+     - ``make trim-mismatch`` in both modes; trim_range_mismatch
+     - Closed. Six M1 fingers switched in with the branch recentre the mode,
+       which leaves the drawn core as it is and lets the tester see their
+       mismatch in its two-mode readings. The nominal best codes are 18, 10
+       and 27 at tt, ss and ff against 18, 12 and 27 in the normal mode (trim
+       bench), and on 30 samples at each corner they lie at 12 to 16, 6 to 9
+       and 20 to 25 (``make trim-mismatch``), inside 2 to 29. CI holds the tt
+       samples of both modes (trim_range_mismatch).
    * - V2-4
      - Two readings see the branch's chord from 27 to 70 C, while the best
        code needs its mean slope, so a die whose branch leaks 18% more than
