@@ -499,6 +499,88 @@ draw, while 1 of 30 samples lies past 5 ppm/C (4 allowed). This is listed in
 exits with an error where a corner misses any of these, and lists each
 corner's misses in ``build/tester-production/summary.txt``.
 
+In the curvature mode the tester reads ATEST at code 16 at each temperature
+twice, with CURV_EN low and then high. After raising CURV_EN it waits 30 ms
+at 27 C and 10 ms at 70 C before the 40 ms window (see Curvature mode), so the
+mode adds 70 ms and 50 ms to the two readings. The readings with CURV_EN low
+choose the blend of cards as in the normal mode. Each card is tabled three
+ways, in the normal mode, with the switched fingers alone and in the whole
+curvature mode, which splits its mode step into the fingers' step and the
+branch's term. The die's own steps between its two readings at 27 and 70 C
+scale each part, the scaled step is added to the blended normal tables, and
+the readings with CURV_EN high pick the code on them. A die whose finger step
+or branch term comes out below a quarter or above four times the card's is
+refused. The fuses then hold the code with CURV_EN high.
+
+.. list-table:: ``make tester-production CURV=1``, curvature mode, the same samples
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - picked exactly, of 30
+     - 23
+     - 26
+     - 18
+     - 25
+     - 18
+   * - picked within one code, of 30
+     - 30
+     - 30
+     - 28
+     - 30
+     - 29
+   * - refused, of 30
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - TC at the pick (ppm/C)
+     - 4.3 to 10.4
+     - 2.6 to 14.6
+     - 2.7 to 24.0
+     - 1.4 to 15.7
+     - 2.8 to 24.3
+   * - TC at the samples' own best codes (ppm/C)
+     - 4.3 to 8.2
+     - 2.6 to 9.4
+     - 2.6 to 7.1
+     - 1.4 to 8.7
+     - 2.6 to 7.7
+   * - samples more than 5 ppm/C above their own best, of 30
+     - 0
+     - 1
+     - 8
+     - 1
+     - 5
+   * - card residue and spread in the box tilt, over 43 K (uV)
+     - +7.2, 31.0
+     - -1.3, 29.0
+     - -7.0, 29.3
+     - -5.7, 24.2
+     - -10.4, 36.0
+   * - slope step at the samples' best codes (uV/K)
+     - 2.15
+     - 2.68
+     - 1.72
+     - 2.16
+     - 2.21
+
+Every sample's TC at the pick lies within the plan's 25 ppm/C for this mode,
+with the worst at 24.3 ppm/C (fs) and 24.0 ppm/C (ff). 110 of 150 samples
+are picked exactly and 147 within one code; two ff samples and one fs sample
+are picked two codes off. One code from the best costs 9.7 to 17.5 ppm/C in
+this mode against 7.5 to 11.4 in the normal mode (mean over the samples), and
+the card's error in the box tilt spreads by 24 to 36 uV over the dies against
+4 to 18 uV in the normal mode, since the two extra readings and the two
+scales add their own errors. The nominal tt die is picked at 17 against its
+best 18 (10.9 against 2.4 ppm/C), the ff die one code high, and the others
+at their best code.
+
 The budget is ``exact_pick_rate`` and ``tc_excess_rate`` of
 ``volpin/tester.py``. It takes the error in the die's slope as normal: its
 sigma holds the reading noise of the two means, the buffer's offset change

@@ -14,8 +14,8 @@ review of the plan's change to five-corner production trim. V2-1, V2-2 and
 V2-4 come from the review of the plan's curvature mode. Each finding names the run that must show
 it closed, and the state column says what the runs of this version show. The
 failing cases are from the schematic of their time; the states are from runs in
-which the core, trim array and filter are extracted and the other blocks are
-schematics, ``signoff sim`` of the bench named at the three corners unless a
+which the core, trim array, filter and curvature branch are extracted and the
+other blocks are schematics, ``signoff sim`` of the bench named at the three corners unless a
 make target is named.
 
 .. list-table::
@@ -542,5 +542,10 @@ make target is named.
        CURV_EN low and then high, and the difference scales the card's
        branch term.
      - ``make tester-production`` in the curvature mode
-     - Open. The mode, its model term and the tester's two-mode readings are
-       not built yet.
+     - Met. The tester splits each card's mode step into the fingers' step
+       and the branch's term and scales each to the die's own steps at 27 and
+       70 C. ``make tester-production CURV=1`` puts every sample's TC at the
+       pick at 24.3 ppm/C or less at the five corners against the plan's
+       25 ppm/C, with 147 of 150 samples within one code and none refused.
+       The margin is thin at ff and fs, where 2 and 1 samples are picked two
+       codes off.

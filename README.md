@@ -97,9 +97,10 @@ reaches ON and ON_N through three buffers and an inverter.
 From `signoff sim` of each bench at the three corners of
 `signoff/volpin.limits.toml` on the sources of this version (the same decks that
 `signoff run signoff/volpin.toml` runs), and from the
-make targets named. "extracted" means that the core, trim array and filter are
-their extracted netlists, while the buffer, switch and control logic are
-schematics with estimated junction areas and wire loads. The model_match row
+make targets named. "extracted" means that the core, trim array, filter and
+curvature branch are their extracted netlists, while the buffer, switch and
+control logic are schematics with estimated junction areas and wire loads.
+The rows below are the normal mode's. The model_match row
 compares the Verilog-A model with a run of that macro. Worst over the three
 corners unless the row names one. `doc/datasheet.rst` gives every corner.
 
@@ -113,20 +114,20 @@ three drawn blocks' configurations each end SIGNOFF PASS.
 |---|---|---|---|---|
 | function_tt, VREF at code 16 | 60 to 250 mV | 152.7 mV | tt | extracted, function bench |
 | function, VREF at code 16 | 60 to 250 mV | 146.6 to 156.8 mV | ff, ss | extracted, function bench |
-| core_power | at most 4 nW | 2.50 nW | tt | extracted, power bench |
-| tc_trimmed, box method at the best code | at most 150 ppm/C | 28.4 ppm/C | ss | extracted, trim bench |
-| tc_trimmed_stretch | at most 60 ppm/C (stretch) | 28.4 ppm/C | ss | extracted, trim bench |
-| tc_trimmed_mismatch, 30 samples (own row) | at most 150 ppm/C | 26.7 ppm/C | tt | extracted, trim bench |
-| trim_range_mismatch, 30 samples (own row) | best code 2 to 29 | 14 to 16 | tt | extracted, trim bench |
-| vref_spread, sigma over mean, 30 samples | at most 3% | 1.31% (schematic), 1.36% (extracted) | tt | dc bench, with `--schematic` and without |
-| psr_100hz | at most -35 dB | -83.6 dB | ss | extracted, psr bench |
-| ripple | at most 1 mV | 0.024 mV | ff | extracted, ripple bench |
-| line_stretch | at most 1 %/V (stretch) | 0.00013 %/V | ff | extracted, dc bench |
-| settle | at most 50 ms | 22.38 ms | ss | extracted, startup bench |
+| core_power | at most 4 nW | 2.51 nW | tt | extracted, power bench |
+| tc_trimmed, box method at the best code | at most 150 ppm/C | 27.9 ppm/C | ss | extracted, trim bench |
+| tc_trimmed_stretch | at most 60 ppm/C (stretch) | 27.9 ppm/C | ss | extracted, trim bench |
+| tc_trimmed_mismatch, 30 samples (own row) | at most 150 ppm/C | 29.2 ppm/C | tt | extracted, trim bench |
+| trim_range_mismatch, 30 samples (own row) | best code 2 to 29 | 12 to 17 | tt | extracted, trim bench |
+| vref_spread, sigma over mean, 30 samples | at most 3% | 1.19% | tt | extracted, dc bench |
+| psr_100hz | at most -35 dB | -69.4 dB | ss | extracted, psr bench |
+| ripple | at most 1 mV | 0.070 mV | ff | extracted, ripple bench |
+| line_stretch | at most 1 %/V (stretch) | 0.00037 %/V | ss | extracted, dc bench |
+| settle | at most 50 ms | 22.47 ms | ss | extracted, startup bench |
 | atest_error | at most 4 mV | 0.085 mV | ss | extracted, atest bench |
-| atest_error_mismatch, 30 samples | at most 4 mV | 1.67 mV | tt | extracted, atest bench |
+| atest_error_mismatch, 30 samples | at most 4 mV | 1.29 mV | tt | extracted, atest bench |
 | tester_sequence_error, ATEST at the code-change wait (own row) | at most 4 mV | 0.187 mV | ss | extracted, tester_sequence bench |
-| toggle_kick | at most 0.5 mV | 0.132 mV | ff | extracted, toggle bench |
+| toggle_kick | at most 0.5 mV | 0.131 mV | ff | extracted, toggle bench |
 | buffer_drift, ATEST - VREF from 27 to 70 C at code 16 (own row) | at most 10 uV | 2.4 uV | ss | extracted, atest_drift bench |
 | buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 3.0 uV | tt | extracted, atest_drift bench |
 | buffer_stability | at least 45 deg | 60.1 deg | ff | extracted, stability bench |
@@ -134,10 +135,10 @@ three drawn blocks' configurations each end SIGNOFF PASS.
 | core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
 | trim_ratio (volpin_trim alone) | at most 1% | 0.056% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
-| model_match | at most 1 mV | 0.036 mV | ss | model against extracted, model bench |
-| card_match, product card against the transistors (own row) | at most 1 mV | 0.036 mV | ss | product card and extracted, model bench |
+| model_match | at most 1 mV | 0.035 mV | ss | model against extracted, model bench |
+| card_match, product card against the transistors (own row) | at most 1 mV | 0.035 mV | ss | product card and extracted, model bench |
 | card_offset_change, product card against its corner's fit (own row) | at most 10 uV | 0 uV | every corner | model bench |
-| tester_pick, recorded (nominal dies) | none | -3, -3 and 0 codes | tt, ss, ff | product cards and extracted, tester bench |
+| tester_pick, recorded (nominal dies) | none | -3, -2 and 0 codes | tt, ss, ff | product cards and extracted, tester bench |
 | tester_pick_die, pick minus the die's own best code, 30 samples (own row) | -1 to 1 codes | -1 to 1 codes | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | tester_tc_at_pick, share of 30 samples within 5 ppm/C of their own best (own row) | at least 0.9 | 0.967 | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | tester_loo_pick_die, the same without the fs card, recorded | none | 1 to 2 codes | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
@@ -171,11 +172,11 @@ at the three corners with the core, trim array, filter and branch extracted:
 | volpin_curv alone, curv_off_share | at most 3% | 0.013% | ss | extracted, `signoff run signoff/volpin_curv.toml` |
 
 The stability bench drives the buffer alone from 0.15 V, which stands for the
-VREF of both modes, so buffer_stability has no second row. The normal-mode
-rows above were measured before the branch joined the macro; the sign-off
-holds them on this version, and the branch, left off, moves the best-code TC
-from 19.7 to 20.7 ppm/C at tt and by under 0.6 ppm/C at ss and ff
-(curvature bench).
+VREF of both modes, so buffer_stability has no second row. Left off, the
+branch moves the normal mode's best-code TC from 19.7 to 20.7 ppm/C at tt and
+by under 0.6 ppm/C at ss and ff (curvature bench), and its switch gated from
+CURV_N couples the supply into VREF, which takes the PSR at 100 Hz at ss from
+-83.6 to -69.4 dB.
 
 Runs outside CI, with the drawn blocks extracted. `make trim-mismatch` and
 `make tester-production` ran on this version, the others before the branch
@@ -197,12 +198,16 @@ joined the macro:
 - `make tester-production` trims 30 samples at each of the five corners tt,
   ss, ff, sf and fs with the product card set and seeded reading noise, on a
   draw of its own (seeds 8101 to 8105) that fitted none of the procedure's
-  constants; `make tester-fit` fits those on seeds 7101 to 7505. It picks each
-  sample's own best code on 26, 26, 22, 25 and 26 of 30 and within one code on
-  all 150, refuses none, and puts 3 of 150 more than 5 ppm/C above their own
-  best (worst 7.5 ppm/C, ff), against a share of 2.7 to 4.4% that the
-  slope-error budget expects at each corner and at most 5% that the procedure
-  aims at.
+  constants; `make tester-fit` fits those on seeds 7101 to 7505. In the
+  normal mode it picks each sample's own best code on 20, 24, 22, 27 and 24
+  of 30 and within one code on all 150, refuses none, and puts 3 of 150 more
+  than 5 ppm/C above their own best (worst 8.1 ppm/C, tt), against a share of
+  2.4 to 5.1% that the slope-error budget expects at each corner and at most
+  5% that the procedure aims at; tt misses that aim (see `signoff/pending`).
+  `make tester-production CURV=1` trims the same samples in the curvature
+  mode from both modes' readings: 110 of 150 exact, 147 within one code, none
+  refused, and a TC at the pick of at most 24.3 ppm/C (fs) against the plan's
+  25 ppm/C for this mode, with the samples' own best at 1.4 to 9.4 ppm/C.
 - `make toggle-recovery` records the whole VREF excursion at ss: entering test
   mode peaks at 0.167 mV 3.3 ms after the edge and is back within 0.05 mV after
   22.4 ms.
