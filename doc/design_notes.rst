@@ -1157,8 +1157,8 @@ On the scoring draw (``make tester-production CURV=1``) the procedure puts
 every sample's TC at the pick at 24.3 ppm/C or less at the five corners,
 inside the plan's 25 ppm/C, and picks 110 of 150 exactly and 147 within one
 code. Its finger and branch scales come out at 0.59 to 1.39 at tt and move
-together on most dies, since the kit draws no mismatch on the comb's leakage
-and both scales then follow the die's own core. The card's error in the box
+together on most dies. The kit draws no mismatch on the comb's leakage, so
+both appear to follow the die's own core, which the split does not separate. The card's error in the box
 tilt spreads by 24 to 36 uV against 4 to 18 uV in the normal mode, and one
 code costs more in this mode, so 15 of 150 samples lie more than 5 ppm/C above
 their own best (8 at ff).
