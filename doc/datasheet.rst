@@ -626,8 +626,9 @@ of their own best (tester_tc_at_pick). At the fs budget with the buffer spread
 that simulated dies carry (threshold only, 2.6 uV), 3.2% of dies lie past
 5 ppm/C, and more than 3 of 30 do with 1.4% chance. The same run trims each
 sample without the fs card and records the pick and the curvature-gap error.
-On this version it picks 27 of 30 exactly and all within one code, 29 of 30
-within 5 ppm/C, and without the fs card 19 of 30 within one code.
+On this version it picks 22 of 30 exactly and all within one code, 29 of 30
+within 5 ppm/C, and without the fs card 20 of 30 within one code (CI run of
+this version).
 
 The 40 ms mean adds 30 ms to each reading. The noise of ATEST is mostly
 flicker below 100 Hz, so a longer mean gains little more.

@@ -105,10 +105,11 @@ compares the Verilog-A model with a run of that macro. Worst over the three
 corners unless the row names one. `doc/datasheet.rst` gives every corner.
 
 On this version `signoff run signoff/volpin.toml` ends SIGNOFF PASS in CI
-(`.ci/run` on a clean clone), with 24 of 24 rows met beside the four recorded
-and stretch rows, and the 3 planted faults caught. `signoff/volpin_skew.toml`,
-the tester on 30 fs samples, ends SIGNOFF PASS with both its rows met, and the
-three drawn blocks' configurations each end SIGNOFF PASS.
+(`.ci/run` on a clean clone), with 41 of 41 rows met beside the recorded and
+stretch rows, in both modes, and the 4 planted faults caught.
+`signoff/volpin_skew.toml`, the tester on 30 fs samples, ends SIGNOFF PASS
+with both its rows met, and the four drawn blocks' configurations each end
+SIGNOFF PASS.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
@@ -129,7 +130,7 @@ three drawn blocks' configurations each end SIGNOFF PASS.
 | tester_sequence_error, ATEST at the code-change wait (own row) | at most 4 mV | 0.187 mV | ss | extracted, tester_sequence bench |
 | toggle_kick | at most 0.5 mV | 0.131 mV | ff | extracted, toggle bench |
 | buffer_drift, ATEST - VREF from 27 to 70 C at code 16 (own row) | at most 10 uV | 2.4 uV | ss | extracted, atest_drift bench |
-| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 3.0 uV | tt | extracted, atest_drift bench |
+| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 2.2 uV | tt | extracted, atest_drift bench |
 | buffer_stability | at least 45 deg | 60.1 deg | ff | extracted, stability bench |
 | sizing_check, recorded | none | -11.8% | tt | extracted, sizing bench |
 | core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
@@ -142,7 +143,7 @@ three drawn blocks' configurations each end SIGNOFF PASS.
 | tester_pick_die, pick minus the die's own best code, 30 samples (own row) | -1 to 1 codes | -1 to 1 codes | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | tester_tc_at_pick, share of 30 samples within 5 ppm/C of their own best (own row) | at least 0.9 | 0.967 | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | tester_loo_pick_die, the same without the fs card, recorded | none | 1 to 2 codes | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
-| tester_loo_gap_error, curvature gap of the blend less the die's, recorded | none | 3.10 to 3.65 uV/K | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
+| tester_loo_gap_error, curvature gap of the blend less the die's, recorded | none | 3.27 to 3.84 uV/K | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | logic_bench | 0 failures | 0 | no corners | RTL, hand and synthesised netlists, logic bench |
 | flow_violations | 0 | 0 | no corners | routed control logic, flow bench |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 4.076 ns, 4.034 ns (hold) | ss, ff Liberty | routed control logic, flow bench |
@@ -169,6 +170,14 @@ at the three corners with the core, trim array, filter and branch extracted:
 | toggle_kick_curv | at most 0.5 mV | 0.126 mV | ff | extracted, toggle bench |
 | model_match_curv | at most 1 mV | 0.056 mV | ss | model against extracted, model bench |
 | card_match_curv (own row) | at most 1 mV | 0.056 mV | ss | product card and extracted, model bench |
+| tc_trimmed_mismatch, 30 samples (own row) | at most 150 ppm/C | 8.68 ppm/C | tt | extracted, trim bench |
+| trim_range_mismatch, 30 samples (own row) | best code 2 to 29 | 12 to 16 | tt | extracted, trim bench |
+| vref_spread_curv, sigma over mean, 30 samples | at most 3% | 1.21% | tt | extracted, dc bench |
+| atest_error_mismatch_curv, 30 samples | at most 4 mV | 1.29 mV | tt | extracted, atest bench |
+| tester_sequence_error (own row) | at most 4 mV | 0.169 mV | ss | extracted, tester_sequence bench |
+| buffer_drift (own row) | at most 10 uV | 2.3 uV | ss | extracted, atest_drift bench |
+| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 2.2 uV | tt | extracted, atest_drift bench |
+| tester_pick_curv, recorded (nominal dies) | none | -4, -3 and 1 codes | tt, ss, ff | product cards and extracted, tester bench |
 | volpin_curv alone, curv_off_share | at most 3% | 0.013% | ss | extracted, `signoff run signoff/volpin_curv.toml` |
 
 The stability bench drives the buffer alone from 0.15 V, which stands for the
