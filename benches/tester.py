@@ -185,7 +185,7 @@ def trim_die(readings, high_readings, tables):
 
 
 def read_die(header, netlist, run, corner, curv):
-    """ATEST at code 16 at both temperatures with its noise draw, the die's VREF then, and the buffer offset."""
+    """ATEST at code 16 at both temperatures with its noise draw, VREF over the same window, and VREF before it."""
     suffix = "_curv" if curv else ""
     readings, vref_reading, settled_vref, offset_die = {}, {}, {}, {}
     for celsius in READ_TEMPERATURES:

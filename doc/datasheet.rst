@@ -2,12 +2,14 @@ Volpin datasheet
 ================
 
 Volpin is a nanowatt voltage reference hard macro in SKY130. It gives a VREF of
-about 153 mV at mid code from 2.5 nW, trimmed by a 5-bit code to 15 to 28 ppm/C
-over 0 to 70 C, and is read and trimmed by the production tester through ATEST.
+about 153 mV at mid code from 2.5 nW, trimmed by a 5-bit code to 14 to 28 ppm/C
+over 0 to 70 C, or to 2.4 to 5.3 ppm/C in its curvature-compensation mode, and
+is read and trimmed by the production tester through ATEST.
 
 Every figure here is from ngspice runs of the whole macro in which the
-reference core, trim array and filter are their extracted netlists (drawn by
-``layout/volpin_layout.py``, capacitance extracted by ``signoff``) and the test
+reference core, trim array, filter and curvature branch are their extracted
+netlists (drawn by ``layout/volpin_layout.py``, capacitance extracted by
+``signoff``) and the test
 buffer, switch and control logic are schematics with estimated junction areas
 and wire loads. A row that says otherwise names its source. Only the model
 section and the tester's pick use the Verilog-A model, and each says so. Each
@@ -15,7 +17,10 @@ row names its run, on the
 sources of this version: ``signoff sim`` of the named bench at the three
 corners tt_27C_1v80 (tt, 27 C, 1.8 V), ss_0C_1v60 (ss, 0 C, 1.6 V, high R and
 C) and ff_70C_2v00 (ff, 70 C, 2.0 V, low R and C), which runs the same decks as
-``signoff run signoff/volpin.toml``, or the make target named.
+``signoff run signoff/volpin.toml``, or the make target named. The make
+targets toggle-recovery, atest-mismatch, atest-drift, atest-drift-beta,
+crossings and gmin ran on the version before the curvature branch joined the
+macro and were not run again.
 
 Pins
 ----

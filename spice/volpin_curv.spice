@@ -37,7 +37,7 @@ XM1_6 VREF VX SRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.22 ad=0.29 as=0.29 pd=2.58
 
 * KICK CANCELLATION
 * Turning the branch on lifts the well by VX - VREF, and the comb's junction capacitance kicks
-* VREF up by about 2.5 mV before the loop pulls it down to the new value. At the same edge XD
+* VREF up by about 2.5 mV before the loop pulls it down to the new value. At the same edge XDB
 * drops this MIM capacitor's free plate from VREF to VSS, which takes about 30 fC back out of
 * VREF. Turning the branch off shorts its plates again and moves no charge.
 XK DUMP VREF sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF, bottom plate on VREF

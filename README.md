@@ -297,6 +297,12 @@ are fitted on one draw (`make tester-fit`) and the procedure is scored on
 another (`make tester-production`); the datasheet's section Production trim
 gives both, and CI's rows on fixed seeds at fs are an in-sample regression.
 
+In the curvature mode the tester reads ATEST at both temperatures with CURV_EN
+low and then high. The low readings place the die as above, and the steps
+between the two modes scale each card's finger step and branch term to the
+die before the high readings pick the code. CURV_EN and TRIM are fused from
+one word.
+
 ## Tools
 
 The sign-off is made by `signoff`, a tool that the project needs and does not
@@ -331,13 +337,14 @@ under `$PDK_ROOT`.
 | `make atest-drift-beta` | the drift's sensitivity to each mirror and pair device's current factor at the three corners, and the drift sigma with threshold and current-factor mismatch |
 | `make toggle-recovery` | the toggle bench on a 100 ms record at the slow corner, with each event's peak and its time back within 0.05 mV |
 | `make cards` | the model fit at tt, ss, ff, sf and fs, written to the product card set `model/volpin_cards.spice` |
-| `make cards-skewed` | the model bench at sf and fs, holding those two cards to the transistors |
+| `make cards-skewed` | the model bench at sf and fs in both modes, holding those two cards to the transistors |
 | `make curvature-branch` | the curvature branch on the core, trim array and filter at the three corners, both modes at every code, with the branch share that the sizing script asks for |
 | `make tester-fit` | the tester bench on the fitting draw at the five corners, and the card placement `model/volpin_placement.txt` fitted from it |
 | `make tester-production` | the tester bench on the scoring draw, 30 samples at each of the five corners, then a summary of the picks against each sample's own best code and the budget's rates |
+| `make tester-production CURV=1` | the same in the curvature mode, from both modes' readings, into `build/tester-production-curv` |
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
-| `make plots` | the datasheet's curves from the trim, startup, psr and model benches at the three corners |
+| `make plots` | the datasheet's curves from the trim, startup, psr and model benches at the three corners in both modes |
 | `make layout-png` | `doc/layout.png` from the drawn blocks |
 | `make logic` | the control logic's testbench on the RTL in Icarus |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow/` |
