@@ -162,6 +162,27 @@ class CoreDrawing(Drawing):
         self.box("li", *local)
         return local
 
+    def native_frame(self, x1, y1, x2, y2, below):
+        """NSDM, LVTN and HVI over native diffusion and a VSS tap ring inside HVI.
+
+        The ring clears the diffusion by 1.0 um at the sides, 1.2 um above and by below um
+        underneath. Returns the ring's outer box and its li strips (bottom, top, left, right).
+        """
+        ring = (x1 - 1.0, y1 - below, x2 + 1.0, y2 + 1.2)
+        outer = (ring[0] - 0.41, ring[1] - 0.41, ring[2] + 0.41, ring[3] + 0.41)
+        self.box("hvi", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+        self.box("nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.box("lvtn", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+        sides = [
+            self.tap(outer[0], outer[1], outer[2], ring[1]),
+            self.tap(outer[0], ring[3], outer[2], outer[3]),
+            self.tap(outer[0], ring[1], ring[0], ring[3]),
+            self.tap(ring[2], ring[1], outer[2], ring[3]),
+        ]
+        self.box("li", ring[0] - 0.29, sides[0][1], ring[0] - 0.12, sides[1][3])
+        self.box("li", ring[2] + 0.12, sides[0][1], ring[2] + 0.29, sides[1][3])
+        return outer, sides
+
     def mosfet(self, x, y, width, length):
         """Diffusion, gate and contacted source (left) and drain (right); returns both li boxes."""
         right = x + 2 * SOURCE_DRAIN + length
@@ -264,19 +285,7 @@ def draw_core(layout):
     single_left = stack_right + 0.6
     single_right = single_left + 2 * SOURCE_DRAIN + NATIVE_LENGTH
     native_top = y0 + NATIVE_WIDTH
-    ring = (x0 - 1.0, y0 - 1.6, single_right + 1.0, native_top + 1.2)
-    outer = (ring[0] - 0.41, ring[1] - 0.41, ring[2] + 0.41, ring[3] + 0.41)
-    core.box("hvi", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
-    core.box("nsdm", x0 - 0.125, y0 - 0.125, single_right + 0.125, native_top + 0.125)
-    core.box("lvtn", x0 - 0.18, y0 - 0.18, single_right + 0.18, native_top + 0.18)
-    ring_sides = [
-        core.tap(outer[0], outer[1], outer[2], ring[1]),
-        core.tap(outer[0], ring[3], outer[2], outer[3]),
-        core.tap(outer[0], ring[1], ring[0], ring[3]),
-        core.tap(ring[2], ring[1], outer[2], ring[3]),
-    ]
-    core.box("li", ring[0] - 0.29, ring_sides[0][1], ring[0] - 0.12, ring_sides[1][3])
-    core.box("li", ring[2] + 0.12, ring_sides[0][1], ring[2] + 0.29, ring_sides[1][3])
+    outer, ring_sides = core.native_frame(x0, y0, single_right, native_top, below=1.6)
 
     vdd_bus = (x0, y0 - 1.2, stack_right - finger_step, y0 - 0.7)
     core.box("diff", x0, y0, stack_right, native_top)
@@ -862,19 +871,7 @@ def draw_curv(layout):
     x0, y0 = LEAKER_X, LEAKER_Y
     native_right = x0 + 2 * SOURCE_DRAIN + NATIVE_LENGTH
     native_top = y0 + NATIVE_WIDTH
-    ring = (x0 - 1.0, y0 - 1.0, native_right + 1.0, native_top + 1.2)
-    outer = (ring[0] - 0.41, ring[1] - 0.41, ring[2] + 0.41, ring[3] + 0.41)
-    curv.box("hvi", outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
-    curv.box("nsdm", x0 - 0.125, y0 - 0.125, native_right + 0.125, native_top + 0.125)
-    curv.box("lvtn", x0 - 0.18, y0 - 0.18, native_right + 0.18, native_top + 0.18)
-    ring_sides = [
-        curv.tap(outer[0], outer[1], outer[2], ring[1]),
-        curv.tap(outer[0], ring[3], outer[2], outer[3]),
-        curv.tap(outer[0], ring[1], ring[0], ring[3]),
-        curv.tap(ring[2], ring[1], outer[2], ring[3]),
-    ]
-    curv.box("li", ring[0] - 0.29, ring_sides[0][1], ring[0] - 0.12, ring_sides[1][3])
-    curv.box("li", ring[2] + 0.12, ring_sides[0][1], ring[2] + 0.29, ring_sides[1][3])
+    outer, ring_sides = curv.native_frame(x0, y0, native_right, native_top, below=1.0)
 
     native_well, native_vref = curv.mosfet(x0, y0, NATIVE_WIDTH, NATIVE_LENGTH)
     gate = curv.gate_contacts(x0 + SOURCE_DRAIN, native_right - SOURCE_DRAIN, native_top)
