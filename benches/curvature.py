@@ -7,10 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from volpin import sizing  # noqa: E402
 from volpin.measure import best_code, box_tc_ppm, box_tilt, read_wrdata  # noqa: E402
-from volpin.spice import (CODES, ROOT, SWEEP_POINTS, TEMPERATURE_SWEEP, corner_supply,  # noqa: E402
+from volpin.spice import (CODES, SWEEP_POINTS, TEMPERATURE_SWEEP, corner_supply,  # noqa: E402
                           curvature_branch, enable_sources, reference_blocks, run_ngspice, signoff_environment)
 
-BRANCH = ROOT / "spice" / "volpin_curv.spice"
 MODES = (0, 1)
 
 
@@ -19,7 +18,6 @@ def deck(header, netlist, run, vdd):
         "Volpin curvature branch on the core, both modes at every trim code over 0 to 70 C",
         f".include {header}",
         f".include {netlist}",
-        f".include {BRANCH}",
         ".param code = 16 curv = 0",
         f"Vsupply vdd 0 {vdd}",
     ] + enable_sources() + reference_blocks() + [
