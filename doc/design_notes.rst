@@ -1136,6 +1136,19 @@ Tester
   attempt: the cards and the placement refitted on this version. The row
   stays open in ``signoff/pending``.
 
+- **A mode row on the tester_sequence deck could not run.** The deck places
+  the macro itself and tied CURV_EN low through a resistor, so a row with
+  at = {curv = [0, 1]} on it made the sign-off stop with an error, since the
+  deck never used the parameter. The deck now drives CURV_EN from ``curv``
+  as the other benches do.
+- **The curvature bench's n2 came out negative.** With the six fingers
+  inside the branch cell, VREF falls when the mode turns on, and a single
+  n2 fitted to the shift at 70 C went negative. The bench now fits n2 and the
+  fingers' PTAT step together over the sweep (0.92 to 0.95).
+- **The curvature bench included the branch schematic behind the extracted
+  cell.** ngspice warned of the redefinition and kept the extracted cell, so
+  the figures were the extracted branch's; the include was dropped.
+
 In the curvature mode a die's best code depends on its own branch strength,
 which two readings in that mode cannot tell from its slope: they see the
 branch's chord from 27 to 70 C, while the best code follows its mean slope
