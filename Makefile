@@ -8,18 +8,30 @@ FAST := ff_70C_2v00
 CORNERS := $(TYPICAL),$(SLOW),$(FAST)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test gds model pytest signoff sizing trim-mismatch atest-mismatch atest-drift gmin crossings plots layout-png clean
+.PHONY: sim test gds lef model pytest signoff sizing trim-mismatch atest-mismatch atest-drift gmin crossings plots layout-png clean
 
 # MAIN JOB
 sim: gds model
 	$(SIGNOFF) sim $(CONFIG) function --corner $(TYPICAL) -j 1
 
 # CI
-test: gds model pytest signoff
+test: gds lef model pytest signoff
 
-# drawn blocks into build/gds
+# drawn blocks and the macro into build/gds, with the macro's netlist for its LVS, which
+# leaves out the wire loads that stand in for the macro's routing in the other benches
 gds:
 	$(PYTHON_EXE) layout/volpin_layout.py
+	sed -e '/^Cwire/d' spice/volpin.spice > build/gds/volpin.spice
+
+# LEF of the macro, written by Magic from its GDS: a pin for each labelled port and the
+# rest of every layer as obstruction
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+lef: gds
+	mkdir -p build/lef
+	printf '%s\n' 'gds read ../gds/volpin.gds' 'load volpin' 'select top cell' 'port makeall' \
+	  'port VDD use power' 'port VSS use ground' 'lef write volpin.lef -hide' 'quit -noprompt' > build/lef/volpin_lef.tcl
+	cd build/lef && magic -dnull -noconsole -rcfile $(MAGICRC) volpin_lef.tcl > magic.log 2>&1
+	grep -q '^END volpin' build/lef/volpin.lef
 
 # Verilog-A model, loaded by every run on signoff/volpin.toml
 model:
@@ -29,7 +41,7 @@ model:
 pytest: model
 	python3 -m pytest -q tests
 
-signoff: gds model
+signoff: gds lef model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

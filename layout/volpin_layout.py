@@ -38,6 +38,7 @@ LAYERS = {
     "met5": (72, 20),
     "met5_label": (72, 5),
     "capm": (89, 44),
+    "boundary": (235, 4),
 }
 
 
@@ -929,8 +930,283 @@ def draw_curv(layout):
     curv.label("met2", "CURV_N", clear_gate, PIN_TOP - 0.15)
 
 
+# VOLPIN
+
+# Leaf origins in the macro, um. The trim array sits one M2 pitch past the end of the
+# core's row, so both rows keep one pitch and orientation.
+CORE_AT = (3.0, 23.8)
+TRIM_AT = (CORE_AT[0] + UNIT_PITCH * (UNIT_SLOTS + 1) + UNIT_OFFSET, CORE_AT[1])
+CURV_AT = (5.0, 33.6)
+FILTER_AT = (8.0, 67.0)
+
+BUFFER_AT = (69.0, 42.5)  # lower-left corner as placed, mirrored
+LOGIC_AT = (110.0, 4.0)   # lower-left corner as placed, mirrored
+GATE_LEFT = 191.0         # mirrored, its east edge on the macro's
+GATE_BOTTOM = 36.0
+LEAVES = ("volpin_core", "volpin_trim", "volpin_filter", "volpin_curv", "volpin_buf", "volpin_ctrl", "volpin_tgate")
+
+# ports of the mirrored leaves in their own coordinates, where they reach the cell's edge
+BUFFER_PINS = {"VIN": (116.5, 26.0), "OUT": (19.0, 0.0), "IBIAS": (0.0, 12.0), "VDD": (0.0, 48.5), "VSS": (0.0, 21.75)}
+LOGIC_PINS = {"height": 3.2, "VSS": (35.92, 0.5), "VDD": (0.5, 2.7),
+              "TEST_EN": 1.33, "TRIM0": 9.61, "TRIM1": 13.29, "TRIM2": 17.43, "TRIM3": 21.11, "TRIM4": 24.79,
+              "CURV_EN": 28.47, "ON": 3.82, "ON_N": 8.42, "EN0": 12.1, "EN1": 15.78, "EN2": 19.92, "EN3": 23.6,
+              "EN4": 27.28, "CURV": 30.96, "CURV_N": 34.64}
+GATE_PINS = {"A": (2.665, 4.4), "B": (0.0, 3.95), "ON": (1.565, 0.0), "ON_N": (3.765, 0.0),
+             "VDD": (5.6, 2.42), "VSS": (5.6, 0.655)}
+
+# tracks, um
+EDGE_TRACK = (0.3, 1.9)   # west edge: VSS in met3 over the two mode lines in met2
+VSS_TRUNK = (0.3, 1.9)    # bottom edge, met3
+VDD_TRUNK = (2.2, 3.6)    # bottom edge, met3, east of the core's VDD lead
+VDD_RISER = (187.0, 188.5)  # east edge, met3
+VSS_RISER = (189.0, 190.5)
+MODE_TRACK = (4.3, 5.0)   # mode lines in met2 under the core's native pair
+MODE_COLUMN = 108.3       # where they turn up to the logic
+CHANNEL = (7.9, 0.6)      # first level over the logic and the pitch of the levels
+GATE_COLUMN = 183.9       # ON_N, with ON beside it, up to the gate
+PIN_VSS = 20.0
+PIN_VDD = 60.0
+
+# cut sizes and the pads that the level above needs around them
+VIAS = {
+    "via1": ("met1", "met2", 0.15, 0.085),
+    "via2": ("met2", "met3", 0.2, 0.085),
+    "via3": ("met3", "met4", 0.2, 0.09),
+    "via4": ("met4", "met5", 0.8, 0.31),
+}
+STACK_ORDER = ["met1", "met2", "met3", "met4", "met5"]
+PAD = 0.25  # half a pad on met3 and above, for their minimum area
+
+
+class TopDrawing(CoreDrawing):
+    """The macro's own wiring, with its leaves placed as instances."""
+
+    def place(self, name, origin, mirror=False):
+        cell = self.layout.cell(name)
+        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, origin[0], origin[1])))
+
+    def stack(self, x, y, low, high):
+        """Cuts from metal low up to metal high at one point, with their pads."""
+        for via, (below, above, size, margin) in VIAS.items():
+            if STACK_ORDER.index(below) < STACK_ORDER.index(low) or STACK_ORDER.index(above) > STACK_ORDER.index(high):
+                continue
+            half = size / 2
+            self.box(via, x - half, y - half, x + half, y + half)
+            for metal in (below, above):
+                pad = max(half + margin, PAD if metal in ("met3", "met4") else 0)
+                self.box(metal, x - pad, y - pad, x + pad, y + pad)
+
+    def wire(self, layer, width, points):
+        """A route through points, each leg straight, width um across."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def draw_top(layout):
+    for name in LEAVES:
+        if name in CELLS:
+            CELLS[name](layout)
+        else:
+            layout.read(f"build/gds/{name}.gds")
+    top = TopDrawing(layout, "volpin")
+    core_x, core_y = CORE_AT
+    trim_x, trim_y = TRIM_AT
+    curv_x, curv_y = CURV_AT
+    top.place("volpin_core", CORE_AT)
+    top.place("volpin_trim", TRIM_AT)
+    top.place("volpin_curv", CURV_AT)
+    top.place("volpin_filter", FILTER_AT)
+
+    # The buffer, logic and gate are mirrored left to right: the buffer takes VREF on its
+    # west edge, the logic meets the mode lines at its west end, and the gate's ATEST side
+    # is the macro's east edge.
+    buffer_width = layout.cell("volpin_buf").dbbox().right
+    logic_width = layout.cell("volpin_ctrl").dbbox().right
+    gate_width = layout.cell("volpin_tgate").dbbox().right
+    right = GATE_LEFT + gate_width
+    top.place("volpin_buf", (BUFFER_AT[0] + buffer_width, BUFFER_AT[1]), mirror=True)
+    top.place("volpin_ctrl", (LOGIC_AT[0] + logic_width, LOGIC_AT[1]), mirror=True)
+    top.place("volpin_tgate", (right, GATE_BOTTOM), mirror=True)
+
+    def on_buffer(x, y):
+        return BUFFER_AT[0] + buffer_width - x, BUFFER_AT[1] + y
+
+    def on_logic(x, y):
+        return LOGIC_AT[0] + logic_width - x, LOGIC_AT[1] + y
+
+    def on_gate(x, y):
+        return right - x, GATE_BOTTOM + y
+
+    # VX
+    # Core to trim in met1 along the core's bus, then up to the branch in met3, clear of
+    # the branch's right edge. The branch takes VX on a met3 track over its CURV pads.
+    vx_y = core_y + TrimDrawing.VX_BUS[0] + 0.235
+    top.box("met1", core_x + 93.0, core_y + TrimDrawing.VX_BUS[0], trim_x - 3.0, core_y + TrimDrawing.VX_BUS[1])
+    bar = (curv_x + 16.1, curv_y + 27.05)
+    riser_x = curv_x + WELL_WIDTH + 17.9
+    top.stack(*bar, "met1", "met3")
+    top.box("met3", bar[0] - PAD, curv_y + 26.9, riser_x + 0.3, curv_y + 27.3)
+    top.wire("met3", 0.6, [(riser_x, curv_y + 27.1), (riser_x, vx_y)])
+    top.stack(riser_x, vx_y, "met1", "met3")
+
+    # VREF
+    # The core's bus reaches the trim's trunk in met2. The branch gives VREF on the met3
+    # plate of its kick MIM at its right edge, where it steps up to met4 for the filter
+    # and the buffer before VX's riser. The met4 stays off the branch, whose VSS shield
+    # and the MIM's free plate reach its edge on met4.
+    vref_y = core_y - 1.15
+    top.stack(core_x + 94.2, vref_y, "met1", "met2")
+    top.box("met2", core_x + 94.0, vref_y - 0.16, trim_x - 2.5, vref_y + 0.16)
+    edge = curv_x + 31.58
+    plate = (edge + 0.3, curv_y + 14.5, riser_x - 0.7, curv_y + 22.5)
+    top.box("met3", edge - 0.5, plate[1], plate[2], plate[3])
+    step_x = plate[0] + 0.2
+    while step_x + 0.3 < plate[2]:
+        step_y = plate[1] + 0.5
+        while step_y + 0.3 < plate[3]:
+            top.box("via3", step_x, step_y, step_x + 0.2, step_y + 0.2)
+            step_y += 1.0
+        step_x += 0.8
+    top.box("met4", plate[0], plate[1], plate[2], FILTER_AT[1] + 1.0)
+
+    # The core's bus takes VREF from the same met4, over the core's row.
+    tie = (plate[0] + 1.5, vref_y)
+    top.box("met4", tie[0] - 0.8, tie[1] - PAD, tie[0] + 0.8, plate[1] + 1.0)
+    top.stack(*tie, "met1", "met4")
+    vin = on_buffer(*BUFFER_PINS["VIN"])
+    # The buffer's MIMs keep met3 1.3 um off its edge, so VREF comes down to met2 under
+    # the filter's corner and runs up the buffer's edge to VIN.
+    drop = (vin[0] - 1.5, FILTER_AT[1] - 2.5)
+    top.box("met4", plate[0], drop[1] - 1.0, drop[0] + 0.5, drop[1] + 1.0)
+    top.stack(*drop, "met2", "met4")
+    top.wire("met2", 0.32, [drop, (vin[0] - 0.6, drop[1]), (vin[0] - 0.6, vin[1]), (vin[0] + 0.2, vin[1])])
+
+    # VSS
+    # A met3 trunk runs along the bottom edge and up the west edge to the filter's strap,
+    # over the mode lines. The core joins it from its left VSS link, the branch from the
+    # left end of its row tap, the trim from its left ring, the logic from its west end.
+    trunk = sum(VSS_TRUNK) / 2
+    top.box("met3", EDGE_TRACK[0], VSS_TRUNK[0], VSS_RISER[1], VSS_TRUNK[1])
+    top.box("met3", EDGE_TRACK[0], VSS_TRUNK[0], EDGE_TRACK[1], FILTER_AT[1] + 4.0)
+    top.box("met3", EDGE_TRACK[0], FILTER_AT[1] + 2.5, FILTER_AT[0] - 3.5, FILTER_AT[1] + 4.0)
+    link = (core_x + 2.5, core_y - 4.3)
+    top.box("met1", link[0] - 0.3, trunk, link[0] + 0.3, link[1])
+    top.stack(link[0], trunk, "met1", "met3")
+    tap = (curv_x + 0.66, curv_y + 24.91)
+    top.box("mcon", tap[0], tap[1], tap[0] + 0.17, tap[1] + 0.17)
+    top.box("met1", curv_x - 2.3, tap[1] - 0.05, tap[0] + 0.23, tap[1] + 0.22)
+    top.stack(curv_x - 2.0, tap[1] + 0.085, "met1", "met3")
+    top.box("met3", EDGE_TRACK[0], tap[1] - 0.165, curv_x - 1.75, tap[1] + 0.335)
+    ring = trim_x - 1.205
+    top.box("met1", ring - 0.145, trunk, ring + 0.145, trim_y - 4.0)
+    top.stack(ring, trunk, "met1", "met3")
+    logic_vss = on_logic(LOGIC_PINS["VSS"][0], LOGIC_PINS["VSS"][1])
+    top.box("met2", logic_vss[0] - 0.3, trunk, logic_vss[0] + 0.3, logic_vss[1])
+    top.stack(logic_vss[0], trunk, "met2", "met3")
+
+    # VDD
+    # The core's lead drops to a met3 trunk over the VSS trunk, which the logic joins
+    # from its east end.
+    lead = (core_x + 45.5, core_y + NATIVE_Y - 2.3)
+    supply = sum(VDD_TRUNK) / 2
+    top.box("met1", lead[0] - 0.5, supply, lead[0] + 0.5, lead[1])
+    top.stack(lead[0], supply, "met1", "met3")
+    top.box("met3", lead[0] - 0.5, VDD_TRUNK[0], VDD_RISER[1], VDD_TRUNK[1])
+    logic_vdd = on_logic(*LOGIC_PINS["VDD"])
+    drop = logic_vdd[0] + 1.6
+    top.wire("met2", 0.6, [logic_vdd, (drop, logic_vdd[1]), (drop, supply)])
+    top.stack(drop, supply, "met2", "met3")
+
+    # EAST EDGE
+    # VDD and VSS rise in met3 beside the buffer to its pins and the gate's, VDD inside.
+    buffer_vdd = on_buffer(*BUFFER_PINS["VDD"])
+    buffer_vss = on_buffer(*BUFFER_PINS["VSS"])
+    top.box("met3", VDD_RISER[0], VDD_TRUNK[0], VDD_RISER[1], buffer_vdd[1] + 0.5)
+    top.box("met3", VSS_RISER[0], VSS_TRUNK[0], VSS_RISER[1], buffer_vss[1] + 0.5)
+    middle = {"VDD": sum(VDD_RISER) / 2, "VSS": sum(VSS_RISER) / 2}
+    for net, (x, y) in (("VDD", buffer_vdd), ("VSS", buffer_vss),
+                        ("VDD", on_gate(*GATE_PINS["VDD"])), ("VSS", on_gate(*GATE_PINS["VSS"]))):
+        top.box("met2", min(x, middle[net]) - 0.16, y - 0.16, max(x, middle[net]) + 0.16, y + 0.16)
+        top.stack(middle[net], y, "met2", "met3")
+
+    # LOGIC OUTPUTS
+    # A channel between the logic and the trim array. Each EN line rises in met2 to a
+    # level of its own, crosses in met2 and climbs to the trim's pin in met1, so the lines
+    # change order without crossing. ON and ON_N run below them to the east edge and up
+    # to the gate.
+    pins_top = LOGIC_AT[1] + LOGIC_PINS["height"]
+    for bit in range(5):
+        x, _ = on_logic(LOGIC_PINS[f"EN{bit}"], 0)
+        level = CHANNEL[0] + (bit + 2) * CHANNEL[1]
+        target = trim_x + 67.51 + 1.5 * bit
+        top.wire("met2", 0.3, [(x, pins_top - 0.2), (x, level), (target, level)])
+        top.stack(target, level, "met1", "met2")
+        top.box("met1", target - 0.115, level, target + 0.115, trim_y + TrimDrawing.BOTTOM_EDGE + 0.3)
+    for net, level, column, turn in (("ON", 0, GATE_COLUMN + 0.7, GATE_BOTTOM - 1.4),
+                                     ("ON_N", 1, GATE_COLUMN, GATE_BOTTOM - 0.7)):
+        x, _ = on_logic(LOGIC_PINS[net], 0)
+        pin = on_gate(*GATE_PINS[net])
+        height = CHANNEL[0] + level * CHANNEL[1]
+        top.wire("met2", 0.3, [(x, pins_top - 0.2), (x, height), (column, height), (column, turn),
+                               (pin[0], turn), (pin[0], pin[1] + 0.2)])
+
+    # MODE LINES
+    # CURV and CURV_N leave the branch's top edge to the west edge, run down it under the
+    # VSS trunk and east under the core's native pair to the logic's west end.
+    # CURV climbs to its level in met1, under CURV_N's last leg.
+    for net, pin, track, level, bottom, column, entry in (
+            ("CURV", 3.74, EDGE_TRACK[0] + 0.35, curv_y + 29.45, MODE_TRACK[0], MODE_COLUMN + 0.7, pins_top + 1.3),
+            ("CURV_N", 1.54, EDGE_TRACK[0] + 1.05, curv_y + 28.9, MODE_TRACK[1], MODE_COLUMN, pins_top + 0.6)):
+        x, _ = on_logic(LOGIC_PINS[net], 0)
+        top.wire("met2", 0.3, [(curv_x + pin, curv_y + 28.4), (curv_x + pin, level), (track, level), (track, bottom),
+                               (column, bottom)])
+        top.wire("met2", 0.3, [(column, entry), (x, entry), (x, pins_top - 0.2)])
+        climb = "met1" if net == "CURV" else "met2"
+        top.wire(climb, 0.3, [(column, bottom), (column, entry)])
+        if climb == "met1":
+            top.stack(column, bottom, "met1", "met2")
+            top.stack(column, entry, "met1", "met2")
+
+    # TEST PATH
+    # BUFOUT runs in met2 under the buffer's bottom edge to the gate.
+    out = on_buffer(*BUFFER_PINS["OUT"])
+    gate_a = on_gate(*GATE_PINS["A"])
+    above = BUFFER_AT[1] - 0.7
+    top.wire("met2", 0.3, [(out[0], out[1] + 0.2), (out[0], above), (gate_a[0], above), (gate_a[0], gate_a[1] - 0.2)])
+
+    # OUTLINE AND PINS
+    height = BUFFER_AT[1] + layout.cell("volpin_buf").dbbox().top + 0.5
+    top.box("boundary", 0, 0, right, height)
+    sheet_top = FILTER_AT[1] + 2 * MIM_SIDE + MIM_GAP
+    top.box("met4", FILTER_AT[0] + 20.0, sheet_top - 1.0, FILTER_AT[0] + 22.0, height)
+    top.label("met4", "VREF", FILTER_AT[0] + 21.0, height - 0.5)
+    vss_pin = (PIN_VSS, 0.0, PIN_VSS + 2.0, VSS_TRUNK[1])
+    top.box("met3", *vss_pin)
+    top.label("met3", "VSS", PIN_VSS + 1.0, 0.5)
+    vdd_pin = (PIN_VDD, 0.0, PIN_VDD + 2.0, VDD_TRUNK[1])
+    top.box("met4", *vdd_pin)
+    for step in range(4):
+        x = PIN_VDD + 0.3 + step * 0.45
+        top.box("via3", x, VDD_TRUNK[0] + 0.4, x + 0.2, VDD_TRUNK[0] + 0.6)
+    top.label("met4", "VDD", PIN_VDD + 1.0, 0.5)
+    for net in ("TEST_EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "CURV_EN"):
+        x, _ = on_logic(LOGIC_PINS[net], 0)
+        top.box("met2", x - 0.16, 0.0, x + 0.16, LOGIC_AT[1] + 0.2)
+        top.label("met2", net, x, 0.2)
+    ibias = on_buffer(*BUFFER_PINS["IBIAS"])
+    top.box("met2", ibias[0] - 0.2, ibias[1] - 0.16, right, ibias[1] + 0.16)
+    top.label("met2", "IBIAS", right - 0.2, ibias[1])
+    atest = on_gate(*GATE_PINS["B"])
+    top.box("met2", atest[0] - 0.5, atest[1] - 0.16, atest[0], atest[1] + 0.16)
+    top.label("met2", "ATEST", atest[0] - 0.2, atest[1])
+
+    return top.cell
+
+
 CELLS = {"volpin_core": draw_core, "volpin_trim": draw_trim, "volpin_filter": draw_filter,
-         "volpin_curv": draw_curv}
+         "volpin_curv": draw_curv, "volpin": draw_top}
 
 
 def main(out, names):
