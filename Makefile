@@ -84,6 +84,22 @@ toggle-recovery: gds model
 	grep -q 'toggle.py recovery' $(RECOVERY_CONFIG)
 	$(SIGNOFF) sim $(RECOVERY_CONFIG) toggle --corner $(SLOW) --samples 0 -j $(JOBS) --out $(RECOVERY)/run
 
+# buffer phase margin with a resistor of rsw ohms in place of the switch, for the switch's on-resistance row
+SWITCH_MARGIN := build/switch-margin
+SWITCH_MARGIN_CONFIG := $(SWITCH_MARGIN)/volpin-switch-margin.toml
+SWITCH_RESISTANCES := 1,300,1k,10k,31k,62k,100k,1meg
+.PHONY: switch-margin
+switch-margin: gds model
+	mkdir -p $(SWITCH_MARGIN)
+	sed -e 's/^xsw out atest on 0 vdd 0 volpin_tgate$$/rsw out atest {rsw}/' -e 's/^von on 0 dc {vdd}$$/.param rsw=1/' \
+	  benches/stability.sp > $(SWITCH_MARGIN)/stability_resistor.sp
+	grep -q '^rsw out atest {rsw}$$' $(SWITCH_MARGIN)/stability_resistor.sp
+	sed -e 's|^name = "volpin"|name = "volpin-switch-margin"|' \
+	  -e 's|^deck = "benches/stability.sp"|deck = "$(SWITCH_MARGIN)/stability_resistor.sp"|' $(CONFIG) > $(SWITCH_MARGIN_CONFIG)
+	grep -q 'stability_resistor.sp' $(SWITCH_MARGIN_CONFIG)
+	$(SIGNOFF) sim $(SWITCH_MARGIN_CONFIG) stability --corner $(CORNERS) --at rsw=$(SWITCH_RESISTANCES) --samples 0 \
+	  -j $(JOBS) --out $(SWITCH_MARGIN)/run
+
 # buffer offset change from 27 to 70 C on 30 fixed-seed samples and the nominal, at the three
 # corners and at the kit's skewed process corners
 SKEWED := sf_27C_1v80,fs_27C_1v80

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -149,6 +150,17 @@ class CoreDrawing(Drawing):
         self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def gate_pad(self, centre, bottom, top):
+        """Poly pad with one licon, a narrow li, mcon and a via1 to met2; returns its centre height."""
+        middle = (bottom + top) / 2
+        self.box("poly", centre - 0.25, bottom, centre + 0.25, top)
+        self.box("licon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
+        self.box("npc", centre - 0.185, middle - 0.185, centre + 0.185, middle + 0.185)
+        self.box("li", centre - 0.085, middle - 0.165, centre + 0.085, middle + 0.165)
+        self.box("mcon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
+        self.via(centre, middle)
+        return middle
 
     def tap(self, x1, y1, x2, y2, implant="psdm"):
         """Tap strip, 0.41 um across, with its licons and li; a p-tap unless nsdm is given."""
@@ -681,17 +693,6 @@ LEAKER_Y = 11.01
 def draw_curv(layout):
     curv = CoreDrawing(layout, "volpin_curv")
 
-    def gate_pad(centre, bottom, top):
-        """Poly pad with one licon, a narrow li, mcon and a via1 to met2; returns its centre height."""
-        middle = (bottom + top) / 2
-        curv.box("poly", centre - 0.25, bottom, centre + 0.25, top)
-        curv.box("licon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
-        curv.box("npc", centre - 0.185, middle - 0.185, centre + 0.185, middle + 0.185)
-        curv.box("li", centre - 0.085, middle - 0.165, centre + 0.085, middle + 0.165)
-        curv.box("mcon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
-        curv.via(centre, middle)
-        return middle
-
     def stack(x, y):
         """Via1 and via2 on one point, with the met2 pad that via2 needs."""
         curv.via(x, y)
@@ -764,14 +765,14 @@ def draw_curv(layout):
     curv.box("met1", metal[0], vref_bus[1], metal[2], metal[3])
     clear_gate = CLEAR_X + SOURCE_DRAIN + SWITCH_LENGTH / 2
     curv.box("poly", clear_gate - 0.25, ROW_Y + FINGER_WIDTH, clear_gate + 0.25, bar_bottom)
-    gate_pad(clear_gate, bar_bottom, bar_top)
+    curv.gate_pad(clear_gate, bar_bottom, bar_top)
     curv.box("met2", clear_gate - 0.16, bar_bottom, clear_gate + 0.16, PIN_TOP)
 
     # XS, WELL on the left and VX on the right, gate contacted below
     charge_well, charge_vx = curv.mosfet(CHARGE_X, small_y, SWITCH_WIDTH, SWITCH_LENGTH)
     charge_gate = CHARGE_X + SOURCE_DRAIN + SWITCH_LENGTH / 2
     curv.box("poly", charge_gate - 0.25, small_y - 0.2, charge_gate + 0.25, small_y)
-    charge_y = gate_pad(charge_gate, small_y - 0.5, small_y - 0.2)
+    charge_y = curv.gate_pad(charge_gate, small_y - 0.5, small_y - 0.2)
     curv.box("li", charge_vx[0], charge_vx[1], charge_vx[2], pad_top)
     curv.box("mcon", charge_vx[0], pad_bottom, charge_vx[2], pad_top)
 
@@ -827,7 +828,7 @@ def draw_curv(layout):
     curv.box("li", src[0], src[1], src[2], src_bus[3])
     ground_gate = GROUND_X + SOURCE_DRAIN + SWITCH_LENGTH / 2
     curv.box("poly", ground_gate - 0.25, ROW_Y + FINGER_WIDTH, ground_gate + 0.25, bar_bottom)
-    gate_pad(ground_gate, bar_bottom, bar_top)
+    curv.gate_pad(ground_gate, bar_bottom, bar_top)
 
     # XDB, VSS on the left and DUMP on the right, and XDA, DUMP on the left and VREF on the right
     drop_vss, drop_dump = curv.mosfet(DROP_X, small_y, SWITCH_WIDTH, SWITCH_LENGTH)
@@ -839,7 +840,7 @@ def draw_curv(layout):
     short_gate = short_x + SOURCE_DRAIN + SWITCH_LENGTH / 2
     for gate in (drop_gate, short_gate):
         curv.box("poly", gate - 0.25, ROW_Y + FINGER_WIDTH, gate + 0.25, bar_bottom)
-        gate_pad(gate, bar_bottom, bar_top)
+        curv.gate_pad(gate, bar_bottom, bar_top)
 
     # DUMP between the two, taken up to a met3 island for the MIM's top plate. Magic wants
     # 1.34 um from capm to any other met3, so the island stays in the row.
@@ -929,8 +930,200 @@ def draw_curv(layout):
     curv.label("met2", "CURV_N", clear_gate, PIN_TOP - 0.15)
 
 
+# VOLPIN_TGATE
+
+GATE_WIDTH = 0.84   # both devices, as the schematic
+GATE_LENGTH = 0.15
+GATE_ROW = 2.0      # bottom of both diffusions
+NFET_X = 1.2
+PFET_X = 3.4
+WELL_TAP_X = 4.6
+TGATE_WIDTH = 5.6
+TGATE_HEIGHT = 4.4
+
+
+def draw_tgate(layout):
+    tgate = CoreDrawing(layout, "volpin_tgate")
+    device = 2 * SOURCE_DRAIN + GATE_LENGTH
+    row_top = GATE_ROW + GATE_WIDTH
+
+    # DEVICES
+    # The nfet in the substrate and the pfet in the well stand side by side with B on the
+    # outer sides and A between them. Both gates are contacted below, so ON and ON_N run
+    # straight down to their pins with the same length of met2.
+    b_nfet, a_nfet = tgate.mosfet(NFET_X, GATE_ROW, GATE_WIDTH, GATE_LENGTH)
+    a_pfet, b_pfet = tgate.mosfet(PFET_X, GATE_ROW, GATE_WIDTH, GATE_LENGTH)
+    tgate.box("nsdm", NFET_X - 0.125, GATE_ROW - 0.125, NFET_X + device + 0.125, row_top + 0.125)
+    tgate.box("psdm", PFET_X - 0.125, GATE_ROW - 0.125, PFET_X + device + 0.125, row_top + 0.125)
+    for x, name in ((NFET_X, "ON"), (PFET_X, "ON_N")):
+        centre = x + SOURCE_DRAIN + GATE_LENGTH / 2
+        tgate.box("poly", centre - GATE_LENGTH / 2, 1.65, centre + GATE_LENGTH / 2, GATE_ROW - ENDCAP)
+        middle = tgate.gate_pad(centre, 1.2, 1.65)
+        tgate.box("met2", centre - 0.16, 0, centre + 0.16, middle)
+        tgate.label("met2", name, centre, 0.2)
+
+    # A between the devices, up to the top edge
+    a_y = 3.25
+    left = tgate.strap(*a_nfet)
+    right = tgate.strap(*a_pfet)
+    tgate.box("met1", left[0], left[1], left[2], a_y + 0.15)
+    tgate.box("met1", right[0], right[1], right[2], a_y + 0.15)
+    tgate.box("met1", left[0], a_y - 0.15, right[2], a_y + 0.15)
+    a_x = (left[2] + right[0]) / 2
+    tgate.via(a_x, a_y)
+    tgate.box("met2", a_x - 0.16, a_y, a_x + 0.16, TGATE_HEIGHT)
+    tgate.label("met2", "A", a_x, TGATE_HEIGHT - 0.2)
+
+    # B over A's link, out to the left edge
+    b_y = 3.95
+    left = tgate.strap(*b_nfet)
+    right = tgate.strap(*b_pfet)
+    tgate.box("met1", left[0], left[1], left[2], b_y + 0.15)
+    tgate.box("met1", right[0], right[1], right[2], b_y + 0.15)
+    tgate.box("met1", 0.34, b_y - 0.15, right[2], b_y + 0.15)
+    tgate.via(0.5, b_y)
+    tgate.box("met2", 0, b_y - 0.16, 0.5, b_y + 0.16)
+    tgate.label("met2", "B", 0.2, b_y)
+
+    # WELL AND TAPS
+    # The pfet's well is tied to VDD by an n-tap beside it, and a p-tap under the nfet
+    # takes the substrate to VSS. Both leave on met2 at the right edge.
+    tap_right = WELL_TAP_X + 0.41
+    tgate.box("nwell", PFET_X - 0.6, 1.0, tap_right + 0.3, row_top + 0.4)
+    well_tap = tgate.tap(WELL_TAP_X, GATE_ROW, tap_right, row_top, implant="nsdm")
+    tgate.strap(*well_tap)
+    vdd_x = (WELL_TAP_X + tap_right) / 2
+    vdd_y = (GATE_ROW + row_top) / 2
+    tgate.via(vdd_x, vdd_y)
+    tgate.box("met2", vdd_x, vdd_y - 0.16, TGATE_WIDTH, vdd_y + 0.16)
+    tgate.label("met2", "VDD", TGATE_WIDTH - 0.2, vdd_y)
+
+    substrate_tap = tgate.tap(0.6, 0.45, 2.3, 0.86)
+    tgate.cuts("mcon", *substrate_tap)
+    vss_y = (substrate_tap[1] + substrate_tap[3]) / 2
+    tgate.box("met1", 0.6, vss_y - 0.15, TGATE_WIDTH - 0.16, vss_y + 0.15)
+    tgate.via(TGATE_WIDTH - 0.32, vss_y)
+    tgate.box("met2", TGATE_WIDTH - 0.32, vss_y - 0.16, TGATE_WIDTH, vss_y + 0.16)
+    tgate.label("met2", "VSS", TGATE_WIDTH - 0.2, vss_y)
+
+
+# VOLPIN_CTRL
+
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+KIT_ROW_HEIGHT = 2.72
+KIT_RAIL = 0.24          # half width of the met1 rails
+KIT_WIDTHS = {"clkinvlp_2": 1.84, "clkinvlp_4": 2.76, "tapvpwrvgnd_1": 0.46}
+KIT_CONTACTS = {"clkinvlp_2": (0.37, 1.02), "clkinvlp_4": (0.255, 1.85)}  # x of mcons on A and Y
+
+CTRL_ROW_X = 0.5
+CTRL_ROW_Y = KIT_RAIL    # VGND rail on the bottom edge
+CTRL_LINK_Y = CTRL_ROW_Y + 1.16  # inner nets on met1, over A of both inverters
+CTRL_PIN_Y = CTRL_ROW_Y + 1.9    # outputs leave Y here, under the VPWR rail
+CTRL_SUPPLY = 1.0        # side of the VDD and VSS pins
+
+
+def ctrl_row():
+    """Kit cells left to right, each inverter with its input and output nets."""
+    tap = ("tapvpwrvgnd_1", None, None)
+    row = [tap,
+           ("clkinvlp_2", "TEST_EN", "test_n"),
+           ("clkinvlp_2", "test_n", "ON"),
+           ("clkinvlp_4", "test_n", "test_p"),
+           ("clkinvlp_2", "test_p", "ON_N")]
+    for bit in range(5):
+        if bit == 2:
+            row.append(tap)
+        row.append(("clkinvlp_2", f"TRIM{bit}", f"trim_n{bit}"))
+        row.append(("clkinvlp_2", f"trim_n{bit}", f"EN{bit}"))
+    row += [("clkinvlp_2", "CURV_EN", "curv_in_n"),
+            ("clkinvlp_2", "curv_in_n", "CURV"),
+            ("clkinvlp_2", "curv_in_n", "curv_buf"),
+            ("clkinvlp_2", "curv_buf", "CURV_N"),
+            tap]
+    return row
+
+
+def kit_cells(layout, names):
+    """Copies of the kit's own cell layouts, under their kit names."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("volpin_layout.py needs PDK_ROOT for the kit's standard cells")
+    library = db.Layout()
+    library.read(str(Path(root) / KIT_LIBRARY))
+    cells = {}
+    for name in names:
+        cells[name] = layout.create_cell(KIT_PREFIX + name)
+        cells[name].copy_tree(library.cell(KIT_PREFIX + name))
+    return cells
+
+
+def draw_ctrl(layout):
+    ctrl = CoreDrawing(layout, "volpin_ctrl")
+    row = ctrl_row()
+    cells = kit_cells(layout, sorted({name for name, _, _ in row}))
+    width = 2 * CTRL_ROW_X + sum(KIT_WIDTHS[name] for name, _, _ in row)
+    height = CTRL_ROW_Y + KIT_ROW_HEIGHT + KIT_RAIL
+
+    # ROW
+    # One row on shared rails, with a tap at each end and one in the middle, so every cell
+    # lies within 10 um of a tap. The cells keep the netlist's order, which puts the inputs
+    # and outputs in pin order along the edges.
+    drivers, loads = {}, {}
+    x = CTRL_ROW_X
+    for name, net_in, net_out in row:
+        ctrl.cell.insert(db.DCellInstArray(cells[name].cell_index(), db.DTrans(x, CTRL_ROW_Y)))
+        if net_in:
+            input_x, output_x = KIT_CONTACTS[name]
+            loads.setdefault(net_in, []).append(x + input_x)
+            drivers[net_out] = x + output_x
+        x += KIT_WIDTHS[name]
+
+    # INNER NETS
+    # Each runs on one met1 segment between the rails from its driver's Y to its last load's A.
+    for net, source in drivers.items():
+        if net not in loads:
+            continue
+        points = [source] + loads[net]
+        for point in points:
+            ctrl.box("mcon", point - 0.085, CTRL_LINK_Y - 0.085, point + 0.085, CTRL_LINK_Y + 0.085)
+        ctrl.box("met1", min(points) - 0.145, CTRL_LINK_Y - 0.115, max(points) + 0.145, CTRL_LINK_Y + 0.115)
+
+    # PINS
+    # Inputs rise on met2 from the bottom edge to A, and outputs leave Y on met2 to the top
+    # edge. ON and ON_N leave two clkinvlp_2 through equal stubs, so their loads match.
+    for net, points in loads.items():
+        if net in drivers:
+            continue
+        x = points[0]
+        ctrl.box("mcon", x - 0.085, CTRL_LINK_Y - 0.085, x + 0.085, CTRL_LINK_Y + 0.085)
+        ctrl.via(x, CTRL_LINK_Y)
+        ctrl.box("met2", x - 0.16, 0, x + 0.16, CTRL_LINK_Y)
+        ctrl.label("met2", net, x, 0.2)
+    for net, x in drivers.items():
+        if net in loads:
+            continue
+        ctrl.box("mcon", x - 0.085, CTRL_PIN_Y - 0.085, x + 0.085, CTRL_PIN_Y + 0.085)
+        ctrl.via(x, CTRL_PIN_Y)
+        ctrl.box("met2", x - 0.16, CTRL_PIN_Y, x + 0.16, height)
+        ctrl.label("met2", net, x, height - 0.2)
+
+    # SUPPLY PINS
+    # The rails run on to both edges, where each meets a met2 square through two vias.
+    rails = {"VSS": CTRL_ROW_Y, "VDD": CTRL_ROW_Y + KIT_ROW_HEIGHT}
+    for net, rail in rails.items():
+        ctrl.box("met1", 0, rail - KIT_RAIL, CTRL_ROW_X, rail + KIT_RAIL)
+        ctrl.box("met1", width - CTRL_ROW_X, rail - KIT_RAIL, width, rail + KIT_RAIL)
+        bottom = 0 if net == "VSS" else height - CTRL_SUPPLY
+        for left in (0, width - CTRL_SUPPLY):
+            ctrl.box("met2", left, bottom, left + CTRL_SUPPLY, bottom + CTRL_SUPPLY)
+            for x in (left + 0.2, left + 0.8):
+                ctrl.box("via1", x - 0.075, rail - 0.075, x + 0.075, rail + 0.075)
+            ctrl.label("met2", net, left + CTRL_SUPPLY / 2, bottom + CTRL_SUPPLY / 2)
+
+
 CELLS = {"volpin_core": draw_core, "volpin_trim": draw_trim, "volpin_filter": draw_filter,
-         "volpin_curv": draw_curv}
+         "volpin_curv": draw_curv, "volpin_tgate": draw_tgate, "volpin_ctrl": draw_ctrl}
 
 
 def main(out, names):
