@@ -95,10 +95,13 @@ atest-drift: gds model $(SKEW_CONFIG)
 # drift sensitivity to a current-factor step of each mirror and pair device, up and down, on patched
 # copies of the buffer, then the drift sigma with threshold and current-factor mismatch at the three corners,
 # on the fixed seeds that the sizes were chosen on and on a draw of its own.
+# A device is the group of its fingers, which are scaled together. The copies patch the buffer's
+# schematic, so their configurations drop the drawn buffer's [[cell]] entry and simulate the schematic.
 # A patched copy may miss the drift row, so its run is judged by the summary, which fails on any missing figure.
 BETA ?= build/atest-drift-beta
 BETA_BUFFER ?= spice/volpin_buf.spice
 BETA_DEVICES := xn3 xn4 xp1 xp2
+BETA_DROP_LAYOUT := -e '/^\[\[cell\]\]$$/{N;/\nname = "volpin_buf"$$/{N;N;d}}'
 BETA_STEP := 0.005
 BETA_SEED := 2
 .PHONY: atest-drift-beta
@@ -113,8 +116,10 @@ atest-drift-beta: gds model
 	    fraction=$(BETA_STEP); [ $$direction = down ] && fraction=-$(BETA_STEP); \
 	    python3 -m volpin.beta patch $$device $$fraction $(BETA_BUFFER) $$copy/spice/volpin_buf.spice || exit 1; \
 	    sed -e "s|^schematic = \"spice/{cell}.spice\"|schematic = \"$$copy/spice/{cell}.spice\"|" \
-	      -e "s|^name = \"volpin\"|name = \"volpin-beta-$$device-$$direction\"|" $(CONFIG) > $$copy/volpin.toml; \
+	      -e "s|^name = \"volpin\"|name = \"volpin-beta-$$device-$$direction\"|" $(BETA_DROP_LAYOUT) \
+	      $(CONFIG) > $$copy/volpin.toml; \
 	    grep -q "^schematic = \"$$copy/spice/" $$copy/volpin.toml || exit 1; \
+	    ! grep -q "volpin_buf.gds" $$copy/volpin.toml || exit 1; \
 	    $(SIGNOFF) sim $$copy/volpin.toml atest_drift --corner $(CORNERS) --samples 0 -j $(JOBS) --out $$copy/run \
 	      || echo "$$copy: a row missed or the run failed; the summary reads its figures"; \
 	  done; \
@@ -123,8 +128,9 @@ atest-drift-beta: gds model
 	cp spice/*.spice $(BETA)/threshold/spice/
 	cp $(BETA_BUFFER) $(BETA)/threshold/spice/volpin_buf.spice
 	sed -e "s|^schematic = \"spice/{cell}.spice\"|schematic = \"$(BETA)/threshold/spice/{cell}.spice\"|" \
-	  -e "s|^name = \"volpin\"|name = \"volpin-beta-threshold\"|" $(CONFIG) > $(BETA)/threshold/volpin.toml
+	  -e "s|^name = \"volpin\"|name = \"volpin-beta-threshold\"|" $(BETA_DROP_LAYOUT) $(CONFIG) > $(BETA)/threshold/volpin.toml
 	grep -q '^schematic = "$(BETA)/threshold/spice/' $(BETA)/threshold/volpin.toml
+	! grep -q "volpin_buf.gds" $(BETA)/threshold/volpin.toml
 	status=0; \
 	$(SIGNOFF) sim $(BETA)/threshold/volpin.toml atest_drift --corner $(CORNERS) --samples 30 -j $(JOBS) \
 	  --out $(BETA)/threshold/run || status=$$?; \

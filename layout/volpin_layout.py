@@ -589,12 +589,14 @@ VIA3_MARGIN = 1.0     # capm beyond the via3 grid
 STRAP_WIDTH = 3.0     # VSS strap west of the plate
 
 
-def draw_mim(drawing, x, y, side):
-    """Square capm with its via3 grid; the met3 and met4 plates are the caller's."""
-    drawing.box("capm", x, y, x + side, y + side)
-    steps = int((side - 2 * VIA3_MARGIN - VIA3) / VIA3_PITCH) + 1
-    for i in range(steps):
-        for j in range(steps):
+def draw_mim(drawing, x, y, side, height=None):
+    """Capm, square unless a height is given, with its via3 grid; the met3 and met4 plates are the caller's."""
+    height = side if height is None else height
+    drawing.box("capm", x, y, x + side, y + height)
+    columns = int((side - 2 * VIA3_MARGIN - VIA3) / VIA3_PITCH) + 1
+    rows = int((height - 2 * VIA3_MARGIN - VIA3) / VIA3_PITCH) + 1
+    for i in range(columns):
+        for j in range(rows):
             vx = x + VIA3_MARGIN + i * VIA3_PITCH
             vy = y + VIA3_MARGIN + j * VIA3_PITCH
             drawing.box("via3", vx, vy, vx + VIA3, vy + VIA3)
@@ -929,8 +931,453 @@ def draw_curv(layout):
     curv.label("met2", "CURV_N", clear_gate, PIN_TOP - 0.15)
 
 
+# VOLPIN_BUF
+
+# MIM array, five columns of 22 um units in four rows. Rows 0 to 2 share the VSS bottom plate and
+# row 3, the Miller capacitance, has OUT below. The island column between columns 2 and 3 takes
+# the top plates of SENSE, NW and D2 down to met2.
+BUF_UNIT = 22.0
+BUF_GAP = 0.86          # capm to capm on one bottom plate
+ISLAND_COLUMN = 3.1     # capm to capm across the island column
+CAPM_CLEAR = 1.34       # capm to any met3 but its own bottom plate
+PLATE_RIM = 0.14        # bottom plate beyond capm
+BUF_LEFT = 0.5
+BUF_ROWS = (7.2, 30.06, 52.92, 76.8)
+
+# xch and xck in the strip under row 0
+HOLD_X, HOLD_Y = 84.5, 0.84
+HOLD_WIDTH, HOLD_HEIGHT = 22.0, 5.5
+KICK_X, KICK_Y = 110.5, 0.5
+KICK_SIDE_BUF = 5.15
+PC_PLATE_LEFT = 109.1
+
+# devices, lower left of the first diffusion
+PAIR_X, PAIR_Y = 80.0, 44.0
+PAIR_PITCH = 5.0
+PAIR_SLOTS = "DABBAD"   # A xp1, B xp2, D dummy
+PAIR_WIDTH, PAIR_LENGTH = 20.0, 3.65
+MIRROR_X, MIRROR_Y = 48.5, 24.0
+MIRROR_PITCH = 11.0
+MIRROR_SLOTS = "DABBAD"  # A xn3, B xn4
+MIRROR_WIDTH, MIRROR_LENGTH = 12.25, 9.8
+OUTPUT_X, OUTPUT_Y = 30.0, 8.0
+OUTPUT_UNITS = 10
+SUPPLY_X, SUPPLY_Y = 3.0, 50.0   # xpo1 to xpo5, xpb, xpt
+SMALL_Y = 46.08                  # xpc and xpw
+HOLD_PFET_X, WELL_PFET_X = 8.4, 36.0
+BIAS_X, BIAS_Y = 2.0, 10.0       # xnb, xnm, xnc
+SINK_X, SINK_Y = 2.5, 17.2       # xpd
+RESISTOR_X, RESISTOR_Y = 74.0, 69.2
+UNIT_STEP = 5.2
+
+# tracks
+TAIL_Y = 41.8
+D1_Y = 40.2
+D2_Y = 38.8
+NW_Y = 46.21
+SENSE_Y = 66.5
+VIN_Y = 69.7
+PC_Y = 1.2
+VSS_Y = 6.4
+OUT_LOW_Y = 19.4      # output stage
+OUT_HIGH_Y = 67.2     # supply row
+OUT_PAIR_Y = 65.65    # xp1 gates
+OUT_PLATE_Y = 76.55   # via2 row along the bottom rim of the OUT plate
+OUT_PIN_X = 19.0
+OUT_X = 45.79         # OUT from the output stage up to its plate, in the gap between columns 1 and 2
+OUT_RISER_X = 104.5   # OUT from the xp1 gates up to its plate
+ISLAND_X = 69.77
+D2_ISLAND_Y = 78.0
+D2_X = 68.4
+BUF_TOP = 99.3        # VSS tap strip along the top edge
+
+
+class BufDrawing(CoreDrawing):
+    """Fingers, ties and via stacks of the test buffer."""
+
+    def finger(self, x, y, width, length):
+        """Diffusion with source (left), drain (right) and a gate pad above; returns the three li boxes."""
+        right = x + 2 * SOURCE_DRAIN + length
+        top = y + width
+        self.box("diff", x, y, right, top)
+        self.box("poly", x + SOURCE_DRAIN, y - ENDCAP, right - SOURCE_DRAIN, top + 0.55)
+        source = self.diffusion_contacts(x + 0.06, y, top)
+        drain = self.diffusion_contacts(right - 0.23, y, top)
+        left, bottom, cut_right, cut_top = self.cuts("licon", x + SOURCE_DRAIN + 0.08, top + 0.3,
+                                                     right - SOURCE_DRAIN - 0.08, top + 0.47)
+        self.box("npc", left - 0.1, bottom - 0.1, cut_right + 0.1, cut_top + 0.1)
+        gate = (left - 0.08, bottom, cut_right + 0.08, cut_top)
+        self.box("li", *gate)
+        return source, drain, gate
+
+    def diode(self, drain, gate):
+        self.box("li", gate[2] - 0.2, drain[3] - 0.2, drain[2], gate[3])
+
+    def tie(self, source, gate):
+        self.box("li", source[0], source[3] - 0.2, gate[0] + 0.2, gate[3])
+
+    def contact(self, x, y):
+        """Mcon on li with a met1 pad."""
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def stack(self, x, y):
+        """Via1 and via2 on one point, with the met2 pad that via2 needs."""
+        self.via(x, y)
+        self.box("met2", x - 0.16, y - 0.21, x + 0.16, y + 0.21)
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def island(self, y):
+        """Met3 island in the island column, via2 at its foot and via3 at its head; returns the via3 centre."""
+        self.box("met3", ISLAND_X - 0.2, y, ISLAND_X + 0.2, y + 1.3)
+        self.box("via2", ISLAND_X - 0.1, y + 0.1, ISLAND_X + 0.1, y + 0.3)
+        self.box("met2", ISLAND_X - 0.16, y, ISLAND_X + 0.16, y + 0.4)
+        self.box("via3", ISLAND_X - 0.1, y + 1.0, ISLAND_X + 0.1, y + 1.2)
+        return y + 1.1
+
+    def well_ring(self, x1, y1, x2, y2):
+        """N-tap strips 0.41 um wide along the bottom, top and left of the box; returns their li strips."""
+        bottom = self.tap(x1, y1, x2, y1 + 0.41, implant="nsdm")
+        top = self.tap(x1, y2 - 0.41, x2, y2, implant="nsdm")
+        left = self.tap(x1, y1 + 0.41, x1 + 0.41, y2 - 0.41, implant="nsdm")
+        self.box("li", left[0], bottom[1], left[2], top[3])
+        return bottom, top, left
+
+
+def draw_buf(layout):
+    buf = BufDrawing(layout, "volpin_buf")
+    columns = [BUF_LEFT + index * (BUF_UNIT + BUF_GAP) for index in range(3)]
+    columns += [columns[2] + BUF_UNIT + ISLAND_COLUMN + index * (BUF_UNIT + BUF_GAP) for index in range(2)]
+    right_edge = columns[4] + BUF_UNIT
+    sheet_top = BUF_ROWS[2] + BUF_UNIT + PLATE_RIM
+    plate_bottom = BUF_ROWS[2] + BUF_UNIT + CAPM_CLEAR + 0.04
+
+    # MIM UNITS
+    for y in BUF_ROWS:
+        for x in columns:
+            draw_mim(buf, x, y, BUF_UNIT)
+    draw_mim(buf, HOLD_X, HOLD_Y, HOLD_WIDTH, HOLD_HEIGHT)
+    draw_mim(buf, KICK_X, KICK_Y, KICK_SIDE_BUF)
+
+    # BOTTOM PLATES
+    # One VSS sheet under rows 0 to 2 and the strip, with holes for the islands and for xck, whose
+    # bottom plate is PC. OUT is the plate of row 3.
+    nw_island_y = NW_Y - 0.16
+    sense_island_y = SENSE_Y - 0.15
+    sheet = db.Region(db.DBox(BUF_LEFT - PLATE_RIM, 0.5, right_edge + PLATE_RIM, sheet_top).to_itype(DBU))
+    holes = [(PC_PLATE_LEFT - 0.45, 0.0, right_edge + 1.0, KICK_Y + KICK_SIDE_BUF + CAPM_CLEAR + 0.01),
+             (ISLAND_X - 0.7, nw_island_y - 0.5, ISLAND_X + 0.7, nw_island_y + 1.8),
+             (ISLAND_X - 0.7, sense_island_y - 0.5, ISLAND_X + 0.7, sense_island_y + 1.8)]
+    for hole in holes:
+        sheet -= db.Region(db.DBox(*hole).to_itype(DBU))
+    buf.cell.shapes(layout.layer(*LAYERS["met3"])).insert(sheet)
+    out_plate = db.Region(db.DBox(BUF_LEFT - PLATE_RIM, plate_bottom, right_edge + PLATE_RIM,
+                                  BUF_ROWS[3] + BUF_UNIT + PLATE_RIM).to_itype(DBU))
+    out_plate -= db.Region(db.DBox(ISLAND_X - 0.7, D2_ISLAND_Y - 0.5, ISLAND_X + 0.7, D2_ISLAND_Y + 1.8).to_itype(DBU))
+    buf.cell.shapes(layout.layer(*LAYERS["met3"])).insert(out_plate)
+    buf.box("met3", PC_PLATE_LEFT, KICK_Y - PLATE_RIM, KICK_X + KICK_SIDE_BUF + PLATE_RIM,
+            KICK_Y + KICK_SIDE_BUF + PLATE_RIM)
+
+    # TOP PLATES
+    # SENSE on columns 3 and 4 and the unit of column 2 in row 0, with xck. NW on the rest of
+    # rows 0 to 2, D2 on row 3. Each reaches its island with a finger of met4.
+    nw_via = buf.island(nw_island_y)
+    sense_via = buf.island(sense_island_y)
+    buf.island(D2_ISLAND_Y)
+    sense = [(columns[2], BUF_ROWS[0], right_edge, BUF_ROWS[0] + BUF_UNIT),
+             (columns[3], BUF_ROWS[0], right_edge, BUF_ROWS[2] + BUF_UNIT),
+             (KICK_X, KICK_Y, KICK_X + KICK_SIDE_BUF, BUF_ROWS[0]),
+             (ISLAND_X - 0.27, sense_via - 0.2, columns[3], sense_via + 0.2)]
+    nw = [(columns[0], BUF_ROWS[0], columns[1] + BUF_UNIT, BUF_ROWS[2] + BUF_UNIT),
+          (columns[1], BUF_ROWS[1], columns[2] + BUF_UNIT, BUF_ROWS[2] + BUF_UNIT),
+          (columns[2] + BUF_UNIT, nw_via - 0.2, ISLAND_X + 0.27, nw_via + 0.2)]
+    buf.polygon("met4", sense)
+    buf.polygon("met4", nw)
+    buf.box("met4", columns[0], BUF_ROWS[3], right_edge, BUF_ROWS[3] + BUF_UNIT)
+
+    # PC between xch and xck
+    pc_x = PC_PLATE_LEFT + 0.35
+    buf.polygon("met4", [(HOLD_X, HOLD_Y, HOLD_X + HOLD_WIDTH, HOLD_Y + HOLD_HEIGHT),
+                         (HOLD_X + HOLD_WIDTH, 2.7, pc_x + 0.3, 3.5)])
+    buf.box("via3", pc_x - 0.1, 3.0, pc_x + 0.1, 3.2)
+    buf.stack(pc_x, PC_Y)
+
+    # SUPPLY ROW
+    # xpo1 to xpo5, xpb and xpt in the VDD well, with xpc and xpw under the VDD bus. The well's
+    # tap ring is open on the right, where OUT, TAIL and NW leave.
+    buf.box("nwell", 0.72, 44.82, 41.3, 68.39)
+    buf.well_ring(0.9, 45.0, 41.0, 68.21)
+    buf.box("psdm", SUPPLY_X - 0.125, SUPPLY_Y - 0.125, SUPPLY_X + 6 * UNIT_STEP + 4.705, SUPPLY_Y + 16.125)
+    vdd_bus = (0.9, SUPPLY_Y - 1.8, 36.4, SUPPLY_Y - 1.2)
+    buf.box("met1", *vdd_bus)
+    supply = [buf.finger(SUPPLY_X + slot * UNIT_STEP, SUPPLY_Y, 16.0, 4.0) for slot in range(7)]
+    buf.box("li", supply[0][2][0], supply[0][2][1], supply[6][2][2], supply[0][2][3])
+    out_bus = (supply[0][1][0] - 0.03, OUT_HIGH_Y - 0.15, OUT_X + 0.16, OUT_HIGH_Y + 0.15)
+    buf.box("met1", *out_bus)
+    for slot, (source, drain, gate) in enumerate(supply):
+        metal = buf.strap(*source)
+        buf.box("met1", metal[0], vdd_bus[1], metal[2], metal[3])
+        if slot < 5:
+            metal = buf.strap(*drain)
+            buf.box("met1", metal[0], metal[1], metal[2], out_bus[3])
+        elif slot == 5:
+            buf.diode(drain, gate)
+        else:
+            metal = buf.strap(*drain)
+            tail_x = (drain[0] + drain[2]) / 2
+    buf.cuts("mcon", 1.02, vdd_bus[1] + 0.05, 1.19, vdd_bus[3] - 0.05)
+
+    buf.box("psdm", HOLD_PFET_X - 0.125, SMALL_Y - 0.125, WELL_PFET_X + 4.705, SMALL_Y + 0.545)
+    hold_source, hold_drain, hold_gate = buf.finger(HOLD_PFET_X, SMALL_Y, 0.42, 8.0)
+    well_source, well_drain, well_gate = buf.finger(WELL_PFET_X, SMALL_Y, 0.42, 4.0)
+    for source in (hold_source, well_source):
+        metal = buf.strap(*source)
+        buf.box("met1", metal[0], metal[1], metal[2], vdd_bus[3])
+    buf.diode(hold_drain, hold_gate)
+    buf.diode(well_drain, well_gate)
+    pc_line_x = (hold_drain[0] + hold_drain[2]) / 2
+    buf.contact(pc_line_x, NW_Y)
+    buf.via(pc_line_x, NW_Y)
+
+    # VDD pin
+    buf.box("met2", 0.0, 47.4, 2.5, 49.6)
+    for x in (1.6, 2.1):
+        buf.via(x, (vdd_bus[1] + vdd_bus[3]) / 2)
+    buf.label("met2", "VDD", 1.25, 48.5)
+
+    # PB from xnm up the left of the supply row
+    pb_x = BIAS_X + UNIT_STEP + 4.58 - 0.145
+    buf.contact(pb_x, supply[0][2][1] + 0.085)
+    buf.via(pb_x, supply[0][2][1] + 0.085)
+    buf.box("met2", pb_x - 0.16, BIAS_Y + 3.44, pb_x + 0.16, supply[0][2][3] + 0.08)
+
+    # TAIL from xpt down under the supply row and right to the pair
+    buf.via(tail_x, SUPPLY_Y + 0.4)
+    buf.box("met2", tail_x - 0.16, TAIL_Y - 0.16, tail_x + 0.16, SUPPLY_Y + 0.56)
+    buf.via(tail_x, TAIL_Y)
+
+    # NW from xpw right to the pair's well
+    well_x = (well_drain[0] + well_drain[2]) / 2
+    buf.contact(well_x, NW_Y)
+
+    # BIAS
+    buf.box("nsdm", BIAS_X - 0.125, BIAS_Y - 0.125, BIAS_X + 2 * UNIT_STEP + 4.705, BIAS_Y + 4.125)
+    bias_tap = buf.tap(1.5, BIAS_Y - 1.7, 17.5, BIAS_Y - 1.29)
+    bias_tap_metal = buf.strap(*bias_tap)
+    bias = [buf.finger(BIAS_X + slot * UNIT_STEP, BIAS_Y, 4.0, 4.0) for slot in range(3)]
+    buf.box("li", bias[0][2][0], bias[0][2][1], bias[2][2][2], bias[0][2][3])
+    for slot, (source, drain, gate) in enumerate(bias):
+        metal = buf.strap(*source)
+        buf.box("met1", metal[0], bias_tap_metal[1], metal[2], metal[3])
+        if slot == 0:
+            buf.diode(drain, gate)
+        else:
+            buf.strap(*drain)
+            buf.via((drain[0] + drain[2]) / 2, BIAS_Y + 3.6)
+    buf.box("met2", pc_line_x - 0.16, PC_Y - 0.16, pc_line_x + 0.16, NW_Y + 0.16)
+    buf.via(pc_line_x, PC_Y)
+    buf.box("met1", pc_line_x - 0.16, PC_Y - 0.16, pc_x + 0.16, PC_Y + 0.16)
+
+    # IBIAS pin over xnb's gate, and the open-input native xpd above the row
+    ibias_x = BIAS_X + 1.2
+    buf.box("met2", 0.0, 11.7, ibias_x + 0.3, 12.3)
+    buf.via(ibias_x, 12.0)
+    buf.box("met1", ibias_x - 0.16, 11.84, ibias_x + 0.16, bias[0][2][3] + 0.08)
+    buf.box("mcon", ibias_x - 0.085, bias[0][2][1], ibias_x + 0.085, bias[0][2][3])
+    buf.label("met2", "IBIAS", 0.6, 12.0)
+
+    outer, ring = buf.native_frame(SINK_X, SINK_Y, SINK_X + 2 * SOURCE_DRAIN + 4.0, SINK_Y + 1.0, below=1.0)
+    sink_source, sink_drain, sink_gate = buf.finger(SINK_X, SINK_Y, 1.0, 4.0)
+    buf.tie(sink_source, sink_gate)
+    buf.box("li", outer[0] + 0.12, sink_source[1] + 0.3, sink_source[2], sink_source[1] + 0.47)
+    metal = buf.strap(*sink_drain)
+    sink_x = (sink_drain[0] + sink_drain[2]) / 2
+    buf.box("met1", metal[0], bias[0][2][1] - 0.06, metal[2], metal[3])
+    buf.box("mcon", sink_x - 0.085, bias[0][2][1], sink_x + 0.085, bias[0][2][3])
+
+    # VSS pin on the left, to the ring of xpd and down to the bias tap and the VSS line
+    buf.box("met2", 0.0, 20.5, 2.5, 23.0)
+    buf.via(2.0, 21.75)
+    buf.box("met1", 1.84, ring[1][1] - 0.06, 2.16, 21.91)
+    buf.box("mcon", 1.915, ring[1][1], 2.085, ring[1][3])
+    buf.label("met2", "VSS", 1.25, 21.75)
+    link_x = 1.295
+    buf.box("mcon", link_x - 0.085, 16.0 - 0.085, link_x + 0.085, 16.0 + 0.085)
+    buf.box("met1", link_x - 0.15, VSS_Y - 0.15, link_x + 0.15, 16.16)
+    buf.box("met1", link_x - 0.15, VSS_Y - 0.15, OUTPUT_X + 0.3, VSS_Y + 0.15)
+    buf.box("met1", link_x - 0.15, bias_tap_metal[1], bias_tap_metal[0], bias_tap_metal[3])
+
+    # OUTPUT STAGE
+    # Ten xno units with their gates on one li strip, drains up to the OUT bus.
+    last = OUTPUT_X + (OUTPUT_UNITS - 1) * UNIT_STEP + 4.58
+    buf.box("nsdm", OUTPUT_X - 0.125, OUTPUT_Y - 0.125, last + 0.125, OUTPUT_Y + 10.125)
+    output_tap = buf.tap(OUTPUT_X - 0.5, VSS_Y - 0.2, last + 0.6, VSS_Y + 0.21)
+    output_tap_metal = buf.strap(*output_tap)
+    output = [buf.finger(OUTPUT_X + slot * UNIT_STEP, OUTPUT_Y, 10.0, 4.0) for slot in range(OUTPUT_UNITS)]
+    buf.box("li", output[0][2][0], output[0][2][1], output[-1][2][2], output[0][2][3])
+    out_line = (OUT_PIN_X - 0.3, OUT_LOW_Y - 0.15, last, OUT_LOW_Y + 0.15)
+    buf.box("met1", *out_line)
+    for source, drain, gate in output:
+        metal = buf.strap(*source)
+        buf.box("met1", metal[0], output_tap_metal[1], metal[2], metal[3])
+        metal = buf.strap(*drain)
+        buf.box("met1", metal[0], metal[1], metal[2], out_line[3])
+    d2_low_x = (output[3][2][0] + output[3][2][2]) / 2
+    buf.contact(d2_low_x, output[3][2][1] + 0.085)
+    buf.via(d2_low_x, output[3][2][1] + 0.085)
+
+    # OUT pin and OUT up to its plate
+    buf.via(OUT_PIN_X, OUT_LOW_Y)
+    buf.box("met2", OUT_PIN_X - 0.3, 0.0, OUT_PIN_X + 0.3, OUT_LOW_Y + 0.16)
+    buf.label("met2", "OUT", OUT_PIN_X, 0.5)
+    buf.via(OUT_X, OUT_LOW_Y)
+    buf.via(OUT_X, OUT_HIGH_Y)
+    buf.box("met2", OUT_X - 0.16, OUT_LOW_Y - 0.16, OUT_X + 0.16, OUT_PLATE_Y + 0.21)
+    buf.box("via2", OUT_X - 0.1, OUT_PLATE_Y - 0.1, OUT_X + 0.1, OUT_PLATE_Y + 0.1)
+
+    # VSS pin at the bottom
+    buf.box("met2", 24.0, 0.0, 26.5, VSS_Y + 0.2)
+    for x in (24.6, 25.9):
+        buf.via(x, VSS_Y)
+    buf.box("met1", 24.3, VSS_Y - 0.16, 26.2, VSS_Y + 0.16)
+    buf.box("via2", 25.15, 2.9, 25.35, 3.1)
+    buf.label("met2", "VSS", 25.25, 0.5)
+    for x in (40.0, 60.0, 80.0):
+        buf.stack(x, VSS_Y)
+
+    # MIRROR
+    # Two fingers of each device, ABBA between dummies, every finger with its source on the left.
+    mirror_last = MIRROR_X + 5 * MIRROR_PITCH + 2 * SOURCE_DRAIN + MIRROR_LENGTH
+    buf.box("nsdm", MIRROR_X - 0.125, MIRROR_Y - 0.125, mirror_last + 0.125, MIRROR_Y + MIRROR_WIDTH + 0.125)
+    mirror_tap = buf.tap(MIRROR_X - 0.3, MIRROR_Y - 1.8, mirror_last + 0.3, MIRROR_Y - 1.39)
+    mirror_tap_metal = buf.strap(*mirror_tap)
+    mirror = [buf.finger(MIRROR_X + slot * MIRROR_PITCH, MIRROR_Y, MIRROR_WIDTH, MIRROR_LENGTH) for slot in range(6)]
+    buf.box("li", mirror[1][2][0], mirror[1][2][1], mirror[4][2][2], mirror[1][2][3])
+    d2_bus = (d2_low_x - 0.16, D2_Y - 0.15, 99.35, D2_Y + 0.15)
+    buf.box("met1", *d2_bus)
+    d1_left = None
+    for kind, (source, drain, gate) in zip(MIRROR_SLOTS, mirror):
+        if kind == "D":
+            buf.tie(source, gate)
+            buf.diode(drain, gate)
+            for side in (source, drain):
+                buf.box("li", side[0], mirror_tap[1], side[2], side[3])
+            continue
+        metal = buf.strap(*source)
+        buf.box("met1", metal[0], mirror_tap_metal[1], metal[2], metal[3])
+        metal = buf.strap(*drain)
+        x = (drain[0] + drain[2]) / 2
+        if kind == "B":
+            buf.box("met1", metal[0], metal[1], metal[2], d2_bus[3])
+        else:
+            buf.via(x, MIRROR_Y + MIRROR_WIDTH - 0.3)
+            buf.box("met2", x - 0.16, MIRROR_Y + MIRROR_WIDTH - 0.46, x + 0.16, D1_Y + 0.16)
+            buf.via(x, D1_Y)
+            d1_left = x if d1_left is None else d1_left
+    gate_x = (mirror[4][2][0] + mirror[4][2][2]) / 2 - 2.5
+    buf.contact(gate_x, mirror[4][2][1] + 0.085)
+    buf.via(gate_x, mirror[4][2][1] + 0.085)
+    buf.box("met2", gate_x - 0.16, mirror[4][2][1] - 0.08, gate_x + 0.16, D1_Y + 0.16)
+    buf.via(gate_x, D1_Y)
+    for x in (ISLAND_X, (columns[3] + BUF_UNIT + columns[4]) / 2):
+        buf.stack(x, (mirror_tap[1] + mirror_tap[3]) / 2)
+
+    # D2 down from the output stage's gates to the mirror, and from the island
+    buf.box("met2", d2_low_x - 0.16, output[3][2][1], d2_low_x + 0.16, D2_Y + 0.16)
+    buf.via(d2_low_x, D2_Y)
+    buf.via(D2_X, D2_Y)
+    buf.box("met2", D2_X - 0.15, D2_Y - 0.16, D2_X + 0.15, D2_ISLAND_Y + 0.35)
+    buf.box("met2", D2_X - 0.15, D2_ISLAND_Y + 0.05, ISLAND_X + 0.16, D2_ISLAND_Y + 0.35)
+
+    # PAIR
+    # xp1 and xp2 as ABBA in the NW well between dummies tied to the well. Sources go down to the
+    # TAIL bus, xp1's drains to the D1 bus and xp2's to the D2 bus.
+    pair_last = PAIR_X + 5 * PAIR_PITCH + 2 * SOURCE_DRAIN + PAIR_LENGTH
+    buf.box("nwell", PAIR_X - 1.09, PAIR_Y - 1.09, pair_last + 1.09, PAIR_Y + PAIR_WIDTH + 1.49)
+    ring_bottom, ring_top, ring_left = buf.well_ring(PAIR_X - 0.91, PAIR_Y - 0.91, pair_last + 0.91,
+                                                     PAIR_Y + PAIR_WIDTH + 1.31)
+    right_side = buf.tap(pair_last + 0.5, PAIR_Y - 0.5, pair_last + 0.91, PAIR_Y + PAIR_WIDTH + 0.9, implant="nsdm")
+    buf.box("li", right_side[0], ring_bottom[1], right_side[2], ring_top[3])
+    buf.box("psdm", PAIR_X - 0.125, PAIR_Y - 0.125, pair_last + 0.125, PAIR_Y + PAIR_WIDTH + 0.125)
+    pair = [buf.finger(PAIR_X + slot * PAIR_PITCH, PAIR_Y, PAIR_WIDTH, PAIR_LENGTH) for slot in range(6)]
+    out_line_top = (pair[1][2][0], OUT_PAIR_Y - 0.15, OUT_RISER_X + 0.16, OUT_PAIR_Y + 0.15)
+    buf.box("met1", *out_line_top)
+    tail_bus = (pair[1][0][0] - 0.2, TAIL_Y - 0.16, pair[4][0][2] + 0.2, TAIL_Y + 0.16)
+    buf.box("met2", *tail_bus)
+    buf.box("met1", tail_x - 0.16, TAIL_Y - 0.15, pair[1][0][2] + 0.03, TAIL_Y + 0.15)
+    d1_bus = (d1_left - 0.16, D1_Y - 0.16, (pair[4][1][0] + pair[4][1][2]) / 2 + 0.16, D1_Y + 0.16)
+    buf.box("met2", *d1_bus)
+    for kind, (source, drain, gate) in zip(PAIR_SLOTS, pair):
+        if kind == "D":
+            buf.tie(source, gate)
+            buf.diode(drain, gate)
+            for side in (source, drain):
+                buf.box("li", side[0], ring_bottom[1], side[2], side[3])
+            continue
+        metal = buf.strap(*source)
+        x = (source[0] + source[2]) / 2
+        buf.box("met1", metal[0], TAIL_Y - 0.15, metal[2], metal[3])
+        buf.via(x, TAIL_Y)
+        metal = buf.strap(*drain)
+        x = (drain[0] + drain[2]) / 2
+        if kind == "A":
+            buf.box("met1", metal[0], D1_Y - 0.16, metal[2], metal[3])
+            buf.via(x, D1_Y)
+            centre = (gate[0] + gate[2]) / 2
+            buf.contact(centre, gate[1] + 0.085)
+            buf.box("met1", centre - 0.16, gate[1], centre + 0.16, out_line_top[3])
+        else:
+            buf.box("met1", metal[0], d2_bus[1], metal[2], metal[3])
+    buf.box("li", pair[2][2][0], pair[2][2][1], pair[3][2][2], pair[2][2][3])
+    buf.box("met1", well_x - 0.16, NW_Y - 0.16, ring_left[2] + 0.1, NW_Y + 0.16)
+    buf.box("mcon", ring_left[0], NW_Y - 0.085, ring_left[2], NW_Y + 0.085)
+    buf.via(ISLAND_X, NW_Y)
+
+    # SENSE from the B gates and xr to its island
+    sense_x = (pair[2][1][2] + pair[3][0][0]) / 2
+    buf.contact(sense_x, pair[2][2][1] + 0.085)
+    buf.via(sense_x, pair[2][2][1] + 0.085)
+    buf.box("met2", sense_x - 0.16, pair[2][2][1] - 0.08, sense_x + 0.16, SENSE_Y + 0.15)
+    buf.box("met2", ISLAND_X - 0.27, SENSE_Y - 0.15, sense_x + 0.16, SENSE_Y + 0.15)
+
+    # OUT from the A gates up to its plate
+    buf.via(OUT_RISER_X, OUT_PAIR_Y)
+    buf.box("met2", OUT_RISER_X - 0.16, OUT_PAIR_Y - 0.16, OUT_RISER_X + 0.16, OUT_PLATE_Y + 0.21)
+    buf.box("via2", OUT_RISER_X - 0.1, OUT_PLATE_Y - 0.1, OUT_RISER_X + 0.1, OUT_PLATE_Y + 0.1)
+
+    # INPUT RESISTOR
+    # xr's source on SENSE at the left, drain and gate on VIN at the right.
+    resistor_right = RESISTOR_X + 2 * SOURCE_DRAIN + 12.5
+    outer, ring = buf.native_frame(RESISTOR_X, RESISTOR_Y, resistor_right, RESISTOR_Y + 1.0, below=1.0)
+    input_source, input_drain, input_gate = buf.finger(RESISTOR_X, RESISTOR_Y, 1.0, 12.5)
+    buf.diode(input_drain, input_gate)
+    metal = buf.strap(*input_source)
+    x = (input_source[0] + input_source[2]) / 2
+    buf.box("met1", metal[0], SENSE_Y - 0.16, metal[2], metal[3])
+    buf.via(x, SENSE_Y)
+    metal = buf.strap(*input_drain)
+    buf.box("met1", metal[0], VIN_Y - 0.15, right_edge - 0.5, VIN_Y + 0.15)
+    vin_x = right_edge - 0.66
+    buf.via(vin_x, VIN_Y)
+    buf.box("met2", vin_x - 0.16, 25.0, vin_x + 0.16, VIN_Y + 0.16)
+    buf.box("met2", vin_x - 0.16, 25.0, right_edge + 0.32, 27.0)
+    buf.label("met2", "VIN", right_edge + 0.1, 26.0)
+
+    # VSS from xr's ring to the sheet and up to the tap strip along the top edge
+    top_tap = buf.tap(BUF_LEFT + 0.1, BUF_TOP, right_edge - 0.2, BUF_TOP + 0.41)
+    gap_x = (columns[3] + BUF_UNIT + columns[4]) / 2
+    ring_y = (ring[1][1] + ring[1][3]) / 2
+    link_x = 80.0
+    for x in (link_x, outer[2] - 0.4):
+        buf.box("mcon", x - 0.085, ring[1][1], x + 0.085, ring[1][3])
+    buf.box("mcon", link_x - 0.085, top_tap[1], link_x + 0.085, top_tap[3])
+    buf.box("met1", link_x - 0.16, ring[1][1] - 0.06, link_x + 0.16, top_tap[3] + 0.06)
+    buf.box("met1", outer[2] - 0.56, ring_y - 0.16, gap_x + 0.16, ring_y + 0.16)
+    buf.stack(gap_x, ring_y)
+
+
 CELLS = {"volpin_core": draw_core, "volpin_trim": draw_trim, "volpin_filter": draw_filter,
-         "volpin_curv": draw_curv}
+         "volpin_curv": draw_curv, "volpin_buf": draw_buf}
 
 
 def main(out, names):

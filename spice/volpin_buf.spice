@@ -27,21 +27,27 @@ xc6 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc7 SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 53 fF to PC cancels most of the pair's channel charge (below)
 xck SENSE PC sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
-Cwire_sense SENSE VSS 5f
 
 * INPUT PAIR
 * At W/L = 11 the pair's gm/ID falls from 27 to 70 C as the mirror's does, so a mirror VT mismatch
 * gives the same offset at both temperatures. At W/L = 25 and 100 the pair's gm/ID moves less, which
 * spread the drift by 15 and 37 uV. 146 um2 each, since a current-factor mismatch still drifts by
 * its share of the pair's ID/gm change, 6 uV per 0.1%. The well is NW, which holds still in normal mode.
-xp1 D1 OUT TAIL NW sky130_fd_pr__pfet_01v8 w=40 l=3.65 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp2 D2 SENSE TAIL NW sky130_fd_pr__pfet_01v8 w=40 l=3.65 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Each device is two fingers of half its width, drawn in common centroid, and every finger keeps
+* its own mismatch draw.
+xp1_1 D1 OUT TAIL NW sky130_fd_pr__pfet_01v8 w=20 l=3.65 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1_2 D1 OUT TAIL NW sky130_fd_pr__pfet_01v8 w=20 l=3.65 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2_1 D2 SENSE TAIL NW sky130_fd_pr__pfet_01v8 w=20 l=3.65 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2_2 D2 SENSE TAIL NW sky130_fd_pr__pfet_01v8 w=20 l=3.65 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * FIRST-STAGE LOAD
 * 240 um2 each for matching, weak inversion. Both drains sit at one VGS, since D2 is the gate of a
 * second stage at the same current density. A larger mirror costs phase margin through the D1 pole.
-xn3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24.5 l=9.8 ad=7.105 as=7.105 pd=49.58 ps=49.58
-xn4 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=24.5 l=9.8 ad=7.105 as=7.105 pd=49.58 ps=49.58
+* Two fingers each, drawn as the pair.
+xn3_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.25 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
+xn3_2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.25 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
+xn4_1 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.25 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
+xn4_2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.25 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
 
 * OUTPUT STAGE
 * 5 uA source for the output pole against the 10 pF on ATEST
@@ -76,7 +82,7 @@ xcc5 D2 OUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the netlist to keep the mismatch draws of those.
 xnc PC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc PC PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xch PC VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xch PC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=5.5 ; 0.25 pF, long and low to fit the strip under the MIM array
 
 * PAIR WELL
 * The pair's own well, fed from VDD through a pfet diode at its leakage current and held by 8 pF. On

@@ -44,6 +44,35 @@ def test_device_area_and_kind():
     with pytest.raises(BetaError):
         device_area(NETLIST, "xq1")
 
+FINGERS = """.subckt volpin_buf VDD VSS IBIAS VIN OUT
+xp1_1 D1 OUT TAIL NW sky130_fd_pr__pfet_01v8 w=20 l=3.65 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp1_2 D1 OUT TAIL NW sky130_fd_pr__pfet_01v8 w=20 l=3.65 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn3_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.25 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
+xn3_2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.25 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08
+xn30 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends
+"""
+
+
+def test_scale_width_scales_every_finger_of_a_device():
+    text = scale_width(FINGERS, "xn3", 0.005)
+    changed = [line for a, line in zip(FINGERS.splitlines(), text.splitlines()) if a != line]
+    assert changed == ["xn3_1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.3112 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08",
+                       "xn3_2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.3112 l=9.8 ad=3.5525 as=3.5525 pd=25.08 ps=25.08"]
+
+
+def test_device_area_sums_the_fingers():
+    assert device_area(FINGERS, "xp1") == (pytest.approx(146.0), "pfet")
+    assert device_area(FINGERS, "xn3") == (pytest.approx(240.1), "nfet")
+
+
+def test_a_finger_named_twice_is_refused():
+    doubled = FINGERS.replace("xp1_2 ", "xp1_1 ")
+    with pytest.raises(BetaError):
+        scale_width(doubled, "xp1", 0.005)
+    with pytest.raises(BetaError):
+        device_area(doubled, "xp1")
+
 
 # FIGURES
 

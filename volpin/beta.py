@@ -15,7 +15,8 @@ UNIT = 0.001  # sensitivities are given per 0.1% of current factor
 SAMPLES = 30
 
 # CURRENT-FACTOR MISMATCH
-# Pelgrom's area law, sigma(dbeta/beta) = A / sqrt(W L) for one device. The kit's own mismatch
+# Pelgrom's area law, sigma(dbeta/beta) = A / sqrt(W L) for one device. A device drawn as fingers
+# is the group of them, with W L their sum, since each finger draws its own term. The kit's own mismatch
 # corners give the oxide term (toxe_slope, 0.344 %um for nfet_01v8 and 0.444 %um for pfet_01v8),
 # and beta goes as 1/tox. The models that the benches load leave it out, and no kit file carries
 # a mobility term, so the budget takes twice the oxide term.
@@ -26,27 +27,49 @@ class BetaError(ValueError):
     """A patch or a run of the current-factor study is missing or cannot be read."""
 
 
+def _fingers(device):
+    """Lines of a device drawn as one finger (xn3) or as numbered fingers (xn3_1, xn3_2)."""
+    return rf"^({re.escape(device)}(?:_\d+)?)(?=\s)"
+
+
+def _finger_names(netlist, device):
+    names = re.findall(_fingers(device), netlist, re.MULTILINE)
+    if not names:
+        raise BetaError(f"device {device} not found")
+    if len(set(names)) != len(names):
+        raise BetaError(f"device {device} has a finger named twice: {sorted(names)}")
+    return names
+
+
 def scale_width(netlist, device, fraction):
-    """The netlist with one device's W scaled by (1 + fraction), its L and everything else kept."""
-    pattern = re.compile(rf"^({re.escape(device)}\s.*?\sw=)([0-9.eE+-]+)(\s)", re.MULTILINE)
+    """The netlist with the W of every finger of one device scaled by (1 + fraction), L and everything else kept."""
+    names = _finger_names(netlist, device)
+    pattern = re.compile(_fingers(device) + r"(.*?\sw=)([0-9.eE+-]+)(\s)", re.MULTILINE)
     matches = pattern.findall(netlist)
-    if len(matches) != 1:
-        raise BetaError(f"device {device} with a w= found {len(matches)} times, expected once")
-    width = float(matches[0][1])
-    if not width > 0:
-        raise BetaError(f"device {device} has width {width}")
-    scaled = f"{width * (1 + fraction):.6g}"
-    return pattern.sub(lambda match: match.group(1) + scaled + match.group(3), netlist)
+    if len(matches) != len(names):
+        raise BetaError(f"device {device}: {len(names)} fingers, {len(matches)} with a w=")
+
+    def scaled(match):
+        width = float(match.group(3))
+        if not width > 0:
+            raise BetaError(f"finger {match.group(1)} has width {width}")
+        return match.group(1) + match.group(2) + f"{width * (1 + fraction):.6g}" + match.group(4)
+
+    return pattern.sub(scaled, netlist)
 
 
 def device_area(netlist, device):
-    """Gate area W L of one device in um2, and whether it is an nfet or a pfet."""
-    match = re.search(rf"^{re.escape(device)}\s.*?sky130_fd_pr__([np]fet)_01v8\s.*?\bw=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)",
-                      netlist, re.MULTILINE)
-    if match is None:
-        raise BetaError(f"device {device} is no nfet_01v8 or pfet_01v8 with w= and l=")
-    kind, width, length = match.groups()
-    return float(width) * float(length), kind
+    """Gate area W L of one device in um2, summed over its fingers, and whether it is an nfet or a pfet."""
+    names = _finger_names(netlist, device)
+    pattern = re.compile(_fingers(device) + r".*?sky130_fd_pr__([np]fet)_01v8\s.*?\bw=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)",
+                         re.MULTILINE)
+    matches = pattern.findall(netlist)
+    if len(matches) != len(names):
+        raise BetaError(f"device {device} is no nfet_01v8 or pfet_01v8 with w= and l= on every finger")
+    kinds = {kind for _, kind, _, _ in matches}
+    if len(kinds) != 1:
+        raise BetaError(f"device {device} mixes {sorted(kinds)}")
+    return sum(float(width) * float(length) for _, _, width, length in matches), kinds.pop()
 
 
 def beta_sigma(area, kind):
