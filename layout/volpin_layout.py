@@ -942,12 +942,12 @@ ISLAND_COLUMN = 3.1     # capm to capm across the island column
 CAPM_CLEAR = 1.34       # capm to any met3 but its own bottom plate
 PLATE_RIM = 0.14        # bottom plate beyond capm
 BUF_LEFT = 0.5
-BUF_ROWS = (7.2, 30.06, 52.92, 76.8)
+BUF_ROWS = (6.85, 29.71, 52.57, 76.45)
 
 # xch and xck in the strip under row 0
-HOLD_X, HOLD_Y = 84.5, 0.84
+HOLD_X, HOLD_Y = 84.5, 0.49
 HOLD_WIDTH, HOLD_HEIGHT = 22.0, 5.5
-KICK_X, KICK_Y = 110.5, 0.5
+KICK_X, KICK_Y = 110.5, 0.2
 KICK_SIDE_BUF = 5.15
 PC_PLATE_LEFT = 109.1
 
@@ -982,7 +982,7 @@ VSS_Y = 6.4
 OUT_LOW_Y = 19.4      # output stage
 OUT_HIGH_Y = 67.2     # supply row
 OUT_PAIR_Y = 65.65    # xp1 gates
-OUT_PLATE_Y = 76.55   # via2 row along the bottom rim of the OUT plate
+OUT_PLATE_Y = 76.2    # via2 row along the bottom rim of the OUT plate
 OUT_PIN_X = 19.0
 OUT_X = 45.79         # OUT from the output stage up to its plate, in the gap between columns 1 and 2
 OUT_RISER_X = 104.5   # OUT from the xp1 gates up to its plate
@@ -1064,7 +1064,7 @@ def draw_buf(layout):
     # bottom plate is PC. OUT is the plate of row 3.
     nw_island_y = NW_Y - 0.16
     sense_island_y = SENSE_Y - 0.15
-    sheet = db.Region(db.DBox(BUF_LEFT - PLATE_RIM, 0.5, right_edge + PLATE_RIM, sheet_top).to_itype(DBU))
+    sheet = db.Region(db.DBox(BUF_LEFT - PLATE_RIM, HOLD_Y - PLATE_RIM, right_edge + PLATE_RIM, sheet_top).to_itype(DBU))
     holes = [(PC_PLATE_LEFT - 0.45, 0.0, right_edge + 1.0, KICK_Y + KICK_SIDE_BUF + CAPM_CLEAR + 0.01),
              (ISLAND_X - 0.7, nw_island_y - 0.5, ISLAND_X + 0.7, nw_island_y + 1.8),
              (ISLAND_X - 0.7, sense_island_y - 0.5, ISLAND_X + 0.7, sense_island_y + 1.8)]
@@ -1370,8 +1370,10 @@ def draw_buf(layout):
     link_x = 80.0
     for x in (link_x, outer[2] - 0.4):
         buf.box("mcon", x - 0.085, ring[1][1], x + 0.085, ring[1][3])
-    buf.box("mcon", link_x - 0.085, top_tap[1], link_x + 0.085, top_tap[3])
-    buf.box("met1", link_x - 0.16, ring[1][1] - 0.06, link_x + 0.16, top_tap[3] + 0.06)
+    # met1 stops short of the top edge, which the strip meets in li
+    buf.box("li", link_x - 0.085, BUF_TOP - 0.7, link_x + 0.085, top_tap[3])
+    buf.box("mcon", link_x - 0.085, BUF_TOP - 0.6, link_x + 0.085, BUF_TOP - 0.43)
+    buf.box("met1", link_x - 0.16, ring[1][1] - 0.06, link_x + 0.16, BUF_TOP - 0.37)
     buf.box("met1", outer[2] - 0.56, ring_y - 0.16, gap_x + 0.16, ring_y + 0.16)
     buf.stack(gap_x, ring_y)
 
