@@ -48,6 +48,14 @@ signoff: gds lef model
 	done
 
 # RECORDED RUNS OUTSIDE CI
+# the macro's routing from its extraction, less the blocks' own, against the wire loads of
+# spice/volpin.spice; with SPICE=1 the load lines that the macro netlist holds
+.PHONY: top-wires
+top-wires: gds
+	$(SIGNOFF) extract $(CONFIG) volpin_core volpin_trim volpin_filter volpin_curv volpin_buf volpin_tgate volpin_ctrl
+	$(SIGNOFF) extract signoff/volpin_top.toml volpin
+	python3 -m volpin.wires build/extracted spice/volpin.spice $(if $(SPICE),--spice)
+
 sizing: gds model
 	$(SIGNOFF) sim $(CONFIG) sizing --corner $(TYPICAL) -j 1 --out build/signoff/sizing
 
