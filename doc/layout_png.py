@@ -9,7 +9,7 @@ except ImportError:
     sys.exit("layout_png.py needs the klayout Python module: run it with $PYTHON_EXE")
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-HIDDEN = ("235/4", "81/")  # outline and marker layers
+HIDDEN = ("235/4", "81/", "72/20")  # outline, markers and the met5 shield, which covers all
 WIDTH = 1600  # pixels; the height follows the drawing
 
 

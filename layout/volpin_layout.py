@@ -1046,6 +1046,9 @@ class BufDrawing(CoreDrawing):
         return bottom, top, left
 
 
+SHIELD_TIE = (2.0, 1.0, 17.0, 5.2)  # met4 on the bottom plate under row 0
+
+
 def draw_buf(layout):
     buf = BufDrawing(layout, "volpin_buf")
     columns = [BUF_LEFT + index * (BUF_UNIT + BUF_GAP) for index in range(3)]
@@ -1378,6 +1381,18 @@ def draw_buf(layout):
     buf.box("met1", link_x - 0.16, ring[1][1] - 0.06, link_x + 0.16, BUF_TOP - 0.37)
     buf.box("met1", outer[2] - 0.56, ring_y - 0.16, gap_x + 0.16, ring_y + 0.16)
     buf.stack(gap_x, ring_y)
+
+    # SHIELD
+    # A met5 sheet on VSS over the whole cell, so that no route above reaches SENSE, NW or D2.
+    # It takes VSS from the bottom plate in the strip under row 0, clear of every capm.
+    left, bottom, right, top = SHIELD_TIE
+    buf.box("met4", left, bottom, right, top)
+    x = left + 0.3
+    while x + 0.5 < right:
+        buf.box("via3", x, top - 0.5, x + 0.2, top - 0.3)
+        buf.box("via4", x, bottom + 0.3, x + 0.8, bottom + 1.1)
+        x += 1.6
+    buf.box("met5", 0.5, 0.5, right_edge + PLATE_RIM, BUF_TOP - 0.5)
 
 
 # VOLPIN_TGATE
@@ -1818,6 +1833,11 @@ def draw_top(layout):
     # OUTLINE AND PINS
     height = BUFFER_AT[1] + layout.cell("volpin_buf").dbbox().top + 0.5
     top.box("boundary", 0, 0, right, height)
+
+    # SHIELD
+    # A met5 sheet on VSS over the whole macro, joined to the filter's and the branch's, so
+    # that no route above the macro reaches SENSE, VREF or VX and the LEF blocks met5 too.
+    top.box("met5", 0.5, 0.5, right - 0.5, height - 0.5)
     sheet_top = FILTER_AT[1] + 2 * MIM_SIDE + MIM_GAP
     top.box("met4", FILTER_AT[0] + 20.0, sheet_top - 1.0, FILTER_AT[0] + 22.0, height)
     top.label("met4", "VREF", FILTER_AT[0] + 21.0, height - 0.5)
