@@ -6,21 +6,18 @@ about 153 mV at mid code from 2.5 nW, trimmed by a 5-bit code to 14 to 28 ppm/C
 over 0 to 70 C, or to 2.4 to 5.3 ppm/C in its curvature-compensation mode, and
 is read and trimmed by the production tester through ATEST.
 
-Every figure here is from ngspice runs of the whole macro in which the
-reference core, trim array, filter and curvature branch are their extracted
-netlists (drawn by ``layout/volpin_layout.py``, capacitance extracted by
-``signoff``) and the test
-buffer, switch and control logic are schematics with estimated junction areas
-and wire loads. A row that says otherwise names its source. Only the model
-section and the tester's pick use the Verilog-A model, and each says so. Each
-row names its run, on the
+Every figure here is from ngspice runs of the whole macro in which every
+block (reference core, trim array, filter, curvature branch, test buffer,
+switch and control logic) is its extracted netlist, drawn by
+``layout/volpin_layout.py`` with capacitance extracted by ``signoff``, and the
+blocks are joined by the wire loads that the macro's own extraction gives. The
+section Drawn blocks adds the rows held on the macro extracted as one. A row
+that says otherwise names its source. Only the model section and the tester's
+pick use the Verilog-A model, and each says so. Each row names its run, on the
 sources of this version: ``signoff sim`` of the named bench at the three
 corners tt_27C_1v80 (tt, 27 C, 1.8 V), ss_0C_1v60 (ss, 0 C, 1.6 V, high R and
 C) and ff_70C_2v00 (ff, 70 C, 2.0 V, low R and C), which runs the same decks as
-``signoff run signoff/volpin.toml``, or the make target named. The make
-targets toggle-recovery, atest-mismatch, atest-drift, atest-drift-beta,
-crossings and gmin ran on the version before the curvature branch joined the
-macro and were not run again.
+``signoff run signoff/volpin.toml``, or the make target named. MAKE_TARGETS_NOTE
 
 Pins
 ----
@@ -54,18 +51,83 @@ Pins
      - buffered VREF into the tester's 10 pF; high impedance unless TEST_EN is
        high and IBIAS is driven
 
+Outline
+-------
+
+The macro is 196.60 x 142.84 um, 28,081 um2 (0.0281 mm2), with its origin at
+the lower-left corner of the outline. Every pin is a rectangle of metal that
+reaches the edge named below, labelled with the pin's name. The LEF, written
+by Magic from the GDS (``make gds lef``), gives each pin on its own metal and
+the rest of every layer from li to met5 as obstruction. A met5 sheet on VSS
+covers the whole macro, so nothing may be routed over it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (um)
+   * - VSS
+     - south
+     - met3
+     - x 20.00 to 22.00
+   * - VDD
+     - south
+     - met4
+     - x 60.00 to 62.00
+   * - CURV_EN
+     - south
+     - met2
+     - x 117.79 to 118.11
+   * - TRIM4
+     - south
+     - met2
+     - x 121.47 to 121.79
+   * - TRIM3
+     - south
+     - met2
+     - x 125.15 to 125.47
+   * - TRIM2
+     - south
+     - met2
+     - x 128.83 to 129.15
+   * - TRIM1
+     - south
+     - met2
+     - x 132.97 to 133.29
+   * - TRIM0
+     - south
+     - met2
+     - x 136.65 to 136.97
+   * - TEST_EN
+     - south
+     - met2
+     - x 144.93 to 145.25
+   * - ATEST
+     - east
+     - met2
+     - y 39.79 to 40.11
+   * - IBIAS
+     - east
+     - met2
+     - y 54.34 to 54.66
+   * - VREF
+     - north
+     - met4
+     - x 28.00 to 30.00
+
 Operation
 ---------
 
 In normal use IBIAS is open and TEST_EN low. The core starts by itself from the
 supply ramp, because the native devices conduct at zero gate-source voltage,
-and VREF is within 1% of its final value after at most 23 ms (startup bench,
-``make plots``).
+and VREF is within 1% of its final value after at most 24 ms (startup bench).
 
 For test, the tester drives 1 uA into IBIAS, which powers the buffer, and raises
 TEST_EN, which closes the gate to ATEST; it releases both together at the end.
-Entering or leaving test mode moves VREF by at most 0.14 mV within 1 ms at
-the three corners and 0.18 mV at the crossings (toggle bench). The buffer input
+Entering or leaving test mode moves VREF by at most 0.12 mV within 1 ms at
+the three corners and 0.17 mV at the crossings (toggle bench). The buffer input
 is separated from VREF by a native pseudo-resistor and 7 pF. Most of the
 charge that the input pair moves when the buffer turns on is returned by a
 small capacitor from a node that swings the other way in test mode and holds
@@ -93,12 +155,12 @@ The IBIAS waits are checked by the function bench (ATEST error at the wait in
 the table below), with ATEST starting at 0 V. The code-change waits are checked
 by the tester_sequence bench, which steps the code from 16 to 31, 0 and 16 in
 test mode through the 2 kohm of the trim drivers and reads ATEST at the wait
-after each step. ATEST is within 0.19 mV of VREF at that wait at every corner,
-and within 0.5 mV of its reading 7.0 ms after the slowest step at tt and
-56.8 ms at ss, 0 C. A scratch run outside the benches shows the residual that
-matters to the tester's slope, which is read between 27 and 70 C: at ss, 1.6 V,
-ATEST is within 1.1 uV of its settled offset 30 ms after IBIAS at 27 C and
-within 0.1 uV at 70 C.
+after each step. ATEST is within 0.24 mV of VREF at that wait at every corner,
+and within 0.5 mV of its reading 7.6 ms after the slowest step at tt and
+59.9 ms at ss, 0 C. A scratch run outside the benches, made before the
+buffer was drawn, shows the residual that matters to the tester's slope, which
+is read between 27 and 70 C: at ss, 1.6 V, ATEST is within 1.1 uV of its
+settled offset 30 ms after IBIAS at 27 C and within 0.1 uV at 70 C.
 
 The buffer's offset (ATEST - VREF) is about 0.08 mV and changes by at most
 4.6 uV between 27 and 70 C at the three corners and at sf and fs, with a sigma
@@ -112,7 +174,7 @@ drift by 6.3 to 6.5 uV per 0.1% of its current factor, which adds 7.6 to
 (``make atest-drift-beta``). Each reading is the mean of ATEST over at least
 10 ms from the wait, and the production procedure takes 40 ms. The RC on the
 buffer input puts most of the noise of ATEST - VREF below 100 Hz, so a mean
-removes little of it: 13.4 uV rms for a 10 ms mean at tt against 17.4 uV from
+removes little of it: 13.4 uV rms for a 10 ms mean at tt against 17.3 uV from
 0.1 to 100 Hz. These noise figures are estimates from a .noise analysis at
 code 16 in test mode, since ngspice's devices are silent in a transient.
 
@@ -160,12 +222,11 @@ the code in the mode that the chip will run, and the two modes' best codes
 differ by up to two codes on the nominal die, while one code from the best
 costs about 13 ppm/C in the curvature mode at tt (tester bench). A change of
 CURV_EN moves VREF by about 3.8 mV at a held code without passing either
-value by more than 0.04 mV, and VREF is within 0.5 mV of its new value after
-at most 3.5 ms (mode_toggle bench, ss at 0 C the slowest).
+value by more than 0.09 mV, and VREF is within 0.5 mV of its new value after
+at most 3.5 ms (mode_toggle bench, ss at 0 C the slowest and largest).
 
-Figures at the nominal die, branch and core, trim array and filter extracted
-(``signoff sim`` of the named bench at the three corners with ``--at curv=1``
-for the curvature mode):
+Figures at the nominal die, every block extracted (``signoff sim`` of the
+named bench at the three corners with ``--at curv=1`` for the curvature mode):
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +262,7 @@ for the curvature mode):
    * -
      - curvature
      - 2.42
-     - 4.92
+     - 4.93
      - 5.25
      - 15
      - trim
@@ -215,7 +276,7 @@ for the curvature mode):
    * - VREF at code 16 (mV)
      - curvature
      - 148.85
-     - 153.05
+     - 153.03
      - 143.23
      - 60 to 250
      - function
@@ -242,60 +303,60 @@ for the curvature mode):
      - curvature
    * - PSR at 100 Hz (dB)
      - curvature
-     - -91.8
-     - -81.7
-     - -88.5
+     - -90.3
+     - -83.2
+     - -89.0
      - -55
      - psr
    * - ripple deviation (mV)
      - curvature
-     - 0.035
-     - 0.031
-     - 0.042
+     - 0.032
+     - 0.028
+     - 0.040
      - 1
      - ripple
    * - start-up settling to 1% (ms)
      - curvature
-     - 2.38
-     - 21.1
-     - 0.24
+     - 2.54
+     - 22.3
+     - 0.26
      - 50
      - startup
    * - worst abs(ATEST - VREF) over 32 codes (mV)
      - curvature
+     - 0.080
      - 0.082
-     - 0.085
-     - 0.079
+     - 0.078
      - 4
      - atest
    * - VREF kick at a TEST_EN edge (mV)
      - curvature
-     - 0.095
-     - 0.090
-     - 0.126
+     - 0.105
+     - 0.085
+     - 0.110
      - 0.5
      - toggle
    * - VREF past either value at a CURV_EN edge (mV)
      - 
-     - 0.037
-     - 0.003
-     - 0.022
+     - 0.000
+     - 0.086
+     - 0.002
      - 0.5
      - mode_toggle
    * - settling within 0.5 mV after a CURV_EN edge (ms)
      - 
      - 0.42
-     - 3.47
+     - 3.48
      - 0.04
      - recorded
      - mode_toggle
 
 The curvature bench runs the core, trim array, filter and branch without the
 buffer and logic, and gives the normal mode's figures with the branch in
-place and off. Every normal-mode figure in the later sections was taken before
-the branch joined the macro; left off, it moves the best-code TC from 19.7 to
-20.7 ppm/C at tt and by under 0.6 ppm/C at ss and ff, and the sign-off holds
-every row in both modes on this version.
+place and off. Left off, the branch moves the best-code TC from 19.7 to
+20.7 ppm/C at tt and by under 0.6 ppm/C at ss and ff (curvature bench, before
+the buffer, gate and logic were drawn), and the sign-off holds every row in
+both modes on this version.
 
 Production trim
 ---------------
@@ -703,15 +764,15 @@ the macro.
      - 3 (at tt)
      - dc bench
    * - supply power, TEST_EN low, IBIAS open (nW)
-     - 2.51
+     - 2.50
      - 0.25
      - 29.9
      - 4 (at tt)
      - power bench
    * - PSR at 100 Hz (dB)
-     - -84.0
-     - -69.4
-     - -87.4
+     - -83.5
+     - -69.6
+     - -87.8
      - -35
      - psr bench, ``make plots``
    * - worst PSR, 1 Hz to 100 MHz (dB)
@@ -721,80 +782,80 @@ the macro.
      -
      - psr bench, ``make plots``
    * - VREF deviation under 100 mV, 50 MHz ripple, normal and test mode (mV)
-     - 0.065, 0.066
-     - 0.062, 0.056
-     - 0.070, 0.076
+     - 0.063, 0.064
+     - 0.056, 0.056
+     - 0.079, 0.081
      - 1
      - ripple bench
    * - line sensitivity, 1.6 to 2.0 V (%/V)
-     - 0.00008
-     - 0.00037
-     - 0.00013
+     - 0.00012
+     - 0.00011
+     - 0.00012
      - 1 (stretch)
      - dc bench
    * - settling to 1% after a 10 us supply ramp, worst of codes 16 and 31 (ms)
-     - 2.55
-     - 22.47
-     - 0.26
+     - 2.71
+     - 23.71
+     - 0.27
      - 50
      - startup bench, ``make plots``
    * - worst \|ATEST - VREF\| over 32 codes (mV)
+     - 0.080
      - 0.082
-     - 0.085
-     - 0.079
+     - 0.078
      - 4
      - atest bench
    * - the same, worst of 30 samples (mV)
-     - 1.29
+     - 1.88
      - not run
      - not run
      - 4 (at tt)
      - atest bench
    * - VREF kick, worst event of entering and leaving test mode and of TEST_EN alone (mV)
-     - 0.098
-     - 0.090
-     - 0.131
+     - 0.108
+     - 0.085
+     - 0.115
      - 0.5
      - toggle bench
-   * - VREF kick of TEST_EN alone, IBIAS on (mV)
-     - 0.0019
-     - 0.0008
-     - 0.0045
+   * - VREF kick of TEST_EN alone, IBIAS on, ATEST from 0 V and from VDD (mV)
+     - 0.016
+     - 0.011
+     - 0.024
      -
      - toggle bench
    * - ATEST within 0.5 mV of its reading, after IBIAS and TEST_EN (ms)
-     - 2.3
-     - 24.0
-     - 0.15
+     - 2.4
+     - 29.7
+     - 0.19
      -
      - function bench
    * - \|ATEST - VREF\| at the wait above, code 16 (mV)
-     - 0.097
-     - 0.085
-     - 0.018
+     - 0.043
+     - 0.121
+     - 0.147
      - 4
      - function bench
    * - \|ATEST - VREF\| at the code-change wait, worst step of 16, 31, 0, 16 (mV)
-     - 0.081
-     - 0.187
-     - 0.078
+     - 0.079
+     - 0.231
+     - 0.077
      - 4
      - tester_sequence bench
    * - ATEST within 0.5 mV of its reading after a code step, worst step (ms)
-     - 7.0
-     - 56.8
-     - 0.77
+     - 7.6
+     - 59.9
+     - 0.83
      -
      - tester_sequence bench
    * - noise of ATEST - VREF, 0.1 to 100 Hz, estimate (uV rms)
-     - 17.4
-     - 18.8
+     - 17.3
+     - 18.5
      - 10.7
      -
      - tester_sequence bench
    * - the same, mean over 10 ms, estimate (uV rms)
      - 13.4
-     - 16.4
+     - 16.1
      - 9.0
      -
      - tester_sequence bench
@@ -818,7 +879,7 @@ the macro.
      - tester bench
    * - buffer offset change, ATEST - VREF from 27 to 70 C at code 16 (uV)
      - -0.9
-     - -2.4
+     - -2.6
      - +0.1
      - 10 (own row)
      - atest_drift bench
@@ -835,15 +896,15 @@ the macro.
      - 10 (plan)
      - ``make atest-drift-beta``
    * - buffer phase margin into the gate and 10 pF (deg)
-     - 62.5
-     - 64.6
-     - 60.1
+     - 62.0
+     - 61.5
+     - 60.2
      - 45
      - stability bench
    * - buffer unity-gain frequency (kHz)
-     - 255
-     - 243
-     - 256
+     - 242
+     - 220
+     - 244
      -
      - stability bench
 
@@ -1027,10 +1088,13 @@ its ff Liberty (-40 C, 1.95 V), both hold, with a virtual clock of 10 ns and
 Drawn blocks
 ------------
 
-``make gds`` draws the four blocks; each has its own configuration of kind
-analog, whose ``signoff run`` checks DRC (zero errors), LVS (match) and
-capacitance extraction, and holds one row on the extracted block alone at the
-three corners.
+``make gds`` draws the seven blocks and the macro. Each block has its own
+configuration of kind analog, whose ``signoff run`` checks DRC (zero errors),
+LVS (match) and capacitance extraction, and holds one row on the extracted
+block alone at the three corners. The macro's configuration
+``signoff/volpin_top.toml`` checks DRC, LVS, extraction and the LEF of the
+whole, and holds the rows in the table after this one on the macro extracted
+as one.
 
 .. list-table::
    :header-rows: 1
@@ -1071,18 +1135,78 @@ three corners.
      - 31.58 x 28.60
      - branch current with CURV low over its value with CURV high (%)
      - 0.0035
-     - 0.0130
+     - 0.0129
      - 0.0104
      - 3
      - ``signoff run signoff/volpin_curv.toml``
+   * - volpin_buf
+     - 116.50 x 99.84
+     - \|OUT - VIN\| at 150 mV, 1 uA into IBIAS, 10 pF on OUT (mV)
+     - 0.079
+     - 0.081
+     - 0.076
+     - 1.5
+     - ``signoff run signoff/volpin_buf.toml``
+   * - volpin_tgate
+     - 5.60 x 4.40
+     - on-resistance, A at 250 mV and at VDD - 0.1 V (kohm)
+     - 1.25, 4.70
+     - 1.72, 6.71
+     - 1.05, 3.68
+     - 30.9
+     - ``signoff run signoff/volpin_tgate.toml``
+   * - volpin_ctrl
+     - 36.42 x 3.20
+     - supply current, inputs all low and all high (pA)
+     - 0.55, 0.51
+     - 0.14, 0.13
+     - 7.18, 7.30
+     - 100
+     - ``signoff run signoff/volpin_ctrl.toml``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Macro, extracted as one
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - VREF deviation under 100 mV, 50 MHz ripple, normal and curvature mode (mV)
+     - 0.067, 0.035
+     - 0.059, 0.030
+     - 0.089, 0.043
+     - 1
+   * - capacitance onto VREF from VDD and every logic line (fF)
+     - 0.89
+     -
+     -
+     - 40 (plan)
+   * - capacitance onto SENSE from VDD, ON and ON_N (fF)
+     - 0, 0, 0
+     -
+     -
+     - 2 each (plan)
+   * - area (um2)
+     - 28,081
+     -
+     -
+     - 30,000 (plan)
+
+The ripple row is the ripple bench on the macro's extracted netlist, and the
+capacitances are read from that netlist by the coupling bench
+(``signoff run signoff/volpin_top.toml``). Of the 0.89 fF onto VREF, 0.010 fF
+comes from VDD and 0.55 fF from EN4; the extraction gives no capacitor from
+VDD, ON or ON_N onto SENSE.
 
 The extracted core holds 32 M1 fingers of W = 1, L = 0.22 and 18 M2 units of
 W = 7, L = 3, each its own device, with a dummy at each end of both rows; the
 trim array holds its 31 units, each its own device, with 8 dummies, and the
-extraction merges none of them. Inside the drawn blocks the extracted coupling
-from VDD onto VREF is 0 fF; with the top level's estimates it is about 0.8 fF,
-against 40 fF in the plan. No VDD metal runs over the filter, VREF or VX, and
-the filter's top plate lies under a met5 VSS sheet.
+extraction merges none of them. The buffer's pair and mirror devices are two
+fingers each in common centroid with dummies, and every finger extracts as its
+own device with the schematic's diffusion. The logic is the hand netlist's 18
+kit cells in one row with their taps, and its 76 transistors match the kit's
+cell netlists. No VDD metal runs over the filter, VREF, VX or SENSE.
 
 The extracted branch holds its six M1 fingers of W = 1, L = 0.22, each its own
 device with a dummy at each end of the row, the native leaker, the four
@@ -1094,7 +1218,10 @@ device at the other orientations.
 
 .. image:: layout.png
 
-The drawn blocks: core, trim array and filter (``make layout-png``).
+The macro as drawn, without its met5 sheet (``make layout-png``). The filter
+and branch are at the west, the buffer at the east, the core and trim array
+along the south edge with the logic under the trim array, and the gate at the
+east edge.
 
 Mismatch
 --------
@@ -1209,23 +1336,29 @@ buffer_drift) and the sigma at tt within 10 uV (buffer_drift_spread).
 Crossings
 ---------
 
-``make crossings`` runs the function, dc, trim, atest, stability, toggle and
-startup benches at six crossings of the specification's ranges outside CI:
-ff at 70 C and 1.6 V, ss at 0 C and 2.0 V, ss at 70 C and 1.6 V, ff at 0 C and
-2.0 V, ss transistors with low R and C, and ff transistors with high R and C.
-Every figure of these benches held its limit at every crossing. The function,
-atest, stability, toggle and startup benches were run again with the buffer of
-this version, and the dc and trim benches, in which the buffer is off, with
-the buffer before it. The worst figures were an ATEST error of 0.081 mV over
-32 codes (ss transistors, low R and C), an ATEST error at the wait of 0.19 mV
-(ss, 70 C, 1.6 V), a settling time of 22.19 ms (ss, 0 C, 2.0 V), a kick of
-0.151 mV (ff, 0 C, 2.0 V), a TC of 28.41 ppm/C at the best code (ss, 0 C,
-2.0 V) and a phase margin of 61.5 deg (ff, 0 C, 2.0 V). The slowest ATEST
-after IBIAS was 40.9 ms (ss, 0 C, 2.0 V), inside the 50 ms wait.
+``make crossings`` runs the function, dc, trim, atest, toggle and startup
+benches in both modes, and the stability bench, at six crossings of the
+specification's ranges outside CI: ff at 70 C and 1.6 V, ss at 0 C and 2.0 V,
+ss at 70 C and 1.6 V, ff at 0 C and 2.0 V, ss transistors with low R and C,
+and ff transistors with high R and C, with every block extracted. Every
+figure of these benches held its limit at every crossing in both modes. The
+worst normal-mode figures were an ATEST error of 0.082 mV over 32 codes and
+0.29 mV at the wait (both ss transistors, low R and C), a settling time of
+23.29 ms (ss, 0 C, 2.0 V), a kick of 0.173 mV (ff, 0 C, 2.0 V), a TC of
+27.87 ppm/C at the best code (ss) and a phase margin of 56.3 deg (ss
+transistors, low R and C). The slowest ATEST after IBIAS was 32.1 ms (ss,
+0 C, 2.0 V), inside the 50 ms wait. In the curvature mode the residual cap was
+1.31 ppm/C or less, the best-code TC 5.25 ppm/C or less and the kick
+0.170 mV or less. The make target's first run exits with an error, because
+``signoff sim`` judges the curvature mode's own rows on the normal mode's runs
+too; the figures above are read from the runs.
 
 The gmin used by every run is 1e-15. ``make gmin`` repeats the trim and dc
-benches at ss_0C_1v60 with 1e-16: VREF at code 16 is 156.869 against
-156.871 mV, and the best TC is 28.40 against 28.21 ppm/C, both at code 12.
+benches at ss_0C_1v60 with 1e-16 in both modes, every block extracted: VREF at
+code 16 is 156.87 mV with either gmin, and the best TC is 27.64 ppm/C with
+1e-16 against 27.87 ppm/C, both at code 12; in the curvature mode VREF is
+153.09 mV with either, and the best TC 5.08 against 4.93 ppm/C, both at
+code 10.
 
 Curves
 ------

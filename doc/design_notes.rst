@@ -1087,6 +1087,134 @@ buffer, gate and control logic still as schematics.
   13.3% per group, from the single units' VT spread, which the trim search
   absorbs by picking another code; it is recorded, not a row.
 
+Whole macro
+-----------
+
+The top cell ``volpin`` places every block as drawn and is extracted as one by
+``signoff run signoff/volpin_top.toml``. The core and trim array sit in one row
+at the bottom, the trim array one M2 pitch past the core's last slot. The
+branch sits over the core's west end with the filter above it, and the buffer
+fills the east half over the core and trim array. The logic lies under the
+trim array, next to the EN pins, and the gate sits at the east edge beside
+ATEST. The buffer, logic and gate are mirrored left to right, so that VREF
+reaches the buffer's VIN from the filter's side, the mode lines meet the
+logic's west end, and ATEST is the macro's east edge. The branch keeps its
+drawn orientation (see above).
+
+- **Buffer, gate and logic drawn.** The buffer's pair and mirror are split
+  into two fingers each (20/3.65 and 12.25/9.8) in ABBA order with dummies,
+  listed so in the schematic, and the extraction gives every finger its own
+  device with the schematic's diffusion (54 devices and 4 dummies, nothing
+  merged). The schematic's xch of 11 x 11 um left no room in the outline and
+  became 22 x 5.5 um, 0.8% more capacitance from the kit's perimeter term.
+  The logic is the hand netlist's 18 kit cells in one row with three taps,
+  which LVS ties to the netlist that the logic bench proves equivalent to the
+  flow's (76 devices, all matched); the kit's cell netlists carry no junction
+  areas, which the extraction adds.
+- **The pair's well leaks less than its diode feeds.** With the drawn well's
+  junction to the substrate added to the extracted buffer (709 um2, 108 um,
+  the kit's n-well diode, scratch deck), TAIL stays 64.7 mV under NW at ss,
+  70 C, 1.6 V with 1 uA into IBIAS, against 67.4 mV without the junction,
+  which carries 0.87 pA. At ff, 70 C, 1.6 V the margin is 93.3 mV. xpw was
+  not widened.
+- **The gate's row.** The plan's phase-margin rule gives the switch no upper
+  bound: with a resistor for the switch the margin rises with the resistance
+  (60.0 deg at 300 ohm, 64.5 deg at 31 kohm at ff, ``make switch-margin``). The
+  row holds the on-resistance under half of the 62 kohm whose pole with the
+  tester's 10 pF sits at the loop's unity-gain frequency at ff.
+- **ON and ON_N drift apart once drawn.** In a scratch deck with 3 fF on each
+  line, the skew of the 50% points at ss is 59 and 65 ps on the schematic and
+  89 and 99 ps extracted, about 10 ps from the junction areas and the rest
+  from wiring inside the kit cells. The toggle kick holds (0.115 mV at ff).
+- **The macro's VDD riser sat 0.4 um from the buffer's bottom plate.** The
+  kit wants 1.2 um from a MIM's bottom plate to other met3 (capm.2b) and Magic
+  1.34 um from capm to any other met3 (capm.11). The risers moved 1 um east,
+  the filter 1 um west, and VREF now comes down to met2 under the filter's
+  corner and runs up the buffer's edge to VIN, since the buffer keeps met3
+  1.3 um inside its edge.
+- **VREF shorted to VSS.** The met4 that takes VREF from the branch's edge
+  reached 0.5 um into the branch, where the branch's met5 shield comes down
+  to met4 on VSS. The met4 now stays 0.3 um off the branch.
+- **The core and trim array's VREF was left alone.** LVS found the 32 M1
+  fingers and 49 M2 units on a net of their own, since only the branch,
+  filter and buffer met on met4. A met4 finger drops from that met4 onto the
+  core's VREF bus.
+- **CURV and CURV_N crossed at the logic.** Along the bottom CURV runs under
+  CURV_N, while its pin on the logic lies east of CURV_N's, so the two met2
+  routes crossed where they turned up. CURV climbs that leg in met1.
+- **The mode lines first ran under the bottom trunks,** where the VDD
+  lead's via2 stack hit them. The trunks are now VSS outermost and VDD inside,
+  and the mode lines run under the core's native pair.
+- **The LEF left met5 open over SENSE.** Magic writes obstructions only on the
+  layers that the macro draws, so a route on met5 could have crossed the
+  buffer's SENSE and NW plates. The buffer now carries a met5 sheet on VSS
+  over its whole outline, tied to its bottom plate under row 0, and the top
+  level one over the rest of the macro, joined to the filter's and the
+  branch's. Inside the buffer the sheet adds 259 fF to SENSE, 289 fF to NW and
+  184 fF to D2, which its extraction carries. Over the other blocks it adds up
+  to 5.2 fF to the core's NL, 4.7 fF to the trim array's D4 and 2.7 fF to the
+  branch's WELL, which only the top's extraction carries, since the macro's
+  benches see the blocks' own extractions and the wire loads between them.
+- **Wire loads against the extraction.** ``make top-wires`` extracts the top
+  and the blocks and prints, for each pair of the top level's nets, the
+  capacitance of the whole less the blocks' own. Before the met5 sheet the
+  estimates of the schematic compared as follows (fF, estimate against
+  routing): VREF to VSS 6 against 16.9, VREF to VDD 0.5 against 0.01, BUFOUT 3
+  against 2.45, ATEST 15 against 0.01, EN0 to EN3 4 against 0.87 to 1.02,
+  EN4 4 against 2.43, EN4 to VREF 0.3 against 0.55, ON and ON_N 3 against
+  3.92 and 2.39, CURV and CURV_N 3 against 13.2 and 10.7. Several couplings
+  had no estimate: CURV to CURV_N 12.7, ON to ON_N 6.0, neighbouring EN lines
+  3.7 to 5.0, VREF to VX 2.9 and VX to VSS 4.3. The estimates are replaced by
+  the extraction's figures with the sheet in place (VREF to VSS 54, VX to VSS
+  22), every pair of 0.3 fF and more and those onto VREF and VX from 0.1 fF.
+- **Coupling budgets on the extracted whole.** The coupling bench of the top
+  configuration reads the macro's extracted netlist: 0.010 fF from VDD onto
+  VREF and 0.878 fF from the logic lines (0.55 fF from EN4), 0.89 fF in all
+  against 40 fF; the extraction gives no capacitor from VDD, ON or ON_N onto
+  SENSE (budget 2 fF each).
+- **Layout slips met while drawing the blocks.** The logic's contacts were
+  first placed at the cells' own heights without the row's offset, which left
+  test_p in two pieces (LVS). In the buffer, a cut-out of the VSS plate for
+  xck left a corner of it too close to xch (capm.2b), the met4 of SENSE
+  stopped at a row gap and split SENSE (LVS), the VDD bus stopped short of
+  xpw's source (LVS), and a new constant of the buffer's section took the name
+  of one of the branch's, which moved XDB silently until the branch's
+  extraction shorted its ports to the substrate; it was renamed and the other
+  cells were compared shape by shape with their former GDS.
+- **The planted buffer fault had to be drawn.** Once the buffer is drawn the
+  macro no longer simulates its schematic, so a schematic-only patch changed
+  nothing, and a layout-only patch fails LVS before any row runs. The patch
+  now draws xn4's fingers at a tenth of their width and types the schematic
+  to match, and the atest row catches it (144.5 mV at ss on a scratch copy).
+- **The drift sensitivity run simulates the schematic buffer.** ``make
+  atest-drift-beta`` patches the buffer's netlist, so its copies of the
+  configuration drop the buffer's layout entry, and a device is now the group
+  of its fingers.
+- **The gate's bench read a parameter before it was set.** ``alterparam`` of a
+  level written with {vdd} lands ahead of the corner's .param vdd, and the
+  deck stopped at every corner; a 0/1 selector picks the level instead.
+- **make crossings had run the curvature mode alone.** Its configuration
+  leaves out the locked limits, so once the curvature rows joined, the only
+  rows left were at curv = 1 and every crossing ran that mode alone. It now
+  runs both modes with ``--at curv=0,1``, and the stability bench, which has
+  no mode, apart. The curvature rows then miss on the normal mode's runs, as
+  in ``make trim-mismatch``, so the figures are read from the runs.
+- **The mode kick grew at ss.** With the logic drawn and the mode lines'
+  routing from the extraction (13 fF between CURV and CURV_N and 14 to 15 fF
+  each to VSS), the kick at the falling CURV_EN edge at ss is 0.086 mV against
+  0.003 mV with the schematic logic and estimated wires, while tt and ff stay
+  under 0.002 mV (mode_toggle bench). The cancellation depends on the timing
+  of CURV against CURV_N; the row's limit is 0.5 mV, and it is recorded, not
+  changed.
+- **New mismatch draws.** The buffer's fingers and the extracted order of
+  every block give each fixed-seed sample new draws: the worst ATEST error
+  over 30 samples at tt is 1.88 mV (sample 14) against 1.29 mV before, and the
+  drift's sigma 3.2 against 2.2 uV, both within their limits.
+- **Magic counts the MIM plates twice in every block.** It adds the met4 to
+  met3 overlap over capm to the MIM device, 84 aF/um2: 287 of SENSE's 325 fF
+  of wiring inside the buffer, and likewise on NW, D2 and the filter's VREF.
+  Every row holds with it, and it is not a row.
+
 Tester
 ------
 

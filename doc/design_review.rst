@@ -13,10 +13,12 @@ review of the production trim that closed R20, and V2-5 to V2-9 from the
 review of the plan's change to five-corner production trim. V2-1, V2-2 and
 V2-4 come from the review of the plan's curvature mode. Each finding names the run that must show
 it closed, and the state column says what the runs of this version show. The
-failing cases are from the schematic of their time; the states are from runs in
-which the core, trim array, filter and curvature branch are extracted and the
-other blocks are schematics, ``signoff sim`` of the bench named at the three corners unless a
-make target is named.
+failing cases are from the schematic of their time. The states of R16 and R17
+are from runs in which every block is drawn and extracted, and the macro too
+where they say so; the other states are from runs in which the core, trim
+array, filter and curvature branch were extracted and the other blocks were
+schematics, before the rest was drawn. A state's run is ``signoff sim`` of the
+bench named at the three corners unless a make target is named.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +215,12 @@ make target is named.
      - No VDD metal over the filter, VREF, VX or SENSE; a VSS shield where a
        route must cross; at most 40 fF from VDD to VREF in all.
      - extracted netlists of the drawn blocks; ripple and psr benches
-     - Met for the drawn blocks. Extracted VDD to VREF 0 fF inside them, with
-       the top level's estimates about 0.8 fF; a met5 VSS sheet covers the
-       filter. Ripple 0.013 to 0.034 mV. SENSE is in the buffer, which is not
-       drawn yet.
+     - Met on the macro extracted as one (``signoff run
+       signoff/volpin_top.toml``): 0.010 fF from VDD onto VREF and 0.88 fF
+       from the logic lines, 0.89 fF in all against 40 fF, and no capacitor
+       from VDD, ON or ON_N onto SENSE. Ripple on the whole 0.030 to
+       0.089 mV. Met5 sheets on VSS cover the whole macro, the filter and the
+       buffer's MIM array included.
    * - R17
      - An extraction that merges M1's fingers into one device would share one
        mismatch draw and change the kit's corner factor from 1.95 to 1.26, about
@@ -228,7 +232,10 @@ make target is named.
      - Closed. No device is merged: 34 M1 devices (32 and two dummies) of
        W = 1, L = 0.22, 20 core units (18 and two dummies) and 39 trim units
        (31 and 8 dummies) of W = 7, L = 3. The upper native extracts as nine
-       devices where the schematic has one of nf = 9 (design notes).
+       devices where the schematic has one of nf = 9 (design notes). The
+       buffer's pair and mirror are two fingers each, listed so in the
+       schematic, and every finger extracts as its own device with the
+       schematic's diffusion (``signoff extract`` of volpin_buf).
    * - R18
      - The ripple source starts at VDD - 50 mV, so the settled value is read at
        the square wave's low level and a step is counted from there.

@@ -1018,6 +1018,13 @@ class BufDrawing(CoreDrawing):
     def tie(self, source, gate):
         self.box("li", source[0], source[3] - 0.2, gate[0] + 0.2, gate[3])
 
+    def dummy(self, source, drain, gate, rail):
+        """Gate, source and drain of an end dummy joined and taken down in li to a rail at height rail."""
+        self.tie(source, gate)
+        self.diode(drain, gate)
+        for side in (source, drain):
+            self.box("li", side[0], rail, side[2], side[3])
+
     def contact(self, x, y):
         """Mcon on li with a met1 pad."""
         self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -1263,10 +1270,7 @@ def draw_buf(layout):
     d1_left = None
     for kind, (source, drain, gate) in zip(MIRROR_SLOTS, mirror):
         if kind == "D":
-            buf.tie(source, gate)
-            buf.diode(drain, gate)
-            for side in (source, drain):
-                buf.box("li", side[0], mirror_tap[1], side[2], side[3])
+            buf.dummy(source, drain, gate, mirror_tap[1])
             continue
         metal = buf.strap(*source)
         buf.box("met1", metal[0], mirror_tap_metal[1], metal[2], metal[3])
@@ -1314,10 +1318,7 @@ def draw_buf(layout):
     buf.box("met2", *d1_bus)
     for kind, (source, drain, gate) in zip(PAIR_SLOTS, pair):
         if kind == "D":
-            buf.tie(source, gate)
-            buf.diode(drain, gate)
-            for side in (source, drain):
-                buf.box("li", side[0], ring_bottom[1], side[2], side[3])
+            buf.dummy(source, drain, gate, ring_bottom[1])
             continue
         metal = buf.strap(*source)
         x = (source[0] + source[2]) / 2

@@ -16,7 +16,8 @@ Xtrim4b trim_n4 VSS VSS VDD VDD EN4 sky130_fd_sc_hd__clkinvlp_2
 
 * GATE DRIVE
 * ON_N has one stage more than ON. Its middle stage is a clkinvlp_4 with a single
-* light load, which holds the skew of the 50% points under 60 ps at every corner.
+* light load, which holds the skew of the 50% points of the drawn cell under 100 ps
+* at every corner.
 * squares the tester's ns edge
 Xtest TEST_EN VSS VSS VDD VDD test_n sky130_fd_sc_hd__clkinvlp_2
 * 10 fF gate load, same cell as the ON_N driver

@@ -42,19 +42,25 @@ M2 units sets its slope against temperature.
 | volpin_core | spice/volpin_core.spice | M1, the 18 base M2 units and the native pair; drawn |
 | volpin_trim | spice/volpin_trim.spice | 31 M2 units in groups of 1, 2, 4, 8 and 16 behind drain switches (written by spice/gen_trim.py); drawn |
 | volpin_filter | spice/volpin_filter.spice | cap_mim_m3_1 array on VREF; drawn |
-| volpin_buf | spice/volpin_buf.spice | two-stage PMOS-input follower biased from IBIAS, behind a native pseudo-resistor and 7 pF, its input pair in a well of its own |
-| volpin_tgate | spice/volpin_tgate.spice | transmission gate to ATEST |
-| volpin_ctrl | spice/volpin_ctrl.spice, rtl/volpin_ctrl.sv | trim, gate and mode drivers in sky130_fd_sc_hd cells |
+| volpin_buf | spice/volpin_buf.spice | two-stage PMOS-input follower biased from IBIAS, behind a native pseudo-resistor and 7 pF, its input pair in a well of its own; drawn |
+| volpin_tgate | spice/volpin_tgate.spice | transmission gate to ATEST; drawn |
+| volpin_ctrl | spice/volpin_ctrl.spice, rtl/volpin_ctrl.sv | trim, gate and mode drivers in sky130_fd_sc_hd cells; drawn from the kit's cells |
 | volpin_curv | spice/volpin_curv.spice | curvature branch from VX into VREF (a p+ drain comb in a well switched to VX and a native leaker), six M1 fingers switched in with it, and the switched MIM that cancels its kick; drawn |
-| volpin | spice/volpin.spice | top level with the estimated wire loads between blocks |
+| volpin | spice/volpin.spice | top level, with the wire loads between blocks from the drawn macro's extraction; drawn |
 
-`layout/volpin_layout.py` draws the four drawn blocks with klayout.db into
-`build/gds/` (`make gds`); no GDS is committed. `doc/layout.png` shows the
-core, trim array and filter. Each drawn block has its own configuration of
-kind analog (`signoff/volpin_core.toml`, `volpin_trim.toml`,
-`volpin_filter.toml`, `volpin_curv.toml`) with
-DRC, LVS, extraction and one row on that block alone, and the macro's benches
-simulate their extracted netlists.
+`layout/volpin_layout.py` draws every block and the hard macro `volpin` with
+klayout.db into `build/gds/`, and Magic writes the macro's LEF into
+`build/lef/volpin.lef` (`make gds lef`); no GDS or LEF is committed.
+`doc/layout.png` shows the whole macro. Each block has its own configuration
+of kind analog (`signoff/volpin_core.toml`, `volpin_trim.toml`,
+`volpin_filter.toml`, `volpin_curv.toml`, `volpin_buf.toml`,
+`volpin_tgate.toml`, `volpin_ctrl.toml`) with DRC, LVS, extraction and one row
+on that block alone, and the macro's benches simulate their extracted
+netlists. `signoff/volpin_top.toml` signs off the macro as the integrator
+places it: DRC, LVS, extraction and LEF of the whole, the ripple bench on the
+whole extracted as one, the plan's coupling budgets read from that extraction,
+and the area. The macro is 196.6 x 142.8 um (0.0281 mm2); its outline and pin
+positions are in the datasheet.
 
 The test buffer is the specification's PMOS-input five-transistor OTA with a
 second stage added. The production tester takes VREF's slope from two readings
@@ -75,7 +81,13 @@ kit does not draw (R27).
 and is written in `rtl/volpin_ctrl.sv`. The macro simulates the hand netlist
 `spice/volpin_ctrl.spice`, whose inverters are the kit's low-leakage
 clkinvlp cells, and the logic bench proves it equivalent to the netlist that
-the stock flow synthesises from the RTL. The same bench runs the
+the stock flow synthesises from the RTL. The layout script places the hand
+netlist's kit cells in one row with their taps, and LVS ties the drawn cell
+to that netlist. We draw it so rather than take the flow's routed GDS,
+because the macro's power and kick rows were sized on the hand netlist: its
+clkinvlp stages leak about 30 times less than a buf_1 stage, and its ON and
+ON_N drivers are matched, while the flow's netlist (below) leaves EN as wires
+from the TRIM pins and drives ON and ON_N through standard buffers. The same bench runs the
 self-checking testbench `tb/volpin_ctrl_tb.sv` (every one of the 64 input
 vectors, and a power-up test that fails on any x or z output) on the RTL, on
 the hand netlist and on the synthesised netlist, the last two with the kit's
@@ -97,9 +109,9 @@ reaches ON and ON_N through three buffers and an inverter.
 From `signoff sim` of each bench at the three corners of
 `signoff/volpin.limits.toml` on the sources of this version (the same decks that
 `signoff run signoff/volpin.toml` runs), and from the
-make targets named. "extracted" means that the core, trim array, filter and
-curvature branch are their extracted netlists, while the buffer, switch and
-control logic are schematics with estimated junction areas and wire loads.
+make targets named. "extracted" means that every block (core, trim array,
+filter, curvature branch, buffer, gate and control logic) is its extracted
+netlist, joined by the wire loads that the macro's own extraction gives.
 The rows below are the normal mode's. The model_match row
 compares the Verilog-A model with a run of that macro. Worst over the three
 corners unless the row names one. `doc/datasheet.rst` gives every corner.
@@ -108,49 +120,53 @@ On this version `signoff run signoff/volpin.toml` ends SIGNOFF PASS in CI
 (`.ci/run` on a clean clone), with 41 of 41 rows met beside the recorded and
 stretch rows, in both modes, and the 4 planted faults caught.
 `signoff/volpin_skew.toml`, the tester on 30 fs samples, ends SIGNOFF PASS
-with both its rows met, and the four drawn blocks' configurations each end
-SIGNOFF PASS.
+with both its rows met, the seven blocks' configurations each end SIGNOFF
+PASS, and `signoff/volpin_top.toml`, the macro extracted as one, ends SIGNOFF
+PASS with its six rows met and its planted fault caught.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
 | function_tt, VREF at code 16 | 60 to 250 mV | 152.7 mV | tt | extracted, function bench |
 | function, VREF at code 16 | 60 to 250 mV | 146.6 to 156.8 mV | ff, ss | extracted, function bench |
-| core_power | at most 4 nW | 2.51 nW | tt | extracted, power bench |
+| core_power | at most 4 nW | 2.50 nW | tt | extracted, power bench |
 | tc_trimmed, box method at the best code | at most 150 ppm/C | 27.9 ppm/C | ss | extracted, trim bench |
 | tc_trimmed_stretch | at most 60 ppm/C (stretch) | 27.9 ppm/C | ss | extracted, trim bench |
 | tc_trimmed_mismatch, 30 samples (own row) | at most 150 ppm/C | 29.2 ppm/C | tt | extracted, trim bench |
 | trim_range_mismatch, 30 samples (own row) | best code 2 to 29 | 12 to 17 | tt | extracted, trim bench |
 | vref_spread, sigma over mean, 30 samples | at most 3% | 1.19% | tt | extracted, dc bench |
-| psr_100hz | at most -35 dB | -69.4 dB | ss | extracted, psr bench |
-| ripple | at most 1 mV | 0.070 mV | ff | extracted, ripple bench |
-| line_stretch | at most 1 %/V (stretch) | 0.00037 %/V | ss | extracted, dc bench |
-| settle | at most 50 ms | 22.47 ms | ss | extracted, startup bench |
-| atest_error | at most 4 mV | 0.085 mV | ss | extracted, atest bench |
-| atest_error_mismatch, 30 samples | at most 4 mV | 1.29 mV | tt | extracted, atest bench |
-| tester_sequence_error, ATEST at the code-change wait (own row) | at most 4 mV | 0.187 mV | ss | extracted, tester_sequence bench |
-| toggle_kick | at most 0.5 mV | 0.131 mV | ff | extracted, toggle bench |
-| buffer_drift, ATEST - VREF from 27 to 70 C at code 16 (own row) | at most 10 uV | 2.4 uV | ss | extracted, atest_drift bench |
-| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 2.2 uV | tt | extracted, atest_drift bench |
-| buffer_stability | at least 45 deg | 60.1 deg | ff | extracted, stability bench |
+| psr_100hz | at most -35 dB | -69.6 dB | ss | extracted, psr bench |
+| ripple | at most 1 mV | 0.079 mV | ff | extracted, ripple bench |
+| line_stretch | at most 1 %/V (stretch) | 0.00012 %/V | ff | extracted, dc bench |
+| settle | at most 50 ms | 23.71 ms | ss | extracted, startup bench |
+| atest_error | at most 4 mV | 0.082 mV | ss | extracted, atest bench |
+| atest_error_mismatch, 30 samples | at most 4 mV | 1.88 mV | tt | extracted, atest bench |
+| tester_sequence_error, ATEST at the code-change wait (own row) | at most 4 mV | 0.231 mV | ss | extracted, tester_sequence bench |
+| toggle_kick | at most 0.5 mV | 0.115 mV | ff | extracted, toggle bench |
+| buffer_drift, ATEST - VREF from 27 to 70 C at code 16 (own row) | at most 10 uV | 2.6 uV | ss | extracted, atest_drift bench |
+| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 3.2 uV | tt | extracted, atest_drift bench |
+| buffer_stability | at least 45 deg | 60.2 deg | ff | extracted, stability bench |
 | sizing_check, recorded | none | -11.8% | tt | extracted, sizing bench |
 | core_vref (volpin_core alone) | 80 to 250 mV | 129.02 to 142.94 mV | ff, ss | extracted, `signoff run signoff/volpin_core.toml` |
 | trim_ratio (volpin_trim alone) | at most 1% | 0.056% | ff | extracted, `signoff run signoff/volpin_trim.toml` |
 | filter_cap (volpin_filter alone) | 5.28 to 8.96 pF | 6.14 to 7.66 pF | ff, ss | extracted, `signoff run signoff/volpin_filter.toml` |
+| buf_offset (volpin_buf alone), \|OUT - VIN\| at 150 mV (own row) | at most 1.5 mV | 0.081 mV | ss | extracted, `signoff run signoff/volpin_buf.toml` |
+| tgate_ron (volpin_tgate alone), A at 250 mV and at VDD - 0.1 V (own row) | at most 30.9 kohm | 6.71 kohm | ss | extracted, `signoff run signoff/volpin_tgate.toml` |
+| ctrl_idle (volpin_ctrl alone), supply current with the inputs all low and all high (own row) | at most 100 pA | 7.3 pA | ff | extracted, `signoff run signoff/volpin_ctrl.toml` |
 | model_match | at most 1 mV | 0.035 mV | ss | model against extracted, model bench |
 | card_match, product card against the transistors (own row) | at most 1 mV | 0.035 mV | ss | product card and extracted, model bench |
-| card_offset_change, product card against its corner's fit (own row) | at most 10 uV | 0 uV | every corner | model bench |
+| card_offset_change, product card against its corner's fit (own row) | at most 10 uV | 0.13 uV | ss | model bench |
 | tester_pick, recorded (nominal dies) | none | -3, -2 and 0 codes | tt, ss, ff | product cards and extracted, tester bench |
 | tester_pick_die, pick minus the die's own best code, 30 samples (own row) | -1 to 1 codes | -1 to 1 codes | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | tester_tc_at_pick, share of 30 samples within 5 ppm/C of their own best (own row) | at least 0.9 | 0.967 | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | tester_loo_pick_die, the same without the fs card, recorded | none | 1 to 2 codes | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
-| tester_loo_gap_error, curvature gap of the blend less the die's, recorded | none | 3.27 to 3.84 uV/K | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
+| tester_loo_gap_error, curvature gap of the blend less the die's, recorded | none | 3.26 to 3.85 uV/K | fs | product cards and extracted, tester bench, `signoff/volpin_skew.toml` |
 | logic_bench | 0 failures | 0 | no corners | RTL, hand and synthesised netlists, logic bench |
 | flow_violations | 0 | 0 | no corners | routed control logic, flow bench |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 4.076 ns, 4.034 ns (hold) | ss, ff Liberty | routed control logic, flow bench |
 
 The curvature mode (CURV_EN high) holds every row above in its own rows, run
 with `--at curv=1`, and has rows of its own. From `signoff sim` of each bench
-at the three corners with the core, trim array, filter and branch extracted:
+at the three corners with every block extracted:
 
 | row (curvature mode) | limit | figure | where | source |
 |---|---|---|---|---|
@@ -158,34 +174,46 @@ at the three corners with the core, trim array, filter and branch extracted:
 | curv_tc_best, box method at the best code | at most 15 ppm/C | 5.25 ppm/C | ff | extracted, trim bench |
 | curv_added_power, CURV high less low | at most 0.3 nW | 0.079 nW | tt | extracted, curvature bench |
 | curv_off_share, branch current with CURV low at 70 C | at most 3% | 0.026% | ss | extracted, curvature bench |
-| mode_kick, VREF past either value at a CURV_EN edge | at most 0.5 mV | 0.037 mV | tt | extracted, mode_toggle bench |
-| mode_settle, within 0.5 mV after a CURV_EN edge, recorded | none | 3.47 ms | ss | extracted, mode_toggle bench |
-| function_curv | 60 to 250 mV | 143.2 to 153.1 mV | ff, ss | extracted, function bench |
+| mode_kick, VREF past either value at a CURV_EN edge | at most 0.5 mV | 0.086 mV | ss | extracted, mode_toggle bench |
+| mode_settle, within 0.5 mV after a CURV_EN edge, recorded | none | 3.48 ms | ss | extracted, mode_toggle bench |
+| function_curv | 60 to 250 mV | 143.2 to 153.0 mV | ff, ss | extracted, function bench |
 | core_power_curv | at most 4 nW | 2.58 nW | tt | extracted, power bench |
-| psr_100hz_curv | at most -55 dB | -81.7 dB | ss | extracted, psr bench |
-| ripple_curv | at most 1 mV | 0.042 mV | ff | extracted, ripple bench |
+| psr_100hz_curv | at most -55 dB | -83.2 dB | ss | extracted, psr bench |
+| ripple_curv | at most 1 mV | 0.040 mV | ff | extracted, ripple bench |
 | line_stretch_curv | at most 1 %/V (stretch) | 0.00028 %/V | ff | extracted, dc bench |
-| settle_curv | at most 50 ms | 21.1 ms | ss | extracted, startup bench |
-| atest_error_curv | at most 4 mV | 0.085 mV | ss | extracted, atest bench |
-| toggle_kick_curv | at most 0.5 mV | 0.126 mV | ff | extracted, toggle bench |
+| settle_curv | at most 50 ms | 22.3 ms | ss | extracted, startup bench |
+| atest_error_curv | at most 4 mV | 0.082 mV | ss | extracted, atest bench |
+| toggle_kick_curv | at most 0.5 mV | 0.110 mV | ff | extracted, toggle bench |
 | model_match_curv | at most 1 mV | 0.056 mV | ss | model against extracted, model bench |
 | card_match_curv (own row) | at most 1 mV | 0.056 mV | ss | product card and extracted, model bench |
 | tc_trimmed_mismatch, 30 samples (own row) | at most 150 ppm/C | 8.68 ppm/C | tt | extracted, trim bench |
 | trim_range_mismatch, 30 samples (own row) | best code 2 to 29 | 12 to 16 | tt | extracted, trim bench |
 | vref_spread_curv, sigma over mean, 30 samples | at most 3% | 1.21% | tt | extracted, dc bench |
-| atest_error_mismatch_curv, 30 samples | at most 4 mV | 1.29 mV | tt | extracted, atest bench |
-| tester_sequence_error (own row) | at most 4 mV | 0.169 mV | ss | extracted, tester_sequence bench |
-| buffer_drift (own row) | at most 10 uV | 2.3 uV | ss | extracted, atest_drift bench |
-| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 2.2 uV | tt | extracted, atest_drift bench |
+| atest_error_mismatch_curv, 30 samples | at most 4 mV | 1.88 mV | tt | extracted, atest bench |
+| tester_sequence_error (own row) | at most 4 mV | 0.206 mV | ss | extracted, tester_sequence bench |
+| buffer_drift (own row) | at most 10 uV | 2.4 uV | ss | extracted, atest_drift bench |
+| buffer_drift_spread, sigma of 30 samples (own row) | at most 10 uV | 3.2 uV | tt | extracted, atest_drift bench |
 | tester_pick_curv, recorded (nominal dies) | none | -4, -3 and 1 codes | tt, ss, ff | product cards and extracted, tester bench |
 | volpin_curv alone, curv_off_share | at most 3% | 0.013% | ss | extracted, `signoff run signoff/volpin_curv.toml` |
+
+The macro extracted as one, from `signoff run signoff/volpin_top.toml` (the
+ripple bench on the whole at the three corners in both modes, and the coupling
+bench, which reads the same netlist):
+
+| row (macro) | limit | figure | where | source |
+|---|---|---|---|---|
+| top_ripple, VREF under the 100 mV, 50 MHz ripple on VDD | at most 1 mV | 0.089 mV | ff, normal mode | macro extracted, ripple bench |
+| top_supply_vref, capacitance onto VREF from VDD and every logic line | at most 40 fF | 0.89 fF | one extraction | macro extracted, coupling bench |
+| top_vdd_sense, capacitance from VDD onto SENSE | at most 2 fF | 0 fF | one extraction | macro extracted, coupling bench |
+| top_on_sense, top_on_n_sense, from ON and ON_N onto SENSE | at most 2 fF each | 0 fF | one extraction | macro extracted, coupling bench |
+| top_area, the macro's outline | at most 30,000 um2 | 28,081 um2 | 196.6 x 142.8 um | LVS of the macro |
 
 The stability bench drives the buffer alone from 0.15 V, which stands for the
 VREF of both modes, so buffer_stability has no second row. Left off, the
 branch moves the normal mode's best-code TC from 19.7 to 20.7 ppm/C at tt and
 by under 0.6 ppm/C at ss and ff (curvature bench), and its switch gated from
-CURV_N couples the supply into VREF, which takes the PSR at 100 Hz at ss from
--83.6 to -69.4 dB.
+CURV_N couples the supply into VREF, which holds the PSR at 100 Hz at ss to
+-69.6 dB against -83.6 dB before the branch joined the macro.
 
 Runs outside CI, with the drawn blocks extracted. `make trim-mismatch` and
 `make tester-production` ran on this version, the others before the branch
@@ -327,8 +355,11 @@ under `$PDK_ROOT`.
 | command | what it does |
 |---|---|
 | `make sim` | the function bench at typical: VREF and ATEST from power-up through test mode |
-| `make test` | the layout, the model, the pytest tests, then `signoff run` on every configuration in `signoff/` |
-| `make gds` | the drawn blocks into `build/gds/` with `$PYTHON_EXE` (klayout module) |
+| `make test` | the layout, the LEF, the model, the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make gds` | the blocks and the macro into `build/gds/` with `$PYTHON_EXE` (klayout module), with the macro's LVS netlist |
+| `make lef` | the macro's LEF into `build/lef/volpin.lef`, written by Magic from its GDS |
+| `make top-wires` | the macro's routing from its extraction against the wire loads of `spice/volpin.spice` (`SPICE=1` prints the load lines) |
+| `make switch-margin` | the stability bench with a resistor for the gate, at the three corners |
 | `make model` | the Verilog-A model into `build/model/volpin.osdi` with OpenVAF |
 | `make sizing` | the sizing script against an S2 sweep at typical |
 | `make trim-mismatch` | the trim search on 30 fixed-seed samples at each corner, in both modes |
@@ -345,7 +376,7 @@ under `$PDK_ROOT`.
 | `make gmin` | trim and dc benches at the slow corner with gmin 1e-15 and 1e-16 |
 | `make crossings` | the shortest benches at six crossings of the supply, temperature, process and passive ranges |
 | `make plots` | the datasheet's curves from the trim, startup, psr and model benches at the three corners in both modes |
-| `make layout-png` | `doc/layout.png` from the drawn blocks |
+| `make layout-png` | `doc/layout.png` from the drawn macro |
 | `make logic` | the control logic's testbench on the RTL in Icarus |
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow/` |
 
