@@ -17,7 +17,11 @@ pick use the Verilog-A model, and each says so. Each row names its run, on the
 sources of this version: ``signoff sim`` of the named bench at the three
 corners tt_27C_1v80 (tt, 27 C, 1.8 V), ss_0C_1v60 (ss, 0 C, 1.6 V, high R and
 C) and ff_70C_2v00 (ff, 70 C, 2.0 V, low R and C), which runs the same decks as
-``signoff run signoff/volpin.toml``, or the make target named. MAKE_TARGETS_NOTE
+``signoff run signoff/volpin.toml``, or the make target named. The make targets
+tester-production, atest-mismatch, atest-drift, toggle-recovery, crossings,
+gmin and plots ran on this version; trim-mismatch, cards and cards-skewed ran
+before the buffer, gate and logic were drawn, and atest-drift-beta before the
+curvature branch joined the macro, and each section says so.
 
 Pins
 ----
@@ -133,7 +137,7 @@ charge that the input pair moves when the buffer turns on is returned by a
 small capacitor from a node that swings the other way in test mode and holds
 still in normal use, and what is left reaches VREF slowly through the
 pseudo-resistor. At ss, 0 C the whole excursion on entry with ATEST left at
-VDD peaks at 0.135 mV and is back within 0.05 mV of its old value 19.5 ms
+VDD peaks at 0.124 mV and is back within 0.05 mV of its old value 19.4 ms
 after the edge, while an exit stays within 0.04 mV throughout (``make
 toggle-recovery``, a 100 ms record of the toggle bench). ATEST must be read
 after these waits:
@@ -163,15 +167,16 @@ is read between 27 and 70 C: at ss, 1.6 V, ATEST is within 1.1 uV of its
 settled offset 30 ms after IBIAS at 27 C and within 0.1 uV at 70 C.
 
 The buffer's offset (ATEST - VREF) is about 0.08 mV and changes by at most
-4.6 uV between 27 and 70 C at the three corners and at sf and fs, with a sigma
-of 2.4 to 4.2 uV over 30 mismatch samples (``make atest-drift``). The kit draws
+4.7 uV between 27 and 70 C at the three corners and at sf and fs, with a sigma
+of 2.5 to 4.4 uV over 30 mismatch samples (``make atest-drift``). The kit draws
 MOS mismatch through the threshold alone. We budget the current factor of each
 device by Pelgrom's area law with twice the kit's oxide-thickness term as its
 coefficient (0.689 %um for nfet_01v8, 0.889 %um for pfet_01v8), to cover the
 mobility term that the kit leaves out. Each mirror and pair device moves the
 drift by 6.3 to 6.5 uV per 0.1% of its current factor, which adds 7.6 to
 7.9 uV, and the sigma with both terms is 8.2 to 8.7 uV at the three corners
-(``make atest-drift-beta``). Each reading is the mean of ATEST over at least
+(``make atest-drift-beta`` on the schematic buffer, before the branch joined
+the macro). Each reading is the mean of ATEST over at least
 10 ms from the wait, and the production procedure takes 40 ms. The RC on the
 buffer input puts most of the noise of ATEST - VREF below 100 Hz, so a mean
 removes little of it: 13.4 uV rms for a 10 ms mean at tt against 17.3 uV from
@@ -448,11 +453,11 @@ noise figures are estimates, as the other noise figures in this datasheet are.
      - sf
      - fs
    * - picked exactly, of 30
-     - 20
-     - 24
      - 22
-     - 27
-     - 24
+     - 25
+     - 21
+     - 26
+     - 23
    * - picked within one code, of 30
      - 30
      - 30
@@ -467,70 +472,70 @@ noise figures are estimates, as the other noise figures in this datasheet are.
      - 0
    * - TC at the pick (ppm/C)
      - 22.4 to 29.5
-     - 28.5 to 37.9
+     - 28.5 to 36.9
      - 17.0 to 25.6
      - 18.3 to 26.4
-     - 32.3 to 39.0
+     - 32.3 to 40.3
    * - TC at the samples' own best codes (ppm/C)
      - 21.4 to 28.6
-     - 28.5 to 36.0
+     - 28.5 to 36.1
      - 17.0 to 24.3
      - 18.3 to 24.7
      - 32.3 to 38.5
    * - worst TC at the pick above the sample's own best (ppm/C)
      - 8.11
-     - 5.92
+     - 4.10
      - 7.11
      - 4.74
-     - 2.64
+     - 5.76
    * - samples more than 5 ppm/C above their own best, of 30
      - 1
-     - 1
+     - 0
      - 1
      - 0
-     - 0
+     - 1
    * - share more than 5 ppm/C above, from the budget (%)
-     - 5.1
-     - 3.7
-     - 2.8
-     - 2.4
+     - 5.4
+     - 4.1
+     - 2.9
+     - 2.5
      - 3.9
    * - most samples past 5 ppm/C that the budget allows, of 30
-     - 4
+     - 5
      - 4
      - 3
      - 3
      - 4
    * - exact picks expected from the budget (%)
-     - 78
-     - 82
+     - 77
+     - 81
      - 79
      - 85
      - 76
    * - samples outside the card hull, of 30, and the farthest (sigmas)
      - 0
-     - 21, 2.09
-     - 27, 1.99
-     - 24, 2.88
-     - 24, 2.67
+     - 22, 1.82
+     - 25, 1.71
+     - 24, 3.42
+     - 25, 2.56
    * - reading noise, rms over the samples at 27 and 70 C, estimate (uV)
-     - 14.3, 13.7
-     - 15.4, 14.1
+     - 14.2, 13.7
+     - 15.3, 14.1
      - 13.4, 13.4
      - 13.1, 13.5
-     - 16.8, 14.4
+     - 16.7, 14.4
    * - buffer offset-change sigma, threshold and current factor (uV)
      - 8.44
-     - 8.22
-     - 8.55
-     - 8.15
-     - 8.24
+     - 8.59
+     - 8.60
+     - 8.47
+     - 8.35
    * - card residue and spread in the box tilt, over 43 K (uV)
-     - +9.0, 18.3
-     - +15.5, 9.5
-     - -1.2, 9.7
-     - +1.1, 4.4
-     - +11.2, 14.1
+     - +9.3, 19.1
+     - +16.8, 10.2
+     - -0.1, 10.0
+     - +0.9, 4.2
+     - +11.5, 13.8
    * - slope step at the samples' best codes (uV/K)
      - 2.49
      - 3.01
@@ -545,22 +550,22 @@ noise figures are estimates, as the other noise figures in this datasheet are.
      - 17
    * - the same: worst TC at the pick above the sample's own best (ppm/C)
      - 8.59
-     - 4.11
+     - 4.10
      - 7.37
      - 12.5
      - 17.7
 
-These come from the tester bench with the core, trim array and filter
-extracted and the buffer, switch and control logic as schematics, on the
-sources of this version. Over the 150 samples, 117 are picked exactly, all
-150 within one code, none is refused, and 3 lie more than 5 ppm/C above their
-own best (one each at tt, ss and ff), against 3.6% that the budget expects.
+These come from the tester bench with every block extracted, on the sources
+of this version. Over the 150 samples, 117 are picked exactly, all 150 within
+one code, none is refused, and 3 lie more than 5 ppm/C above their own best
+(one each at tt, ff and fs), against 3.8% that the budget expects.
 Every corner but tt meets the aim of the procedure: every sample within one
 code, none refused, and a budget share past 5 ppm/C of at most 5%, with the
 measured count within what the budget allows. At tt the budget's share is
-5.1%, against 4.4% before the branch joined the macro, because the spread of
-the blended card's error over the tt dies grew from 14.3 to 18.3 uV on this
-draw, while 1 of 30 samples lies past 5 ppm/C (4 allowed). This is listed in
+5.4%, against 5.1% before the buffer, gate and logic were drawn and 4.4%
+before the branch joined the macro, because the spread of the blended card's
+error over the tt dies is 19.1 uV on this draw against 14.3 uV before the
+branch, while 1 of 30 samples lies past 5 ppm/C (5 allowed). This is listed in
 ``signoff/pending``. ``make tester-production``
 exits with an error where a corner misses any of these, and lists each
 corner's misses in ``build/tester-production/summary.txt``.
@@ -588,11 +593,11 @@ refused. The fuses then hold the code with CURV_EN high.
      - sf
      - fs
    * - picked exactly, of 30
-     - 23
+     - 24
      - 26
      - 18
      - 25
-     - 18
+     - 17
    * - picked within one code, of 30
      - 30
      - 30
@@ -624,11 +629,11 @@ refused. The fuses then hold the code with CURV_EN high.
      - 1
      - 5
    * - card residue and spread in the box tilt, over 43 K (uV)
-     - +7.2, 31.0
-     - -1.3, 29.0
-     - -7.0, 29.3
-     - -5.7, 24.2
-     - -10.4, 36.0
+     - +7.0, 31.0
+     - -0.7, 29.2
+     - -6.6, 29.4
+     - -5.7, 23.9
+     - -9.6, 37.0
    * - slope step at the samples' best codes (uV/K)
      - 2.15
      - 2.68
@@ -641,8 +646,8 @@ with the worst at 24.3 ppm/C (fs) and 24.0 ppm/C (ff). 110 of 150 samples
 are picked exactly and 147 within one code; two ff samples and one fs sample
 are picked two codes off. One code from the best costs 9.7 to 17.5 ppm/C in
 this mode against 7.5 to 11.4 in the normal mode (mean over the samples), and
-the card's error in the box tilt spreads by 24 to 36 uV over the dies against
-4 to 18 uV in the normal mode, since the two extra readings and the two
+the card's error in the box tilt spreads by 24 to 37 uV over the dies against
+4 to 19 uV in the normal mode, since the two extra readings and the two
 scales add their own errors. The nominal tt die is picked at 17 against its
 best 18 (10.9 against 2.4 ppm/C), the ff die one code high, and the others
 at their best code.
@@ -693,8 +698,8 @@ that simulated dies carry (threshold only, 2.6 uV), 3.2% of dies lie past
 5 ppm/C, and more than 3 of 30 do with 1.4% chance. The same run trims each
 sample without the fs card and records the pick and the curvature-gap error.
 On this version it picks 22 of 30 exactly and all within one code, 29 of 30
-within 5 ppm/C, and without the fs card 20 of 30 within one code (CI run of
-this version).
+within 5 ppm/C, and without the fs card 19 of 30 within one code (``signoff
+run signoff/volpin_skew.toml`` of this version).
 
 The 40 ms mean adds 30 ms to each reading. The noise of ATEST is mostly
 flicker below 100 Hz, so a longer mean gains little more.
@@ -705,12 +710,12 @@ Electrical characteristics
 Normal mode, code 16 unless a row names another. Limits are the
 specification's; a limit marked (at tt) is held at typical only, and the
 other corners are recorded. The rows of 30 samples at tt come from
-``signoff sim`` of the dc and atest benches with ``--samples 30``; the draws
-changed when the branch joined the macro, so the other corners' samples are
-not recorded on this version. The tester rows come from the nominal dies of
-``make tester-production`` and the atest_drift sample rows from ``make
-atest-drift`` and ``make atest-drift-beta``, both run before the branch joined
-the macro.
+``signoff sim`` of the dc and atest benches with ``--samples 30``, and the
+ATEST error of 30 samples at the other corners is in the section Mismatch.
+The tester rows come from the nominal dies of ``make tester-production``, the
+atest_drift sample rows from ``make atest-drift`` on this version, and the
+current-factor row from ``make atest-drift-beta``, run before the branch
+joined the macro.
 
 .. list-table::
    :header-rows: 1
@@ -776,9 +781,9 @@ the macro.
      - -35
      - psr bench, ``make plots``
    * - worst PSR, 1 Hz to 100 MHz (dB)
-     - -64.1
+     - -63.9
      - -65.0
-     - -63.1
+     - -62.8
      -
      - psr bench, ``make plots``
    * - VREF deviation under 100 mV, 50 MHz ripple, normal and test mode (mV)
@@ -867,13 +872,13 @@ the macro.
      - tester bench, product cards and extracted
    * - nominal die: tester's pick minus the die's own best code (codes)
      - 0
-     - -1
+     - 0
      - 0
      -
      - tester bench
    * - nominal die: TC at the pick above that at the die's own best code (ppm/C)
      - 0
-     - 2.8
+     - 0
      - 0
      -
      - tester bench
@@ -884,9 +889,9 @@ the macro.
      - 10 (own row)
      - atest_drift bench
    * - the same, sigma of 30 samples, threshold mismatch (uV)
-     - 3.0
-     - 4.2
-     - 2.4
+     - 3.2
+     - 4.4
+     - 2.5
      - 10 (own row, at tt)
      - atest_drift bench, ``make atest-drift``
    * - the same, sigma with the budget's current-factor mismatch added (uV)
@@ -992,29 +997,29 @@ on the transistors.
      - 0.48
      -
    * - PSR at 100 Hz, model minus transistors, normal mode (dB)
+     - -0.9
      - -1.3
-     - -1.6
      - -0.1
      -
    * - the same, curvature mode (dB)
-     - +6.2
-     - +10.6
+     - +5.7
+     - +12.1
      - +0.8
      -
    * - buffer offset, model minus transistors, worst of 0, 27 and 70 C, normal mode (uV)
-     - 0.02
+     - 0.03
      - 0.03
      - 0.01
      -
    * - the same, curvature mode (uV)
      - 0.39
-     - 0.44
+     - 0.43
      - 0.36
      -
 
 These come from ``signoff sim signoff/volpin.toml model`` at the three corners
-with ``--at curv=0,1``, the model against the macro with core, trim array,
-filter and branch extracted. The model's curvature-mode PSR keeps the normal
+with ``--at curv=0,1``, the model against the macro with every block
+extracted. The model's curvature-mode PSR keeps the normal
 mode's pole and supply coupling. In the curvature mode most of the error is a level
 of 28 to 45 uV at 0 C at every code, left by the step of the switched fingers.
 On scratch runs of the blocks with both leakers taken out of the branch, at tt
@@ -1054,30 +1059,34 @@ Every card carries both modes.
      -
    * - buffer offset change from 27 to 70 C, card (uV)
      - -0.86
-     - -2.43
+     - -2.42
      - +0.07
      -
    * - \|card - own fit\| of that change, both modes (uV)
-     - 0
-     - 0
-     - 0
+     - 0.07
+     - 0.13
+     - 0.01
      - 10
 
-These come from the same runs, after ``make cards`` on the sources of this
-version, model against extracted. The configuration has no sf or fs corner, so
+These come from the same runs, model against extracted, with the cards that
+``make cards`` wrote before the buffer, gate and logic were drawn; the cards
+were not fitted again, so each corner's own fit now differs from its card by
+the small amounts above. The configuration has no sf or fs corner, so
 ``make cards-skewed`` holds those two cards to the transistors the same way,
 outside CI, in both modes (``--at curv=0,1``): the worst \|card - transistors\|
 is 0.025 mV at sf and 0.062 mV at fs in the normal mode, and 0.049 and
 0.077 mV in the curvature mode. The card's buffer
 offset change is +0.58 and -4.53 uV against the transistors' +0.58 and
--4.53 uV.
+-4.53 uV. That run was made before the buffer, gate and logic were drawn.
 
 Control logic
 -------------
 
 The macro simulates the hand netlist of low-leakage kit inverters, which the
 logic bench proves equivalent to the netlist that the kit's stock OpenROAD flow
-synthesises from the RTL. The bench's self-checking testbench drives all 128
+synthesises from the RTL. The drawn logic is that netlist's 18 kit cells in one
+row with three taps, which LVS ties to it, and it draws 0.55 pA at tt and
+7.3 pA at ff (``signoff run signoff/volpin_ctrl.toml``). The bench's self-checking testbench drives all 128
 input vectors (TRIM, TEST_EN and CURV_EN) and a power-up test on the RTL, the
 hand netlist and the synthesised netlist, and found no failure. The flow bench routes the logic on
 sky130hd with no DRC or antenna violation, and its worst slack with a 5% derate
@@ -1227,12 +1236,13 @@ Mismatch
 --------
 
 Runs outside CI on 30 fixed-seed mismatch samples at each named corner.
-``make trim-mismatch`` ran on this version; ``make atest-mismatch`` and ``make
-atest-drift`` ran before the branch joined the macro, whose devices changed
-the samples' draws.
+``make atest-mismatch`` and ``make atest-drift`` ran on this version with
+every block extracted. ``make trim-mismatch`` ran before the buffer, gate and
+logic were drawn; its tt samples are the ones CI repeats, and they give the
+same figures on this version.
 
 ``make trim-mismatch`` runs the trim search on every sample in both modes,
-with the drawn blocks and the branch extracted:
+with the core, trim array, filter and branch extracted:
 
 .. list-table::
    :header-rows: 1
@@ -1294,8 +1304,9 @@ mismatch changes the bow that the branch meets. CI holds the tt samples of
 both modes in its own rows tc_trimmed_mismatch and trim_range_mismatch.
 
 ``make atest-mismatch`` holds the worst \|ATEST - VREF\| over 32 codes at
-1.67 mV at ss_0C_1v60 and ff_70C_2v00 and 1.68 mV at ss, 70 C, 1.6 V,
-against 4 mV; at tt the sign-off's own mismatch run gives 1.67 mV.
+1.88 mV at ss_0C_1v60, at ff_70C_2v00 and at ss, 70 C, 1.6 V, in both modes,
+against 4 mV, every time on the same sample; at tt the sign-off's own mismatch
+run gives 1.88 mV too.
 
 ``make atest-drift`` runs the buffer drift bench, ATEST - VREF at code 16 from
 27 to 70 C, on the nominal die and 30 samples at each corner and at the kit's
@@ -1310,25 +1321,25 @@ see Operation for the current-factor term.
      - Sigma of 30 samples (uV)
      - Samples (uV)
    * - tt_27C_1v80
-     - -0.86
-     - 3.02
-     - -5.5 to +6.5
+     - -0.94
+     - 3.18
+     - -5.4 to +4.7
    * - ss_0C_1v60
-     - -2.43
-     - 4.18
-     - -10.5 to +7.0
+     - -2.56
+     - 4.42
+     - -8.7 to +7.0
    * - ff_70C_2v00
-     - +0.07
-     - 2.37
-     - -3.3 to +5.9
+     - +0.06
+     - 2.48
+     - -4.0 to +4.5
    * - sf, 1.8 V
-     - +0.58
-     - 3.20
-     - -4.8 to +8.2
+     - +0.53
+     - 3.38
+     - -4.2 to +6.6
    * - fs, 1.8 V
-     - -4.53
-     - 2.86
-     - -8.4 to +2.7
+     - -4.63
+     - 2.97
+     - -8.9 to +0.7
 
 CI holds the nominal change at the three corners within 10 uV (own row
 buffer_drift) and the sigma at tt within 10 uV (buffer_drift_spread).
@@ -1364,8 +1375,8 @@ Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` from the trim, startup, psr and model
-benches of ``make plots`` at the three corners in both modes, with core, trim
-array, filter and branch extracted.
+benches of ``make plots`` at the three corners in both modes, with every block
+extracted.
 
 .. image:: vref_temperature.png
 

@@ -1210,6 +1210,13 @@ drawn orientation (see above).
   every block give each fixed-seed sample new draws: the worst ATEST error
   over 30 samples at tt is 1.88 mV (sample 14) against 1.29 mV before, and the
   drift's sigma 3.2 against 2.2 uV, both within their limits.
+- **Production trim on the drawn macro.** ``make tester-production`` with
+  every block extracted picks 117 of 150 samples exactly and all within one
+  code, as before, and puts 3 of 150 more than 5 ppm/C above their own best.
+  The budget's share at tt rose from 5.1 to 5.4%, since the spread of the
+  blended card's error over the tt dies is now 19.1 uV; the cards and the
+  placement were not fitted again, so this is a measurement on the new draws
+  and not an attempt at the tt row of ``signoff/pending``.
 - **Magic counts the MIM plates twice in every block.** It adds the met4 to
   met3 overlap over capm to the MIM device, 84 aF/um2: 287 of SENSE's 325 fF
   of wiring inside the buffer, and likewise on NW, D2 and the filter's VREF.

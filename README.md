@@ -215,19 +215,25 @@ by under 0.6 ppm/C at ss and ff (curvature bench), and its switch gated from
 CURV_N couples the supply into VREF, which holds the PSR at 100 Hz at ss to
 -69.6 dB against -83.6 dB before the branch joined the macro.
 
-Runs outside CI, with the drawn blocks extracted. `make trim-mismatch` and
-`make tester-production` ran on this version, the others before the branch
-joined the macro:
+Runs outside CI. `make tester-production` (both modes), `make atest-mismatch`,
+`make atest-drift`, `make toggle-recovery`, `make crossings` and `make gmin`
+ran on this version with every block extracted. `make trim-mismatch` ran
+before the buffer, gate and logic were drawn, with the core, trim array,
+filter and branch extracted; CI's tt samples, the only ones of that target
+that CI repeats, give the same figures on this version. `make
+atest-drift-beta`, which patches the buffer's schematic and simulates it in
+place of the drawn buffer, ran before the branch joined the macro:
 
 - `make trim-mismatch` puts every sample's best code at 6 to 10 (ss), 12 to 17
   (tt) and 19 to 25 (ff) in the normal mode, with a worst trimmed TC of
   39.2 ppm/C (ss), and at 6 to 9, 12 to 16 and 20 to 25 in the curvature mode,
   with a worst trimmed TC of 11.0 ppm/C (ss) and a residual cap above 4 ppm/C
   on 3 of 30 samples at each corner (worst 6.27 ppm/C, ff).
-- `make atest-mismatch` gives a worst ATEST error of 1.68 mV (ss, 70 C, 1.6 V).
+- `make atest-mismatch` gives a worst ATEST error of 1.88 mV at ss, at ff and at
+  ss, 70 C, 1.6 V, in both modes.
 - `make atest-drift` gives a buffer offset change from 27 to 70 C of -0.9,
-  -2.4, +0.1, +0.6 and -4.5 uV at tt, ss, ff, sf and fs, with a sigma of 3.0,
-  4.2, 2.4, 3.2 and 2.9 uV over 30 samples (largest sample 10.5 uV, ss), from
+  -2.6, +0.1, +0.5 and -4.6 uV at tt, ss, ff, sf and fs, with a sigma of 3.2,
+  4.4, 2.5, 3.4 and 3.0 uV over 30 samples (largest sample 8.9 uV, fs), from
   threshold mismatch, which is all that the kit draws.
 - `make atest-drift-beta` adds the current factor that the kit leaves out:
   6.3 to 6.5 uV of drift per 0.1% on each pair and mirror device, and a drift
@@ -236,22 +242,22 @@ joined the macro:
   ss, ff, sf and fs with the product card set and seeded reading noise, on a
   draw of its own (seeds 8101 to 8105) that fitted none of the procedure's
   constants; `make tester-fit` fits those on seeds 7101 to 7505. In the
-  normal mode it picks each sample's own best code on 20, 24, 22, 27 and 24
+  normal mode it picks each sample's own best code on 22, 25, 21, 26 and 23
   of 30 and within one code on all 150, refuses none, and puts 3 of 150 more
   than 5 ppm/C above their own best (worst 8.1 ppm/C, tt), against a share of
-  2.4 to 5.1% that the slope-error budget expects at each corner and at most
+  2.5 to 5.4% that the slope-error budget expects at each corner and at most
   5% that the procedure aims at; tt misses that aim (see `signoff/pending`).
   `make tester-production CURV=1` trims the same samples in the curvature
   mode from both modes' readings: 110 of 150 exact, 147 within one code, none
   refused, and a TC at the pick of at most 24.3 ppm/C (fs) against the plan's
   25 ppm/C for this mode, with the samples' own best at 1.4 to 9.4 ppm/C.
 - `make toggle-recovery` records the whole VREF excursion at ss: entering test
-  mode peaks at 0.167 mV 3.3 ms after the edge and is back within 0.05 mV after
-  22.4 ms.
+  mode with ATEST left at VDD peaks at 0.124 mV and is back within 0.05 mV
+  after 19.4 ms, and an exit stays within 0.04 mV.
 - `make crossings` and `make gmin` are recorded in the datasheet.
 
 `signoff/pending` lists every row and part that is still open, with its reason. In
-this version it holds none.
+this version it holds one row, production_budget_tt.
 
 ## Verilog-A model
 
@@ -299,16 +305,16 @@ An `osdi build/model/volpin.osdi` line in `.spiceinit` does the same as
 
 | corner | mode | max error | worst slope error, 0 to 70 C | PSR at 100 Hz, model minus transistors |
 |---|---|---|---|---|
-| tt_27C_1v80 | normal | 0.024 mV | 0.13 uV/K | -1.3 dB |
-| ss_0C_1v60 | normal | 0.035 mV | 0.26 uV/K | -1.6 dB |
+| tt_27C_1v80 | normal | 0.024 mV | 0.13 uV/K | -0.9 dB |
+| ss_0C_1v60 | normal | 0.035 mV | 0.26 uV/K | -1.3 dB |
 | ff_70C_2v00 | normal | 0.021 mV | 0.30 uV/K | -0.1 dB |
-| tt_27C_1v80 | curvature | 0.050 mV | 0.39 uV/K | +6.2 dB |
-| ss_0C_1v60 | curvature | 0.056 mV | 0.29 uV/K | +10.6 dB |
+| tt_27C_1v80 | curvature | 0.050 mV | 0.39 uV/K | +5.7 dB |
+| ss_0C_1v60 | curvature | 0.056 mV | 0.29 uV/K | +12.1 dB |
 | ff_70C_2v00 | curvature | 0.050 mV | 0.48 uV/K | +0.8 dB |
 
 These come from `signoff sim signoff/volpin.toml model` at the three corners
-with `--at curv=0,1` (model against the macro with core, trim array, filter
-and branch extracted, and the product cards of this version). The PSR rows are
+with `--at curv=0,1` (model against the macro with every block extracted, and
+the product cards of this version). The PSR rows are
 judged on the transistors. The buffer offset of the model is within 0.03 uV of
 the macro's at 0, 27 and 70 C in the normal mode and within 0.5 uV in the
 curvature mode, where the model keeps the normal mode's offset.
@@ -346,6 +352,7 @@ measurement code and the sizing script are Python 3.11 with numpy and scipy;
 `requirements.txt` lists the packages. The Verilog-A model is compiled with
 OpenVAF (`openvaf`).
 
+Magic, with the kit's tech file under `$PDK_ROOT`, writes the macro's LEF.
 The logic bench and the flow need Icarus Verilog 13, Yosys, OpenROAD and the
 stock OpenROAD flow scripts under `$FLOW_HOME`, with the kit's cell views
 under `$PDK_ROOT`.
