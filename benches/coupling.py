@@ -4,30 +4,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from volpin.spice import SimulationError, signoff_environment  # noqa: E402
+from volpin.wires import subcircuit  # noqa: E402
 
 LOGIC = ("EN0", "EN1", "EN2", "EN3", "EN4", "ON", "ON_N", "CURV", "CURV_N")
 SENSE = ("XBUF_SENSE", "XBUF/SENSE")
-
-
-def couplings(netlist):
-    """Capacitance between each pair of nets in the macro's extracted netlist, in fF."""
-    pairs = {}
-    inside = False
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "volpin"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Cc":
-            first, second, value = words[1].upper(), words[2].upper(), float(words[3])
-            key = frozenset((first, second))
-            pairs[key] = pairs.get(key, 0.0) + value * 1e15
-    if not pairs:
-        raise SimulationError(f"{netlist} holds no capacitor of the macro")
-    return pairs
 
 
 def between(pairs, one, others):
@@ -36,7 +16,9 @@ def between(pairs, one, others):
 
 def main():
     _, netlist, _ = signoff_environment()
-    pairs = couplings(netlist)
+    _, pairs = subcircuit(netlist, "volpin")
+    if not pairs:
+        raise SimulationError(f"{netlist} holds no capacitor of the macro")
     nets = set().union(*pairs)
     sense = [name for name in SENSE if name in nets]
     if not sense or "VREF" not in nets or "VDD" not in nets:

@@ -1640,9 +1640,17 @@ class TopDrawing(CoreDrawing):
     """The macro's own wiring, with its leaves placed as instances."""
 
     def place(self, name, origin, mirror=False):
+        """An instance of a leaf, mirrored left to right if asked; returns the map from the
+        leaf's own coordinates to the macro's."""
         cell = self.layout.cell(name)
         rotation = db.DTrans.M90 if mirror else db.DTrans.R0
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, origin[0], origin[1])))
+        transform = db.DTrans(rotation, origin[0], origin[1])
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), transform))
+
+        def to_macro(x, y):
+            point = transform * db.DPoint(x, y)
+            return point.x, point.y
+        return to_macro
 
     def stack(self, x, y, low, high):
         """Cuts from metal low up to metal high at one point, with their pads."""
@@ -1681,18 +1689,9 @@ def draw_top(layout):
     logic_width = layout.cell("volpin_ctrl").dbbox().right
     gate_width = layout.cell("volpin_tgate").dbbox().right
     right = GATE_LEFT + gate_width
-    top.place("volpin_buf", (BUFFER_AT[0] + buffer_width, BUFFER_AT[1]), mirror=True)
-    top.place("volpin_ctrl", (LOGIC_AT[0] + logic_width, LOGIC_AT[1]), mirror=True)
-    top.place("volpin_tgate", (right, GATE_BOTTOM), mirror=True)
-
-    def on_buffer(x, y):
-        return BUFFER_AT[0] + buffer_width - x, BUFFER_AT[1] + y
-
-    def on_logic(x, y):
-        return LOGIC_AT[0] + logic_width - x, LOGIC_AT[1] + y
-
-    def on_gate(x, y):
-        return right - x, GATE_BOTTOM + y
+    on_buffer = top.place("volpin_buf", (BUFFER_AT[0] + buffer_width, BUFFER_AT[1]), mirror=True)
+    on_logic = top.place("volpin_ctrl", (LOGIC_AT[0] + logic_width, LOGIC_AT[1]), mirror=True)
+    on_gate = top.place("volpin_tgate", (right, GATE_BOTTOM), mirror=True)
 
     # VX
     # Core to trim in met1 along the core's bus, then up to the branch in met3, clear of
@@ -1757,7 +1756,7 @@ def draw_top(layout):
     ring = trim_x - 1.205
     top.box("met1", ring - 0.145, trunk, ring + 0.145, trim_y - 4.0)
     top.stack(ring, trunk, "met1", "met3")
-    logic_vss = on_logic(LOGIC_PINS["VSS"][0], LOGIC_PINS["VSS"][1])
+    logic_vss = on_logic(*LOGIC_PINS["VSS"])
     top.box("met2", logic_vss[0] - 0.3, trunk, logic_vss[0] + 0.3, logic_vss[1])
     top.stack(logic_vss[0], trunk, "met2", "met3")
 
