@@ -128,17 +128,20 @@ In normal use IBIAS is open and TEST_EN low. The core starts by itself from the
 supply ramp, because the native devices conduct at zero gate-source voltage,
 and VREF is within 1% of its final value after at most 24 ms (startup bench).
 
-For test, the tester drives 1 uA into IBIAS, which powers the buffer, and raises
-TEST_EN, which closes the gate to ATEST; it releases both together at the end.
-Entering or leaving test mode moves VREF by at most 0.12 mV within 1 ms at
-the three corners and 0.17 mV at the crossings (toggle bench). The buffer input
-is separated from VREF by a native pseudo-resistor and 7 pF. Most of the
-charge that the input pair moves when the buffer turns on is returned by a
-small capacitor from a node that swings the other way in test mode and holds
-still in normal use, and what is left reaches VREF slowly through the
-pseudo-resistor. At ss, 0 C the whole excursion on entry with ATEST left at
-VDD peaks at 0.124 mV and is back within 0.05 mV of its old value 19.4 ms
-after the edge, while an exit stays within 0.04 mV throughout (``make
+For test, the tester drives 1 uA into IBIAS, which powers the buffer, and
+raises TEST_EN, which closes the gate to ATEST; it releases both together at
+the end. Entering or leaving test mode moves VREF by at most 0.12 mV within
+1 ms at the three corners and 0.17 mV at the crossings (toggle bench, with
+ATEST held through 10 Gohm from 0 V or from VDD and IBIAS driven from a source
+without capacitance). Entering with ATEST driven to the full VDD, or leaving
+with capacitance on the tester's IBIAS channel, moves VREF further than these
+figures. The buffer input is separated from VREF by a native pseudo-resistor
+and 7 pF. Most of the charge that the input pair moves when the buffer turns on
+is returned by a small capacitor from a node that swings the other way in test
+mode and holds still in normal use, and what is left reaches VREF slowly
+through the pseudo-resistor. At ss, 0 C the whole excursion on entry with ATEST
+held from VDD peaks at 0.124 mV and is back within 0.05 mV of its old value
+19.4 ms after the edge, while an exit stays within 0.04 mV throughout (``make
 toggle-recovery``, a 100 ms record of the toggle bench). ATEST must be read
 after these waits:
 
@@ -292,7 +295,7 @@ named bench at the three corners with ``--at curv=1`` for the curvature mode):
      - 30.8
      - 4 (at tt)
      - power
-   * - added supply power, CURV high less low (nW)
+   * - added supply power at 27 C, CURV high less low (nW)
      - 
      - 0.079
      - 0.038
@@ -334,7 +337,7 @@ named bench at the three corners with ``--at curv=1`` for the curvature mode):
      - 0.078
      - 4
      - atest
-   * - VREF kick at a TEST_EN edge (mV)
+   * - VREF kick at a TEST_EN edge, ATEST held through 10 Gohm, IBIAS source without capacitance (mV)
      - curvature
      - 0.105
      - 0.085
@@ -816,13 +819,13 @@ joined the macro.
      - not run
      - 4 (at tt)
      - atest bench
-   * - VREF kick, worst event of entering and leaving test mode and of TEST_EN alone (mV)
+   * - VREF kick, worst event of entering and leaving test mode and of TEST_EN alone, ATEST held through 10 Gohm, IBIAS source without capacitance (mV)
      - 0.108
      - 0.085
      - 0.115
      - 0.5
      - toggle bench
-   * - VREF kick of TEST_EN alone, IBIAS on, ATEST from 0 V and from VDD (mV)
+   * - VREF kick of TEST_EN alone, IBIAS on, ATEST held through 10 Gohm from 0 V and from VDD (mV)
      - 0.016
      - 0.011
      - 0.024

@@ -252,8 +252,8 @@ place of the drawn buffer, ran before the branch joined the macro:
   refused, and a TC at the pick of at most 24.3 ppm/C (fs) against the plan's
   25 ppm/C for this mode, with the samples' own best at 1.4 to 9.4 ppm/C.
 - `make toggle-recovery` records the whole VREF excursion at ss: entering test
-  mode with ATEST left at VDD peaks at 0.124 mV and is back within 0.05 mV
-  after 19.4 ms, and an exit stays within 0.04 mV.
+  mode with ATEST held from VDD through 10 Gohm peaks at 0.124 mV and is back
+  within 0.05 mV after 19.4 ms, and an exit stays within 0.04 mV.
 - `make crossings` and `make gmin` are recorded in the datasheet.
 
 `signoff/pending` lists every row and part that is still open, with its reason. In
