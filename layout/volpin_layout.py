@@ -470,8 +470,12 @@ class TrimDrawing(Drawing):
         self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
         self.box("li", x1, y1, x2, y2)
 
+    def switch_left(self, group):
+        """Left edge of a drain switch's diffusion, its source contact under the group's trunk."""
+        return self.trunk_left(group) + self.TRUNK_WIDTH / 2 - self.END / 2
+
     def switch(self, group):
-        x = self.trunk_left(group) + self.TRUNK_WIDTH / 2 - self.END / 2
+        x = self.switch_left(group)
         y = self.SWITCH_BASE
         gate = x + self.END + self.SWITCH_LENGTH / 2
         source = x + self.END / 2
@@ -586,7 +590,9 @@ def draw_trim(layout):
         drawing.box("met3", trunk, drawing.switch_stack[0], trunk + drawing.TRUNK_WIDTH, drawing.bus_centre(bases[top_row], group + 1) + half)
         drawing.switch(group)
     drawing.box("met1", drawing.vx_trunk, drawing.switch_vx_bus[0], last_trunk + 0.3, drawing.switch_vx_bus[1])
-    drawing.box("nsdm", drawing.trunk_left(0) - 0.2, drawing.SWITCH_BASE - 0.2, last_trunk + 0.3, drawing.SWITCH_BASE + drawing.SWITCH_WIDTH + 0.2)
+    # NSDM 0.2 um around the switches' diffusion on every side (nsd.5a asks 0.125 um)
+    switch_right = drawing.switch_left(4) + 2 * drawing.END + drawing.SWITCH_LENGTH
+    drawing.box("nsdm", drawing.switch_left(0) - 0.2, drawing.SWITCH_BASE - 0.2, switch_right + 0.2, drawing.SWITCH_BASE + drawing.SWITCH_WIDTH + 0.2)
 
     return drawing.cell
 
