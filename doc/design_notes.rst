@@ -1027,6 +1027,11 @@ buffer, gate and control logic still as schematics.
 - **The trim array's VSS pin lacked its met1 enclosure.** The label sat on a
   met1 piece that did not enclose the mcon under it by the rule's margin; the
   piece was widened.
+- **The trim switches' NSDM stopped short of the last switch.** The box was
+  drawn from the trunks' edges and left the last switch's diffusion 0.015 um
+  inside it, against the 0.125 um of nsd.5a, a rule that the kit's KLayout
+  deck does not hold, so the sign-off's drc did not report it. The box is now
+  drawn from the switches' own diffusion span, 0.2 um beyond it on every side.
 - **A trim bench lost its first reading.** Each ``op`` in ngspice opens a new
   plot, so a vector made with ``let`` before it is gone afterwards. Readings are
   echoed at once, or carried by the name of the plot that made them.

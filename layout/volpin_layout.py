@@ -470,19 +470,20 @@ class TrimDrawing(Drawing):
         self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
         self.box("li", x1, y1, x2, y2)
 
-    def switch_left(self, group):
-        """Left edge of a drain switch's diffusion, its source contact under the group's trunk."""
-        return self.trunk_left(group) + self.TRUNK_WIDTH / 2 - self.END / 2
+    def switch_span(self, group):
+        """Left and right edges of a drain switch's diffusion, its source contact under the group's trunk."""
+        left = self.trunk_left(group) + self.TRUNK_WIDTH / 2 - self.END / 2
+        return left, left + 2 * self.END + self.SWITCH_LENGTH
 
     def switch(self, group):
-        x = self.switch_left(group)
+        x, right = self.switch_span(group)
         y = self.SWITCH_BASE
         gate = x + self.END + self.SWITCH_LENGTH / 2
         source = x + self.END / 2
         drain = x + 1.5 * self.END + self.SWITCH_LENGTH
         half = self.SWITCH_LENGTH / 2
 
-        self.box("diff", x, y, x + 2 * self.END + self.SWITCH_LENGTH, y + self.SWITCH_WIDTH)
+        self.box("diff", x, y, right, y + self.SWITCH_WIDTH)
         self.box("poly", gate - half, y - 0.18, gate + half, y + self.SWITCH_WIDTH + 0.13)
 
         # gate contact below the diffusion, away from VX
@@ -591,8 +592,8 @@ def draw_trim(layout):
         drawing.switch(group)
     drawing.box("met1", drawing.vx_trunk, drawing.switch_vx_bus[0], last_trunk + 0.3, drawing.switch_vx_bus[1])
     # NSDM 0.2 um around the switches' diffusion on every side (nsd.5a asks 0.125 um)
-    switch_right = drawing.switch_left(4) + 2 * drawing.END + drawing.SWITCH_LENGTH
-    drawing.box("nsdm", drawing.switch_left(0) - 0.2, drawing.SWITCH_BASE - 0.2, switch_right + 0.2, drawing.SWITCH_BASE + drawing.SWITCH_WIDTH + 0.2)
+    switch_left, switch_right = drawing.switch_span(0)[0], drawing.switch_span(4)[1]
+    drawing.box("nsdm", switch_left - 0.2, drawing.SWITCH_BASE - 0.2, switch_right + 0.2, drawing.SWITCH_BASE + drawing.SWITCH_WIDTH + 0.2)
 
     return drawing.cell
 
